@@ -1,0 +1,37 @@
+# Receive channel layout kit
+
+PYTHON ?= python3
+CONFIGS = lna
+export OMP_NUM_THREADS = 1
+
+.PHONY: all sizing test own-tests signoff pending $(CONFIGS:%=signoff-%)
+
+all: build/design/lna_sizes.tcl layout
+
+include sizing/tables.mk
+include layout/layout.mk
+
+# Hand sizing
+build/design/lna_sizes.tcl: sizing/lna_sizing.py sizing/tables/*.csv
+	@mkdir -p $(@D)
+	$(PYTHON) sizing/lna_sizing.py --tables sizing/tables --output $@
+
+sizing: build/design/lna_sizes.tcl
+	cp $< design/lna_sizes.tcl
+
+# Own tests, then sign-off of every configuration
+test: all
+	@status=0; \
+	tests/run_tests.sh || status=1; \
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+signoff: $(CONFIGS:%=signoff-%)
+
+$(CONFIGS:%=signoff-%): signoff-%:
+	signoff run signoff/$*.toml
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$' || echo "(none)"

@@ -1,0 +1,34 @@
+# ferroecho-layoutkit
+
+The kit builds one receive channel of a 2D PZT catheter probe in SKY130, drawn from matched layout primitives written as Magic Tcl procedures. The channel is a capacitive-feedback voltage LNA on a cascoded-inverter OTA, after section III of the paper "LNA array for piezoelectric ultrasound transducers", moved to a 1.2 V domain with LVT devices. Level shifters to the 1.8 V control and a Verilog auto-zero sequencer complete it.
+
+This revision holds the OTA core `lna_ota`, its hand sizing from gm/ID tables, its layout and its sign-off. The rest of the channel, the primitive library at three sizes and the shifters are listed in `signoff/pending` until they are built.
+
+## OTA core
+
+M1 (PMOS input), M2 (PMOS cascode), M3 (NMOS cascode) and M4 (NMOS input) form one stack from VDD to VSS. M1 is mirrored from MP1 at a finger ratio of 20, and MP1 sits on its own cascode MC1 with its gate tied to the cascode's drain (a low-voltage cascode mirror), so M1 and MP1 see about the same source-drain voltage. IBIAS feeds an NMOS diode whose copies sink the MP1 leg and the VCASP leg. VCASP and VCASN come from series diode stacks, and each is decoupled by 1 pF of MIM units.
+
+| port | direction | use |
+|---|---|---|
+| VDD | supply | 1.2 V, 1.08 V at the extreme corners |
+| VSS | supply | 0 V |
+| IBIAS | input | 0.5 uA pushed in from the bias generator |
+| GP | input | gate of M1, biased from VREFP in the channel |
+| GN | input | gate of M4, held by the auto-zero loop in the channel |
+| OUT | output | drains of M2 and M3 |
+| VREFP | output | gate of MP1, the bias for GP |
+| VCASP | output | PMOS cascode bias, labelled for probing |
+| VCASN | output | NMOS cascode bias, labelled for probing |
+
+## Commands
+
+You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Python 3 and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout, netlist and table from source into `build/` |
+| `make test` | runs the project's own tests, then `signoff run` on every configuration, then prints `signoff/pending` |
+| `make sizing` | reruns the hand sizing and rewrites `design/lna_sizes.tcl` |
+| `make tables` | reruns the gm/ID sweeps into `sizing/tables/` |
+
+`.ci/run` installs the Python packages numpy, scipy and spicelib at pinned versions and runs `make test` with one ngspice thread per run.
