@@ -57,8 +57,16 @@ HEADROOM_TARGET = 0.18
 OUT_WIRING = 80e-15
 GATE_WIRING = 20e-15
 
-# Drain capacitance per um of cascode width, fitted to the first schematic run of the OTA bench
-DRAIN_PER_UM = 0.5e-15
+# OTA current of the schematic over the model's at tt, from the first ota bench run of this sizing, because
+# the tables stop at 0.15 V while MC1 runs at about 20 mV
+COPY_CALIBRATION = 0.935
+
+# Gate-to-contact coupling that the extraction counts as wiring, per um of gate width, from 70 fF over the
+# 1008 um of M1 in the first layout
+GATE_COUPLING_PER_UM = 0.07e-15
+
+# Output capacitance per um of cascode width, fitted to the unity-gain frequency of the ota bench on the schematic
+DRAIN_PER_UM = 0.95e-15
 
 # Finger widths in um, equal to the tables' test devices because the kit's models pick their bin from the
 # total width of one instance
@@ -109,7 +117,8 @@ def read_table(path):
 class Device:
     """One device type at one corner, looked up at a length from the gm/ID table."""
 
-    def __init__(self, table, length, name):
+    def __init__(self, table, length, name, temperature):
+        self.thermal = BOLTZMANN * (temperature + 273.15) / CHARGE
         rows = table[np.isclose(table[:, 0], length)]
         if rows.size == 0:
             raise TableError(f"{name}: no rows at L = {length} um")
@@ -152,15 +161,22 @@ class Device:
         return {key: (1 - weight) * first[key] + weight * second[key] for key in first}
 
     def current(self, vgs, vds):
-        """Current per um at a gate and drain voltage, extended past the last drain voltage by gds."""
-        top = self.drains[-1]
+        """Current per um at a gate and drain voltage.
+
+        Past the last drain voltage the current grows as exp(gds/ID dV), as drain-induced barrier lowering does in
+        weak inversion. Below the first it also falls by 1 - exp(-VDS/UT), the weak-inversion triode factor."""
+        top, bottom = self.drains[-1], self.drains[0]
         low, high, weight = self._bracket(vds)
         values = [float(np.exp(np.interp(vgs, self.curves[drain][:, 2], np.log(self.curves[drain][:, 3]))))
                   for drain in (low, high)]
         current = (1 - weight) * values[0] + weight * values[1]
         if vds > top:
             gds_id = float(np.interp(vgs, self.curves[top][:, 2], self.curves[top][:, 5]))
-            current *= 1 + gds_id * (vds - top)
+            current *= math.exp(gds_id * (vds - top))
+        if vds < bottom:
+            gds_id = float(np.interp(vgs, self.curves[bottom][:, 2], self.curves[bottom][:, 5]))
+            triode = (1 - math.exp(-max(vds, 0.0) / self.thermal)) / (1 - math.exp(-bottom / self.thermal))
+            current *= math.exp(gds_id * (vds - bottom)) * triode
         return current
 
 
@@ -170,7 +186,7 @@ def load_devices(folder):
         for kind in ("nfet", "pfet", "nfet_narrow", "pfet_narrow"):
             table = read_table(Path(folder) / corner_file(kind, corner))
             for length in (0.35, 0.5, 1.0):
-                found[kind, corner, length] = Device(table, length, f"{kind} {corner} L={length}")
+                found[kind, corner, length] = Device(table, length, f"{kind} {corner} L={length}", CORNERS[corner][1])
     return found
 
 
@@ -217,7 +233,7 @@ def evaluate(devices, design, corner):
     for _ in range(4):
         vrefp = vdd - p(0.35).bias(reference / width_mp1, 0.2, floor=True)["vgs"]
         reference = IBIAS * design["mr_nf"] / design["mb_nf"] * sink.current(diode_vgs, vrefp) / sink.current(diode_vgs, diode_vgs)
-    current = MIRROR_RATIO * reference
+    vsg_mp1 = vdd - vrefp
 
     # Stack voltages
     width = {"m1": design["m1_nf"] * FINGER["m1"], "m4": design["m4_nf"] * FINGER["m4"],
@@ -226,22 +242,31 @@ def evaluate(devices, design, corner):
     vcasn = stack_vgs(devices, "nfet", corner, LEG_CURRENT, design["mna_stack"])
     out = vdd / 2
     vsd1, vds4 = 0.2, 0.2
-    for _ in range(6):
+    current = MIRROR_RATIO * reference
+    width_mc1 = design["m2_nf"] // MIRROR_RATIO * design["m2_finger"]
+    for _ in range(8):
         m2 = p(design["m2_l"]).bias(current / width["m2"], max(vdd - vsd1 - out, 0.05))
         vsd1 = vcasp_drop - m2["vgs"]
+
+        # MC1 takes what MP1's gate leaves, so MP1's drain is solved through it
+        low, high = 0.0, vsg_mp1
+        for _ in range(40):
+            vsd_mp1 = (low + high) / 2
+            cascode = p(design["m2_l"]).current(vcasp_drop - vsd_mp1, vsg_mp1 - vsd_mp1) * width_mc1
+            low, high = (vsd_mp1, high) if cascode > reference else (low, vsd_mp1)
+        copy = p(0.35).current(vsg_mp1, vsd1) / p(0.35).current(vsg_mp1, max(vsd_mp1, 1e-4))
+        current = MIRROR_RATIO * reference * copy * COPY_CALIBRATION
+
         m3 = n(design["m3_l"]).bias(current / width["m3"], max(out - vds4, 0.05))
         vds4 = vcasn - m3["vgs"]
     m1 = p(0.35).bias(current / width["m1"], max(vsd1, 0.05), floor=True)
     m4 = n(0.35).bias(current / width["m4"], max(vds4, 0.05))
-
-    # MP1 can sit no further from VDD than its own gate, since its gate is the cascode's drain
-    vsd_mp1 = min(vsd1, vdd - vrefp)
     headroom = {"m1": vsd1, "m2": vdd - vsd1 - out, "m3": out - vds4, "m4": vds4, "mp1": vsd_mp1}
 
     # Loop gain, gain and bandwidth
     gm1, gm4 = m1["gm_id"] * current, m4["gm_id"] * current
-    gate_p = m1["cgg_per_um"] * width["m1"] + GATE_WIRING
-    gate_n = m4["cgg_per_um"] * width["m4"] + GATE_WIRING
+    gate_p = (m1["cgg_per_um"] + GATE_COUPLING_PER_UM) * width["m1"] + GATE_WIRING
+    gate_n = (m4["cgg_per_um"] + GATE_COUPLING_PER_UM) * width["m4"] + GATE_WIRING
     half_in, half_fb = caps["input"] / 2, caps["feedback"] / 2
     total_p, total_n = half_in + half_fb + gate_p, half_in + half_fb + gate_n
     beta = gm1 * half_fb / total_p + gm4 * half_fb / total_n
@@ -280,6 +305,8 @@ def violations(figures):
     """Each limit the sizing enforces, broken at one corner, as a sentence."""
     found = []
     corner = figures["corner"]
+    if "error" in figures:
+        return [f"the tables cannot place the design at {corner}: {figures['error']}"]
     if corner == "tt":
         for device in ("m1", "m4"):
             if figures[f"gm_id_{device}"] < GM_ID_MIN:
@@ -302,16 +329,30 @@ def worst(results, key, pick=min):
     return corner, key(results[corner])
 
 
+def evaluate_all(devices, design):
+    """Figures at every corner. A crossing the tables cannot reach is kept as its error, a sign-off corner raises."""
+    results = {}
+    for corner in CORNERS:
+        try:
+            results[corner] = evaluate(devices, design, corner)
+        except DesignError as error:
+            if corner in SIGNOFF_CORNERS:
+                raise
+            results[corner] = {"corner": corner, "error": str(error)}
+    return results
+
+
 def side_search(devices, design, candidates, devices_checked):
     """The candidate with the most open-loop gain whose stack keeps its headroom target."""
     best = None
     for candidate in candidates:
         trial = {**design, **candidate}
         try:
-            results = {corner: evaluate(devices, trial, corner) for corner in CORNERS}
+            results = evaluate_all(devices, trial)
         except DesignError:
             continue
-        least = min(results[corner]["headroom"][device] for corner in CORNERS for device in devices_checked)
+        least = min(figures["headroom"][device] for figures in results.values() if "error" not in figures
+                    for device in devices_checked)
         if least < HEADROOM_TARGET:
             continue
         score = results["tt"]["open_loop_db"] + 20 * math.log10(results["ss_hot"]["loop_gain"])
@@ -322,13 +363,25 @@ def side_search(devices, design, candidates, devices_checked):
     return best[1]
 
 
+def trim_current(devices, design):
+    """Mirror diode and sink fingers that put the OTA current nearest its target at tt."""
+    errors = {}
+
+    # Keep the diode at an even finger count so its drains pair up
+    for mb_nf in range(2, 9, 2):
+        for mr_nf in range(mb_nf, 10 * mb_nf):
+            trial = {**design, "mb_nf": mb_nf, "mr_nf": mr_nf}
+            errors[mb_nf, mr_nf] = abs(evaluate(devices, trial, "tt")["current"] - OTA_CURRENT_TARGET)
+    return min(errors, key=lambda key: (round(errors[key] * 1e7), key))
+
+
 def choose(devices):
     """Search the device sizes and return the design with its figures at every corner."""
     design = {"mb_nf": 3, "mr_nf": 9, "m2_finger": 5.0, "m3_finger": 5.0, "m2_l": 1.0, "m2_nf": 40, "m3_l": 1.0,
               "m3_nf": 40, "mpa_stack": 4, "mna_stack": 6, "m4_nf": 20}
 
-    # Input PMOS, the least width at the gm/ID target
-    for m1_nf in range(MIRROR_RATIO, 40 * MIRROR_RATIO + 1, MIRROR_RATIO):
+    # Input PMOS, the least width at the gm/ID target, with an even MP1 so its fingers pair up
+    for m1_nf in range(2 * MIRROR_RATIO, 40 * MIRROR_RATIO + 1, 2 * MIRROR_RATIO):
         density = OTA_CURRENT_TARGET / (m1_nf * FINGER["m1"])
         if devices["pfet", "tt", 0.35].bias(density, 0.25)["gm_id"] >= GM_ID_TARGET:
             break
@@ -336,13 +389,7 @@ def choose(devices):
         raise DesignError("no M1 width reaches the gm/ID target")
     design["m1_nf"] = m1_nf
 
-    # Mirror diode and sink for the OTA current target
-    errors = {}
-    for mb_nf in range(2, 9):
-        for mr_nf in range(mb_nf, 10 * mb_nf):
-            trial = {**design, "mb_nf": mb_nf, "mr_nf": mr_nf}
-            errors[mb_nf, mr_nf] = abs(evaluate(devices, trial, "tt")["current"] - OTA_CURRENT_TARGET)
-    design["mb_nf"], design["mr_nf"] = min(errors, key=lambda key: (round(errors[key] * 1e7), key))
+    design["mb_nf"], design["mr_nf"] = trim_current(devices, design)
 
     # Input NMOS, the width of most loop gain at ss_hot with gm/ID at target
     best = None
@@ -364,8 +411,9 @@ def choose(devices):
     design.update(side_search(devices, design, [{"m3_l": length, "m3_nf": count, "mna_stack": stack}
                                                 for length in (0.5, 1.0) for count in (20, 40, 60) for stack in range(1, 11)],
                               ("m3", "m4")))
-    results = {corner: evaluate(devices, design, corner) for corner in CORNERS}
-    return design, results
+    # Trim the mirror again on the chosen stack
+    design["mb_nf"], design["mr_nf"] = trim_current(devices, design)
+    return design, evaluate_all(devices, design)
 
 
 def write_sizes(design, path):
@@ -406,17 +454,21 @@ def report(design, results):
               "A0 dB", "UGF MHz", "vn nV", "VSD M1", "VSD M2", "VDS M3", "VDS M4", "VSD MP1")
     print(" ".join(f"{name:>9}" for name in header))
     for corner, figures in results.items():
+        if "error" in figures:
+            print(f"{corner:>9} out of the tables: {figures['error']}")
+            continue
         row = [corner, figures["current"] * 1e6, figures["supply"] * 1e6, figures["gm_id_m1"], figures["gm_id_m4"],
                figures["loop_gain"], figures["gain_db"], figures["bandwidth"] / 1e6, figures["open_loop_db"],
                figures["unity_gain"] / 1e6, figures["noise"] * 1e9, *figures["headroom"].values()]
         print(" ".join(f"{value:>9}" if isinstance(value, str) else f"{value:9.3f}" for value in row))
-    corner, value = worst(results, lambda figures: min(figures["headroom"].values()))
+    placed = {corner: figures for corner, figures in results.items() if "error" not in figures}
+    corner, value = worst(placed, lambda figures: min(figures["headroom"].values()))
     print(f"least headroom {value:.3f} V at {corner}")
-    corner, value = worst(results, lambda figures: figures["noise"], max)
+    corner, value = worst(placed, lambda figures: figures["noise"], max)
     print(f"most noise {value * 1e9:.2f} nV/rtHz at {corner}")
     print(f"OTA unity-gain frequency on 0.5 pF needed for loop gain {LOOP_GAIN_MIN:g} at ss_hot: "
           f"{results['ss_hot']['unity_gain_needed'] / 1e6:.0f} MHz")
-    for corner in CORNERS:
+    for corner in placed:
         if corner not in SIGNOFF_CORNERS and results[corner]["headroom"]["mp1"] < HEADROOM_MIN:
             print(f"crossing {corner}: MP1 has {results[corner]['headroom']['mp1']:.3f} V, under {HEADROOM_MIN:g} V")
     missed = [text for figures in results.values() for text in violations(figures)]
