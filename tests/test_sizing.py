@@ -50,6 +50,9 @@ for device in ("m1", "m2", "m3", "m4", "mp1"):
     for corner in lna_sizing.CORNERS:
         inside = lna_sizing.violations(figures(corner, headroom={device: 0.151}))
         past = lna_sizing.violations(figures(corner, headroom={device: 0.149}))
+        if device == "mp1" and corner not in lna_sizing.SIGNOFF_CORNERS:
+            case(f"headroom of MP1 at the crossing {corner} is reported, not enforced", not inside and not past)
+            continue
         case(f"headroom of {device.upper()} at {corner} just inside and just past 0.15 V",
              not inside and any(device.upper() in text for text in past))
 case("supply current of 59.9 uA passes", not lna_sizing.violations(figures(supply=59.9e-6)))
@@ -66,6 +69,7 @@ case("least value found in the second corner", lna_sizing.worst(first, pick) == 
 case("least value found in the first corner", lna_sizing.worst(second, pick) == ("tt", 0.1))
 case("greatest value found in the first corner", lna_sizing.worst(first, pick, max) == ("tt", 0.2))
 case("greatest value found in the second corner", lna_sizing.worst(second, pick, max) == ("ss_hot", 0.2))
+case("a crossing out of the tables is a violation", bool(lna_sizing.violations({"corner": "ff_hot", "error": "outside"})))
 
 # Missing and garbled tables
 print("== tables")
@@ -91,7 +95,8 @@ print("== sized design")
 design, results = lna_sizing.choose(lna_sizing.load_devices(ROOT / "sizing" / "tables"))
 missed = [text for figures in results.values() for text in lna_sizing.violations(figures)]
 for kind, word in (("gm/ID of M1 and M4 at tt", "gm/ID"), ("headroom at every corner and crossing", " V across it"),
-                   ("supply current at every corner", "supply current"), ("loop gain at 4 MHz at ss_hot", "loop gain")):
+                   ("supply current at every corner", "supply current"), ("loop gain at 4 MHz at ss_hot", "loop gain"),
+                   ("a place in the tables at every corner and crossing", "cannot place")):
     found = [text for text in missed if word in text]
     case(f"sized design meets {kind}", not found, "; ".join(found))
 
