@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS = lna
 export OMP_NUM_THREADS = 1
 
-.PHONY: all sizing test own-tests signoff pending $(CONFIGS:%=signoff-%)
+.PHONY: all sizing crossings test signoff pending $(CONFIGS:%=signoff-%)
 
 all: build/design/lna_sizes.tcl layout
 
@@ -18,6 +18,11 @@ build/design/lna_sizes.tcl: sizing/lna_sizing.py sizing/tables/*.csv
 
 sizing: build/design/lna_sizes.tcl
 	cp $< design/lna_sizes.tcl
+
+# OTA bench at the crossings, on the extracted netlist
+crossings: layout
+	signoff extract signoff/lna.toml lna_ota
+	benches/crossings.sh ota build/extracted/lna_ota.spice
 
 # Own tests, then sign-off of every configuration
 test: all

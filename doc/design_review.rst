@@ -97,3 +97,13 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - breaks an acceptance item
      - Not built yet. The co-simulation and the Icarus test must run a 100 us and a 200 us frame up to the following AZH rise.
      - listed in ``signoff/pending``, waits for the sequencer
+   * - D1
+     - MP1's gate is the drain of its cascode MC1, so VSD of MP1 can never exceed VSG of MP1. With M1 at gm/ID of 20, VSG of MP1 is 0.18 V at tt, 0.060 V at fs and 0.033 V at ff 85 C. MC1 then runs in triode, and at ff 85 C MP1 has 0.024 V and the OTA draws 150 uA.
+     - blocks the supply-current row at two crossings
+     - None yet. The reference leg needs a drive that is not tied to MP1's own gate, such as a level-shifting follower between MC1's drain and VREFP. At the three sign-off corners MP1 keeps 0.155 V or more, and the sizing code models MC1 in triode so the OTA current lands in its 44 uA to 48 uA budget at tt.
+     - ``benches/crossings.sh ota`` in ``doc/ota_crossings.rst``, listed in ``signoff/pending``
+   * - D2
+     - gm/ID of 20 for the PMOS input needs 2000 um of M1 at L = 0.35 um and 47 uA, about 1.5 pF on GP with its contact coupling. The feedback factor on GP falls to 0.024 and the hand sizing gives loop gain of 2.57 at 4 MHz at ss_hot, under the 3.3 of R9.
+     - costs gain margin
+     - None yet. Raising CI to lower the input impedance towards its 10 kOhm limit, or moving the gain to the NMOS half, would raise the feedback factor. The channel benches will show whether the 23 dB row holds.
+     - sizing test of loop gain at ss_hot, listed in ``signoff/pending``, and the ``ota_ugf`` row

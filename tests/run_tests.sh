@@ -3,21 +3,25 @@
 set -u
 cd "$(dirname "$0")/.."
 
+tests=${TESTS:-tests}
+pending=${PENDING:-signoff/pending}
+logs=${LOGS:-build/tests}
 passed=0
 failed=0
 listed=0
-mkdir -p build/tests
+mkdir -p "$logs"
+[ -f "$pending" ] || { echo "FAIL no list of open items at $pending"; echo "0 passed, 1 failed"; exit 1; }
 
-# Read the own test cases listed as misses in signoff/pending
-misses=build/tests/misses
-grep -E '^# miss \| ' signoff/pending | awk -F' \\| ' '{ print $2 " | " $3 }' > "$misses"
+# Read the own test cases listed as misses in the open items
+misses="$logs/misses"
+grep -E '^# miss \| ' "$pending" | awk -F' \\| ' '{ print $2 " | " $3 }' > "$misses"
 
 # Run each test script and count its cases
-for test in tests/test_*; do
+for test in "$tests"/test_*; do
     [ -x "$test" ] || continue
     name=$(basename "$test")
     echo "== $name"
-    log="build/tests/$name.log"
+    log="$logs/$name.log"
     "$test" 2>&1 | tee "$log"
     status=${PIPESTATUS[0]}
     cases_passed=$(grep -c '^PASS ' "$log")
@@ -44,11 +48,11 @@ for test in tests/test_*; do
             cases_failed=$((cases_failed + 1))
         fi
     done < <(grep '^PASS ' "$log")
-    if [ "$status" -ne 0 ] && [ "$cases_failed" -eq 0 ]; then
+    if [ "$status" -ne 0 ] && ! grep -q '^FAIL ' "$log"; then
         echo "FAIL $name exited with status $status and named no failed case"
         cases_failed=1
     fi
-    if [ "$cases_passed" -eq 0 ] && [ "$cases_failed" -eq 0 ]; then
+    if ! grep -q -E '^(PASS|FAIL) ' "$log"; then
         echo "FAIL $name reported no case"
         cases_failed=1
     fi

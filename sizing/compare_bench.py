@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+# Hand sizing against the ota bench
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import lna_sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Figure of the bench, figure of the sizing with its scale, and the allowed relative error
+COMPARED = {
+    "iota_ua": (lambda figures: figures["current"] * 1e6, 0.10),
+    "gm_ms": (lambda figures: figures["gm"] * 1e3, 0.15),
+    "ugf_mhz": (lambda figures: figures["unity_gain"] / 1e6, 0.25),
+    "vsd_m1": (lambda figures: figures["headroom"]["m1"], 0.25),
+    "vds_m4": (lambda figures: figures["headroom"]["m4"], 0.25),
+    "vsd_mp1": (lambda figures: figures["headroom"]["mp1"], 0.25),
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse(text):
+    """Figures printed as 'name = number'. A figure printed twice, or not as a number, is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {value}") from None
+        if name in found:
+            raise BenchError(f"figure {name} is printed twice")
+        found[name] = number
+    return found
+
+
+def compare(bench, sizing):
+    """One line per compared figure, and whether all agree."""
+    lines, agreed = [], True
+    for name, (pick, tolerance) in COMPARED.items():
+        if name not in bench:
+            lines.append(f"FAIL {name}: the bench printed no value")
+            agreed = False
+            continue
+        expected = pick(sizing)
+        error = abs(bench[name] - expected) / abs(expected)
+        passed = error <= tolerance
+        agreed &= passed
+        lines.append(f"{'PASS' if passed else 'FAIL'} {name}: bench {bench[name]:.4g}, sizing {expected:.4g}, "
+                     f"{error * 100:.1f}% against {tolerance * 100:.0f}%")
+    return lines, agreed
+
+
+def run_bench(netlist):
+    """Run the ota bench at tt on a netlist and return its log."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "ota.sp"
+        body = (ROOT / "benches" / "ota.sp").read_text().split("\n", 1)[1]
+        deck.write_text("* ota at tt\n"
+                        ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+                        f".temp 27\n.param vdd=1.2\n.include \"{Path(netlist).resolve()}\"\n{body}")
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600,
+                              env={**os.environ, "OMP_NUM_THREADS": "1"})
+    if done.returncode != 0 or re.search(r"(?mi)^error", done.stdout + done.stderr):
+        raise BenchError(f"ngspice failed on {netlist}")
+    return done.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare the hand sizing with the ota bench at tt.")
+    parser.add_argument("--netlist", default=str(ROOT / "cells" / "lna_ota.spice"))
+    parser.add_argument("--tables", default=str(ROOT / "sizing" / "tables"))
+    parser.add_argument("--log", help="a bench log to read in place of a new run")
+    arguments = parser.parse_args(argv)
+    try:
+        devices = lna_sizing.load_devices(arguments.tables)
+        design, _ = lna_sizing.choose(devices)
+        sizing = lna_sizing.evaluate(devices, design, "tt")
+        if arguments.log:
+            log = Path(arguments.log)
+            if not log.is_file():
+                raise BenchError(f"no bench log {log}")
+            text = log.read_text()
+        else:
+            print(f"run the ota bench on {arguments.netlist}")
+            text = run_bench(arguments.netlist)
+        lines, agreed = compare(parse(text), sizing)
+    except (BenchError, lna_sizing.TableError, lna_sizing.DesignError, subprocess.TimeoutExpired) as error:
+        print(f"FAIL comparison: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0 if agreed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

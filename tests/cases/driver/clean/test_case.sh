@@ -1,0 +1,4 @@
+#!/usr/bin/env bash
+# Passing case
+echo "PASS first"
+echo "PASS second"

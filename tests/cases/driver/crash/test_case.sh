@@ -1,0 +1,4 @@
+#!/usr/bin/env bash
+# Crashing case
+echo "PASS first"
+exit 3

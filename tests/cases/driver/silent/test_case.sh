@@ -1,0 +1,3 @@
+#!/usr/bin/env bash
+# Silent case
+exit 0

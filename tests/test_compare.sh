@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Sizing and bench comparison tests
+set -u
+cd "$(dirname "$0")/.."
+
+cases=tests/cases/compare
+status=0
+
+# Run one comparison and check its exit status
+expect() {
+    local name=$1 want=$2
+    shift 2
+    python3 sizing/compare_bench.py "$@" > "build/tests/compare_$name.txt" 2>&1
+    local got=$?
+    sed 's/^/    /' "build/tests/compare_$name.txt"
+    if { [ "$want" = pass ] && [ "$got" -eq 0 ]; } || { [ "$want" = fail ] && [ "$got" -ne 0 ]; }; then
+        echo "PASS $name"
+    else
+        echo "FAIL $name: expected the comparison to $want, exit $got"
+        status=1
+    fi
+}
+
+mkdir -p build/tests
+expect "schematic agrees with the sizing" pass
+expect "agreeing log" pass --log "$cases/agreeing.log"
+expect "doubled current" fail --log "$cases/current_doubled.log"
+expect "halved transconductance" fail --log "$cases/gm_halved.log"
+expect "negated headroom" fail --log "$cases/headroom_negated.log"
+expect "missing figure" fail --log "$cases/missing_figure.log"
+expect "garbled figure" fail --log "$cases/garbled.log"
+expect "figure printed twice" fail --log "$cases/printed_twice.log"
+expect "missing log" fail --log "$cases/no_such.log"
+exit $status
