@@ -45,7 +45,7 @@ set idd_all = "$&idd_ua"
 print out_v gn_v vrefp_v vcasp_v vcasn_v
 
 * open-loop gain and unity-gain frequency
-ac dec 20 100 10g
+ac dec 10 100 3g
 meas ac gain_db find vdb(out) at=1k
 meas ac ugf_hz when vdb(out)=0
 let ugf_mhz = ugf_hz/1e6

@@ -6,6 +6,24 @@ units internal
 snap internal
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+# Ring and row spacing
+set clear 0.3
+set tap 0.41
+set row_gap 1.0
+
+# Trunk channels, innermost track first. GP and GN share a track, since GP
+# spans only the input rows and GN only the NMOS input row.
+set channels {left {{GP GN} XP XR VREFP IBIAS} right {OUT XN VCASP VCASN}}
+set trunk_width 0.4
+set trunk_pitch 0.8
+
+# Gate and diffusion nets of each multi-finger device
+set devices {
+    m1 {GP VDD XP} mp1 {VREFP VDD XR} m2 {VCASP XP OUT} mc1 {VCASP XR VREFP}
+    m3 {VCASN XN OUT} m4 {GN VSS XN} mb {IBIAS VSS IBIAS} mr {IBIAS VSS VREFP}
+    ms {IBIAS VSS VCASP}
+}
+
 # Finger width of a sized device
 proc finger_width {device} {
     global size
@@ -83,23 +101,78 @@ proc shared_source {source parts} {
     return [join_blocks $blocks]
 }
 
-# Row description: nets routed to the left and right trunks, and supply
-# nets dropped onto the tap ring on the named side
-proc row {arguments left right rings} {
-    return [dict create args $arguments left $left right $right ring $rings]
+# Input row of M1 segments, given as finger counts from the left, with a
+# pair of MP1 fingers sharing their drain between each two segments
+proc input_pattern {segments} {
+    set blocks {}
+    foreach count $segments {
+        if {[llength $blocks]} {
+            lappend blocks [finger_block 2 VDD XR VREFP]
+        }
+        lappend blocks [finger_block $count VDD XP GP]
+    }
+    return [join_blocks $blocks]
 }
 
-# Measure a band, its rows side by side 1 um apart
+# M1 segments of an input row with pairs MP1 pairs, spread evenly. Odd rows
+# move the outer pairs halfway to the row ends, so that the MP1 fingers
+# cover the width of the array about as M1 does.
+proc input_segments {pairs ratio odd} {
+    set segments [list $ratio]
+    for {set index 1} {$index < $pairs} {incr index} {
+        lappend segments [expr {2 * $ratio}]
+    }
+    lappend segments $ratio
+    set shift [expr {$odd && $pairs > 1 ? 2 * ($ratio / 4) : 0}]
+    set inner [expr {$pairs - 1}]
+    lset segments 0 [expr {$ratio - $shift}]
+    lset segments end [expr {$ratio - $shift}]
+    if {$inner % 2} {
+        set middle [expr {$pairs / 2}]
+        lset segments $middle [expr {[lindex $segments $middle] + 2 * $shift}]
+    } elseif {$inner} {
+        foreach middle [list [expr {$pairs / 2}] [expr {$pairs / 2 + 1}]] {
+            lset segments $middle [expr {[lindex $segments $middle] + $shift}]
+        }
+    }
+    return $segments
+}
+
+# Cascode row with its MC1 fingers between two equal halves of M2
+proc cascode_pattern {references ratio} {
+    set half [expr {$ratio * $references / 2}]
+    return [join_blocks [list \
+        [finger_block $half XP OUT VCASP] \
+        [finger_block $references XR VREFP VCASP] \
+        [lreverse [finger_block $half XP OUT VCASP]]]]
+}
+
+# Row description, with supply nets dropped onto the tap ring on the named side
+proc row {arguments rings} {
+    return [dict create args $arguments ring $rings]
+}
+
+# Extent of a row drawn at the origin, kept since the floorplan search asks often
+proc row_extent {arguments} {
+    global row_extents
+    if {![info exists row_extents($arguments)]} {
+        set row_extents($arguments) [dict get [mos_row 0 0 {*}$arguments -dry 1] bbox]
+    }
+    return $row_extents($arguments)
+}
+
+# Measure a band, its rows side by side
 proc measure {band} {
+    global row_gap
     set placed {}
     set bx1 {}
     foreach item $band {
-        lassign [dict get [mos_row 0 0 {*}[dict get $item args] -dry 1] bbox] rx1 ry1 rx2 ry2
+        lassign [row_extent [dict get $item args]] rx1 ry1 rx2 ry2
         if {$bx1 eq {}} {
             lassign [list $rx1 $ry1 $rx2 $ry2] bx1 by1 bx2 by2
             set dx 0
         } else {
-            set dx [expr {$bx2 + 1.0 - $rx1}]
+            set dx [expr {$bx2 + $row_gap - $rx1}]
             set bx2 [expr {$rx2 + $dx}]
             set by1 [expr {min($by1, $ry1)}]
             set by2 [expr {max($by2, $ry2)}]
@@ -109,35 +182,138 @@ proc measure {band} {
     return [list $placed [list $bx1 $by1 $bx2 $by2]]
 }
 
-# Width of the widest band
+# Width of a band or of the widest of several
+proc band_width {band} {
+    lassign [lindex [measure $band] 1] bx1 by1 bx2 by2
+    return [expr {$bx2 - $bx1}]
+}
+
 proc widest {bands} {
     set width 0
     foreach band $bands {
-        lassign [lindex [measure $band] 1] bx1 by1 bx2 by2
-        set width [expr {max($width, $bx2 - $bx1)}]
+        set width [expr {max($width, [band_width $band])}]
     }
     return $width
 }
 
-# Draw a stack of bands inside shared tap rings, from y up
-proc draw_bands {bands y inner type} {
-    global clear tap ring_strips
+# Stack bands from the bottom up inside shared tap rings, starting on the
+# ring strip whose top is at y. Gives the top of the last strip, the drawn
+# rows and the ring strips.
+proc stack_bands {bands y inner type {dry 0}} {
+    global clear tap
     set drawn {}
-    foreach band [lreverse $bands] {
+    set strips {}
+    foreach band $bands {
         lassign [measure $band] placed box
         lassign $box bx1 by1 bx2 by2
         set shift [expr {-($bx1 + $bx2) / 2.0}]
         set y0 [expr {$y + $clear - $by1}]
         set top [expr {$y + $by2 - $by1 + 2 * $clear}]
-        guard_ring -$inner $y $inner $top -type $type -well [expr {$type eq "n"}]
-        lappend ring_strips [list $type [expr {$y - $tap}] $y]
-        foreach item $placed {
-            lappend drawn [list $item [mos_row [expr {$shift + [dict get $item dx]}] $y0 {*}[dict get $item args]] $inner]
+        lappend strips [list [expr {$y - $tap}] $y]
+        if {!$dry} {
+            guard_ring -$inner $y $inner $top -type $type -well [expr {$type eq "n"}]
+            foreach item $placed {
+                set x [expr {$shift + [dict get $item dx]}]
+                lappend drawn [list $item [mos_row $x $y0 {*}[dict get $item args]] $inner]
+            }
         }
         set y [expr {$top + $tap}]
     }
-    lappend ring_strips [list $type [expr {$y - $tap}] $y]
-    return [list $y $drawn]
+    lappend strips [list [expr {$y - $tap}] $y]
+    return [list $y $drawn $strips]
+}
+
+# Half width of the device block, the PMOS and deep n-well rings lining up
+# at the outer n-well edge
+proc block_half {pmos nmos} {
+    global clear tap
+    set pmos_need [expr {[widest $pmos] + 2 * ($clear + $tap + 0.18)}]
+    set nmos_need [expr {[widest $nmos] + 2 * ($clear + $tap + 0.3 + 1.43)}]
+    return [expr {ceil(max($pmos_need, $nmos_need) * 100) / 200.0}]
+}
+
+# Cell width and height of a floorplan, as drawn below
+proc cell_size {pmos nmos} {
+    global clear tap channels trunk_pitch
+    set half [block_half $pmos $nmos]
+    set hole_x [expr {$half - 1.43}]
+    set nmos_top [lindex [stack_bands $nmos [expr {1.43 + $clear + $tap}] [expr {$hole_x - $clear - $tap}] p 1] 0]
+    set pmos_y [expr {$nmos_top + $clear + 1.43 - 0.18}]
+    set pmos_top [lindex [stack_bands $pmos $pmos_y [expr {$half - 0.59}] n 1] 0]
+    set tracks [expr {[llength [dict get $channels left]] + [llength [dict get $channels right]]}]
+    set width [expr {2 * $half + 0.5 + $tracks * $trunk_pitch - $trunk_pitch + 2.0}]
+    set height [expr {$pmos_top + 0.18 + 0.5 + 0.6 + 1.1}]
+    return [list $width $height]
+}
+
+# Floorplan with references MP1 fingers in each input row and the MC1
+# fingers spread over cascode_rows rows. Bands run from the bottom up.
+proc floorplan {references cascode_rows} {
+    global size
+
+    # NMOS bands, the mirror with MR split about MB and MS. Each row routes
+    # away from its neighbour, except that the M4 XN bus runs on the M3 XN
+    # track and the mirror's VCASP bus passes above the MNA buses.
+    set pairs [expr {$size(mr,nf) / 2}]
+    set outer_pairs [expr {$pairs / 2}]
+    set mirror [shared_source VSS [list \
+        [list [expr {2 * $outer_pairs + $size(mr,nf) % 2}] VREFP IBIAS] \
+        [list $size(mb,nf) IBIAS IBIAS] \
+        [list [expr {2 * ($pairs - 2 * $outer_pairs)}] VREFP IBIAS] \
+        [list $size(ms,nf) VCASP IBIAS] \
+        [list [expr {2 * $outer_pairs}] VREFP IBIAS]]]
+    set nmos [list \
+        [list \
+            [row [list -type n -w [finger_width mb] -l $size(mb,l) -pattern $mirror \
+                -over {VSS IBIAS VREFP VCASP}] {VSS left}] \
+            [row [list -type n -w $size(mna,w) -l $size(mna,l) \
+                -pattern [stack_block $size(mna,stack) VCASN VSS VCASN] -above {VCASN VSS}] {VSS right}]] \
+        [list \
+            [row [list -type n -w [finger_width m4] -l $size(m4,l) \
+                -pattern [finger_block $size(m4,nf) VSS XN GN] -over {XN VSS}] {VSS left}] \
+            [row [list -type n -w [finger_width m3] -l $size(m3,l) \
+                -pattern [finger_block $size(m3,nf) XN OUT VCASN] -over {XN OUT} -partial {OUT}] {}]]]
+
+    # Input rows, alternating so that the MP1 fingers of neighbouring rows
+    # do not line up. The drains are contacted over part of each finger, as
+    # in the cascode rows and M3, since their coupling to the gates beside
+    # them loads XP and OUT. M1 and MP1 drains are contacted alike.
+    set ratio [expr {$size(m1,nf) / $size(mp1,nf)}]
+    set input {}
+    for {set index 0} {$index < $size(mp1,nf) / $references} {incr index} {
+        set pattern [input_pattern [input_segments [expr {$references / 2}] $ratio [expr {$index % 2}]]]
+        lappend input [list [row [list -type p -w [finger_width m1] -l $size(m1,l) -pattern $pattern \
+            -gateside {GP bottom VREFP top} -over {VDD XP XR} -partial {XP XR}] {VDD left VDD right}]]
+    }
+
+    # Cascode rows, each at the mirror ratio
+    set ratio [expr {$size(m2,nf) / $size(mc1,nf)}]
+    set cascode {}
+    foreach references [spread $size(mc1,nf) $cascode_rows] {
+        lappend cascode [list [row [list -type p -w [finger_width m2] -l $size(m2,l) \
+            -pattern [cascode_pattern $references $ratio] -over {XP XR VREFP OUT} -partial {XP XR VREFP OUT}] {}]]
+    }
+
+    # Bias stacks right of the narrowest cascode row where they fit, else on
+    # their own. The cascode OUT bus keeps the top track to pass above theirs.
+    set stacks [row [list -type p -w $size(mpa,w) -l $size(mpa,l) -pattern [join_blocks [list \
+        [stack_block $size(mpa,stack) VCASP VDD VCASP] \
+        [stack_block $size(mpb,stack) VDD VCASN VCASP]]] -above {VCASP VDD VCASN}] {VDD right}]
+    set budget [expr {max([widest [concat $input $cascode]], [widest $nmos] - 3.1)}]
+    set last [expr {[llength $cascode] - 1}]
+    set shared [concat [lindex $cascode $last] [list $stacks]]
+    if {[band_width $shared] <= $budget} {
+        lset cascode $last $shared
+    } else {
+        lappend cascode [list $stacks]
+    }
+    return [dict create pmos [concat $cascode $input] nmos $nmos input [llength $input]]
+}
+
+# Side of a net's trunk
+proc trunk_side {net} {
+    global trunks
+    return [expr {[lindex [dict get $trunks $net] 0] < 0 ? "left" : "right"}]
 }
 
 # Carry metal2 from x to the far edge of a net's trunk
@@ -160,7 +336,7 @@ proc draw_bank {net inner y1 y2 limit strips} {
     set w $size(decap,w)
     set l $size(decap,l)
     set units $size(decap,units)
-    set columns [expr {max(1, int((2 * $inner - 0.6 + 1.0) / ($w + 1.0)))}]
+    set columns [expr {max(1, min($units, int((2 * $inner - 0.6 + 1.0) / ($w + 1.0))))}]
     set rows [expr {($units + $columns - 1) / $columns}]
     set bank_w [expr {$columns * $w + ($columns - 1) * 1.0}]
     set bank_h [expr {$rows * $l + ($rows - 1) * 1.0}]
@@ -170,7 +346,8 @@ proc draw_bank {net inner y1 y2 limit strips} {
     if {$bank_h > $y2 - $y1 - 0.6} {
         error "$units decoupling units of $w x $l um do not fit over the block"
     }
-    # Centre the bank on the strip nearest the middle of the well
+
+    # Centre the bank on the strip nearest the middle of the span
     set middle [expr {($y1 + $y2) / 2.0}]
     set centre {}
     foreach strip $strips {
@@ -225,8 +402,25 @@ proc draw_bank {net inner y1 y2 limit strips} {
     lassign [dict get $trunks $net] tx1 tx2
     set yc [expr {($sy1 + $sy2) / 2.0}]
     via_stack [expr {$tx1 - 0.1}] [expr {$yc - 0.3}] [expr {$tx2 + 0.1}] [expr {$yc + 0.3}] metal1 metal4
-    paint_rect metal4 [expr {$tx1 - 0.1}] [expr {$yc - 0.3}] [expr {$cx1 + 1.0}] [expr {$yc + 0.3}]
+    if {$tx2 < $cx1} {
+        paint_rect metal4 [expr {$tx1 - 0.1}] [expr {$yc - 0.3}] [expr {$cx1 + 1.0}] [expr {$yc + 0.3}]
+    } else {
+        paint_rect metal4 [expr {$cx2 - 1.0}] [expr {$yc - 0.3}] [expr {$tx2 + 0.1}] [expr {$yc + 0.3}]
+    }
     return [list [expr {$yc - 0.3}] [expr {$yc + 0.3}] [expr {$cy2 + 0.14}]]
+}
+
+# Centroid of a list of points
+proc centroid {points} {
+    set sx 0.0
+    set sy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set count [llength $points]
+    return [list [expr {$sx / $count}] [expr {$sy / $count}]]
 }
 
 # Exit with a failing status on any error, which Magic would otherwise
@@ -251,107 +445,103 @@ if {[catch {
             }
         }
     }
-    if {$size(m1,nf) != 20 * $size(mp1,nf)} {
-        puts "lna_ota: note, M1 to MP1 is $size(m1,nf):$size(mp1,nf) fingers"
-    }
-
-    # NMOS bands, the mirror with MR split about MB and MS
-    set pairs [expr {$size(mr,nf) / 2}]
-    set outer_pairs [expr {$pairs / 2}]
-    set mirror [shared_source VSS [list \
-        [list [expr {2 * $outer_pairs + $size(mr,nf) % 2}] VREFP IBIAS] \
-        [list $size(mb,nf) IBIAS IBIAS] \
-        [list [expr {2 * ($pairs - 2 * $outer_pairs)}] VREFP IBIAS] \
-        [list $size(ms,nf) VCASP IBIAS] \
-        [list [expr {2 * $outer_pairs}] VREFP IBIAS]]]
-    set nmos_bands [list \
-        [list [row [list -type n -w [finger_width m3] -l $size(m3,l) \
-            -pattern [finger_block $size(m3,nf) XN OUT VCASN] -over {XN OUT}] {VCASN} {XN OUT} {}]] \
-        [list \
-            [row [list -type n -w $size(mna,w) -l $size(mna,l) \
-                -pattern [stack_block $size(mna,stack) VCASN VSS VCASN] -above {VCASN VSS}] {VCASN} {} {VSS left}] \
-            [row [list -type n -w [finger_width m4] -l $size(m4,l) \
-                -pattern [finger_block $size(m4,nf) VSS XN GN] -over {VSS XN}] {} {GN XN} {VSS right}]] \
-        [list [row [list -type n -w [finger_width mb] -l $size(mb,l) \
-            -pattern $mirror -above {VSS IBIAS VREFP VCASP}] {IBIAS VREFP VCASP} {} {VSS left VSS right}]]]
-
-    # Input pair rows, MP1 in the middle of each. Both halves of M1 get an even
-    # count where they can, so that every dummy sits on VDD.
-    set input_rows [expr {max(1, round($size(m1,nf) / 40.0))}]
-    set input {}
-    foreach count [spread $size(m1,nf) $input_rows] reference [spread $size(mp1,nf) $input_rows] {
-        set left [expr {2 * ($count / 4)}]
-        set pattern [shared_source VDD [list [list $left XP GP] [list $reference XR VREFP] [list [expr {$count - $left}] XP GP]]]
-        lappend input [list [row [list -type p -w [finger_width m1] -l $size(m1,l) -pattern $pattern \
-            -gateside {GP bottom VREFP top} -over {VDD XP XR}] {GP VREFP XP XR} {} {VDD left VDD right}]]
-    }
-
-    # Cascode rows, as few as fit the width the other bands need; the NMOS
-    # bands sit inside 3.1 um more of rings than the PMOS ones. Even halves of
-    # M2 keep OUT off the island ends, where a dummy would load it.
-    set budget [expr {max([widest $input], [widest $nmos_bands] - 3.1)}]
-    for {set cascode_rows 1} {$cascode_rows <= $size(m2,nf)} {incr cascode_rows} {
-        set cascode {}
-        foreach count [spread $size(m2,nf) $cascode_rows] reference [spread $size(mc1,nf) $cascode_rows] {
-            set left [expr {2 * ($count / 4)}]
-            set pattern [join_blocks [list \
-                [finger_block $left XP OUT VCASP] \
-                [finger_block $reference XR VREFP VCASP] \
-                [lreverse [finger_block [expr {$count - $left}] XP OUT VCASP]]]]
-            lappend cascode [list [row [list -type p -w [finger_width m2] -l $size(m2,l) -pattern $pattern \
-                -over {XP XR VREFP OUT}] {VCASP XP XR VREFP} {OUT} {}]]
-        }
-        if {[widest $cascode] <= $budget} {
-            break
+    foreach {main reference} {m1 mp1 m2 mc1} {
+        if {$size($main,nf) % $size($reference,nf)} {
+            error "$main has no whole number of fingers for each finger of $reference"
         }
     }
+    if {$size(mp1,nf) % 2} {
+        error "MP1 needs an even finger count, since its fingers share drains in pairs"
+    }
 
-    # PMOS bands from the top, the bias stacks first
-    set stacks [join_blocks [list \
-        [stack_block $size(mpa,stack) VCASP VDD VCASP] \
-        [stack_block $size(mpb,stack) VDD VCASN VCASP]]]
-    set pmos_bands [list [list [row [list -type p -w $size(mpa,w) -l $size(mpa,l) -pattern $stacks \
-        -above {VCASP VDD VCASN}] {VCASP VCASN} {} {VDD left VDD right}]]]
-    lappend pmos_bands {*}$input {*}$cascode
-    puts "lna_ota: [llength $input] input rows, [llength $cascode] cascode rows"
-
-    # Block width, PMOS and deep n-well rings lining up at the outer n-well edge
-    set clear 0.3
-    set tap 0.41
-    set pmos_need [expr {[widest $pmos_bands] + 2 * ($clear + $tap + 0.18)}]
-    set nmos_need [expr {[widest $nmos_bands] + 2 * ($clear + $tap + 0.3 + 1.43)}]
-    set half [expr {ceil(max($pmos_need, $nmos_need) * 100) / 200.0}]
+    # Pick the floorplan with the smallest enclosing square, then the smallest area
+    set best {}
+    for {set references 2} {$references <= $size(mp1,nf)} {incr references 2} {
+        if {$size(mp1,nf) % $references} {
+            continue
+        }
+        for {set cascode_rows 1} {$cascode_rows <= $size(mc1,nf)} {incr cascode_rows} {
+            set plan [floorplan $references $cascode_rows]
+            lassign [cell_size [dict get $plan pmos] [dict get $plan nmos]] width height
+            set side [expr {max($width, $height)}]
+            set area [expr {$width * $height}]
+            if {$best eq {} || $side < $best_side - 0.01 || ($side < $best_side + 0.01 && $area < $best_area)} {
+                lassign [list $side $area] best_side best_area
+                set best [list $plan $references $cascode_rows]
+            }
+        }
+    }
+    lassign $best plan references cascode_rows
+    set pmos_bands [dict get $plan pmos]
+    set nmos_bands [dict get $plan nmos]
+    set input_rows [dict get $plan input]
+    puts "lna_ota: $input_rows input rows of $references MP1 fingers, $cascode_rows cascode rows, [llength $pmos_bands] PMOS and [llength $nmos_bands] NMOS bands"
 
     # NMOS bands in the deep n-well
-    set ring_strips {}
+    set half [block_half $pmos_bands $nmos_bands]
     puts "lna_ota: drawing the NMOS devices"
     set hole_x [expr {$half - 1.43}]
     set nmos_inner [expr {$hole_x - $clear - $tap}]
-    lassign [draw_bands $nmos_bands [expr {1.43 + $clear + $tap}] $nmos_inner p] nmos_top nmos_rows
+    lassign [stack_bands $nmos_bands [expr {1.43 + $clear + $tap}] $nmos_inner p] nmos_top nmos_rows nmos_strips
     set hole_top [expr {$nmos_top + $clear}]
     set well [deep_nwell -$hole_x 1.43 $hole_x $hole_top -tapedge 0.18]
 
     # PMOS bands above, their lowest ring sharing the deep n-well tap
     puts "lna_ota: drawing the PMOS devices"
     set pmos_inner [expr {$half - 0.59}]
-    lassign [draw_bands $pmos_bands [lindex [dict get $well tap] 3] $pmos_inner n] pmos_top pmos_rows
+    lassign [stack_bands $pmos_bands [lindex [dict get $well tap] 3] $pmos_inner n] pmos_top pmos_rows pmos_strips
     set block_top [expr {$pmos_top + 0.18}]
 
-    # Trunks in the side channels, innermost first
-    set trunk_width 0.4
+    # Count the fingers of each device
+    set found {}
+    foreach entry [concat $nmos_rows $pmos_rows] {
+        set drawn [lindex $entry 1]
+        lassign [dict get $drawn diff] dx1 dy1 dx2 dy2
+        foreach finger [dict get $drawn fingers] {
+            lassign $finger gate left right x
+            dict lappend found [concat $gate [lsort [list $left $right]]] [list $x [expr {($dy1 + $dy2) / 2.0}]]
+        }
+    }
+    set fingers {}
+    dict for {device nets} $devices {
+        set key [concat [lindex $nets 0] [lsort [lrange $nets 1 2]]]
+        set points [expr {[dict exists $found $key] ? [dict get $found $key] : {}}]
+        if {[llength $points] != $size($device,nf)} {
+            error "[string toupper $device] has [llength $points] fingers drawn instead of $size($device,nf)"
+        }
+        dict set fingers $device $points
+    }
+
+    # Compare the centroids of the mirrored pairs
+    foreach {main reference} {m1 mp1 m2 mc1} {
+        lassign [centroid [dict get $fingers $main]] mx my
+        lassign [centroid [dict get $fingers $reference]] rx ry
+        puts [format "lna_ota: %s centroid %.3f, %.3f and %s centroid %.3f, %.3f um" \
+            [string toupper $main] [expr {round($mx * 1000) / 1000.0}] [expr {round($my * 1000) / 1000.0}] \
+            [string toupper $reference] [expr {round($rx * 1000) / 1000.0}] [expr {round($ry * 1000) / 1000.0}]]
+        if {abs($mx - $rx) > 0.005 || abs($my - $ry) > 0.005} {
+            error "[string toupper $main] and [string toupper $reference] do not share a centroid"
+        }
+    }
+
+    # Trunks in the side channels
     set trunks {}
     set x [expr {-$half - 0.25}]
-    foreach net {GP XP XR VREFP IBIAS VCASP VCASN} {
-        dict set trunks $net [list [expr {$x - $trunk_width}] $x]
-        set x [expr {$x - 2 * $trunk_width}]
+    foreach track [dict get $channels left] {
+        foreach net $track {
+            dict set trunks $net [list [expr {$x - $trunk_width}] $x]
+        }
+        set x [expr {$x - $trunk_pitch}]
     }
-    set left_edge [expr {$x + $trunk_width}]
+    set left_edge [expr {$x + $trunk_pitch - $trunk_width}]
     set x [expr {$half + 0.25}]
-    foreach net {OUT XN GN} {
-        dict set trunks $net [list $x [expr {$x + $trunk_width}]]
-        set x [expr {$x + 2 * $trunk_width}]
+    foreach track [dict get $channels right] {
+        foreach net $track {
+            dict set trunks $net [list $x [expr {$x + $trunk_width}]]
+        }
+        set x [expr {$x + $trunk_pitch}]
     }
-    set right_edge [expr {$x - $trunk_width}]
+    set right_edge [expr {$x - $trunk_pitch + $trunk_width}]
 
     # Route the rows to the trunks and to their tap rings
     set arrivals {}
@@ -360,10 +550,10 @@ if {[catch {
         lassign $entry item drawn ring_x
         dict for {net rect} [dict get $drawn bus] {
             lassign $rect bx1 by1 bx2 by2
-            if {$net in [dict get $item left]} {
-                arrive $net $bx1 $by1 $by2
-            } elseif {$net in [dict get $item right]} {
-                arrive $net $bx2 $by1 $by2
+            set routed 0
+            if {[dict exists $trunks $net]} {
+                arrive $net [expr {[trunk_side $net] eq "left" ? $bx1 : $bx2}] $by1 $by2
+                set routed 1
             }
             foreach {ring_net end} [dict get $item ring] {
                 if {$ring_net ne $net} {
@@ -376,13 +566,17 @@ if {[catch {
                     paint_rect metal2 $bx2 $by1 [expr {$ring_x + $tap}] $by2
                     paint_rect via1 [expr {$ring_x + 0.075}] $by1 [expr {$ring_x + $tap - 0.075}] $by2
                 }
+                set routed 1
+            }
+            if {!$routed} {
+                error "the $net bus of a row has no trunk or ring to go to"
             }
         }
         dict for {net straps} [dict get $drawn gate] {
             foreach strap $straps {
                 lassign $strap sx1 sy1 sx2 sy2
                 set cy [expr {($sy1 + $sy2) / 2.0}]
-                if {$net in [dict get $item left]} {
+                if {[trunk_side $net] eq "left"} {
                     paint_rect via1 [expr {$sx1 + 0.03}] [expr {$cy - 0.13}] [expr {$sx1 + 0.29}] [expr {$cy + 0.13}]
                     arrive $net [expr {$sx1 + 0.32}] [expr {$cy - 0.13}] [expr {$cy + 0.13}]
                 } else {
@@ -390,18 +584,6 @@ if {[catch {
                     arrive $net [expr {$sx2 - 0.32}] [expr {$cy - 0.13}] [expr {$cy + 0.13}]
                 }
             }
-        }
-    }
-
-    # Sort the ring strips between bands, free of metal2 in the channels
-    set pmos_strips {}
-    set nmos_strips {}
-    foreach strip $ring_strips {
-        lassign $strip type y1 y2
-        if {$type eq "n"} {
-            lappend pmos_strips [list $y1 $y2]
-        } else {
-            lappend nmos_strips [list $y1 $y2]
         }
     }
 
@@ -413,30 +595,30 @@ if {[catch {
     set outer_y2 [expr {$block_top + 0.5}]
     guard_ring [expr {$outer_x1 + $outer_w}] $outer_y1 [expr {$outer_x2 - $outer_w}] $outer_y2 -type p -width $outer_w
 
-    # Tie the deep n-well p-rings to the outer ring on the right
+    # Tie the deep n-well p-rings to the outer ring on the left, away from
+    # the decoupling stacks on the right trunks
     foreach strip [lrange $nmos_strips 1 end-1] {
         lassign $strip y1 y2
-        paint_rect metal2 $nmos_inner $y1 $outer_x2 $y2
-        paint_rect via1 [expr {$outer_x2 - 0.43}] [expr {$y1 + 0.075}] [expr {$outer_x2 - 0.17}] [expr {$y2 - 0.075}]
-        paint_rect via1 [expr {$nmos_inner + 0.075}] [expr {$y1 + 0.075}] [expr {$nmos_inner + $tap - 0.075}] [expr {$y2 - 0.075}]
+        paint_rect metal2 $outer_x1 $y1 [expr {-$nmos_inner}] $y2
+        paint_rect via1 [expr {$outer_x1 + 0.17}] [expr {$y1 + 0.075}] [expr {$outer_x1 + 0.43}] [expr {$y2 - 0.075}]
+        paint_rect via1 [expr {-$nmos_inner - $tap + 0.075}] [expr {$y1 + 0.075}] [expr {-$nmos_inner - 0.075}] [expr {$y2 - 0.075}]
     }
 
-    # Decoupling banks over the wells, the VCASN one reaching up over the
-    # PMOS rows when the deep n-well is too short for it
+    # Decoupling banks, the VCASP one over the input rows and clear of the
+    # cascode rows, whose OUT buses it would load
     puts "lna_ota: drawing the decoupling capacitors"
-    set pmos_region_y1 [lindex [lindex $pmos_strips 0] 1]
-    set pmos_region_y2 [lindex [lindex $pmos_strips end] 0]
-    set nmos_region_y1 [lindex [lindex $nmos_strips 0] 1]
-    set nmos_region_y2 [lindex [lindex $nmos_strips end] 0]
+    set input_strips [lrange $pmos_strips end-$input_rows end]
     set stack_spans {}
-    lassign [draw_bank VCASN $nmos_inner $nmos_region_y1 $nmos_region_y2 $pmos_region_y2 $nmos_strips] low high plate_top
+    lassign [draw_bank VCASN $nmos_inner [lindex $nmos_strips 0 1] [lindex $nmos_strips end 0] \
+        [lindex $pmos_strips end 0] $nmos_strips] low high
     dict set stack_spans VCASN [list $low $high]
-    set floor [expr {max($pmos_region_y1, $plate_top + 1.5)}]
-    lassign [draw_bank VCASP $pmos_inner $floor $pmos_region_y2 $pmos_region_y2 $pmos_strips] low high
+    lassign [draw_bank VCASP $pmos_inner [lindex $input_strips 0 1] [lindex $input_strips end 0] \
+        [lindex $input_strips end 0] $input_strips] low high
     dict set stack_spans VCASP [list $low $high]
 
     # Draw the trunks with a via at every arrival
     set labels {}
+    set extents {}
     dict for {net trunk} $trunks {
         lassign $trunk tx1 tx2
         set spans [dict get $arrivals $net]
@@ -450,6 +632,13 @@ if {[catch {
             set low [expr {min($low, $y1)}]
             set high [expr {max($high, $y2)}]
         }
+        foreach {other range} $extents {
+            lassign $range otx1 olow ohigh
+            if {$otx1 == $tx1 && $low - 0.1 < $ohigh + 0.24 && $olow - 0.1 < $high + 0.24} {
+                error "the $net and $other trunks overlap on one track"
+            }
+        }
+        lappend extents $net [list $tx1 $low $high]
         paint_rect metal1 $tx1 [expr {$low - 0.1}] $tx2 [expr {$high + 0.1}]
         foreach span [dict get $arrivals $net] {
             lassign $span y1 y2
@@ -476,7 +665,9 @@ if {[catch {
     select top cell
     lassign [box values] bx1 by1 bx2 by2
     set unit [cif scale out]
-    puts "lna_ota: cell is [format %.2f [expr {($bx2 - $bx1) * $unit}]] x [format %.2f [expr {($by2 - $by1) * $unit}]] um"
+    set width [expr {($bx2 - $bx1) * $unit}]
+    set height [expr {($by2 - $by1) * $unit}]
+    puts [format "lna_ota: cell is %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
     gds write [file join $output lna_ota.gds]
     save [file join $output lna_ota]
     puts "lna_ota: wrote [file join build layout lna_ota.gds] and lna_ota.mag"

@@ -4,11 +4,14 @@
 # breaks the diffusion into islands and a "-" strip is left bare, which makes
 # a series stack. The dummies at each island end are tied to the strip beside
 # them. A strip under an -over bus gets metal1 only at its via, which keeps
-# drain to source coupling low.
+# drain to source coupling low. Inner strips of a -partial net are contacted
+# only over -span um about their bus, which cuts their coupling to the gates
+# beside them at the cost of some diffusion resistance. Each returned finger
+# gives its gate net, the strip nets on either side and its centre x.
 proc mos_row {x y args} {
     set opt [dict merge {
         -type n -w 1.0 -l 0.5 -pattern {} -gateside {} -dummyside top
-        -over {} -above {} -below {} -bus 0.5 -dry 0
+        -over {} -above {} -below {} -bus 0.5 -partial {} -span 1.5 -dry 0
     } $args]
     set type [dict get $opt -type]
     set w [dict get $opt -w]
@@ -25,6 +28,15 @@ proc mos_row {x y args} {
     }
     if {$w < 0.42 || $l < 0.15} {
         error "mos_row: finger $w x $l is below the LVT minimum"
+    }
+    set span [dict get $opt -span]
+    foreach net [dict get $opt -partial] {
+        if {$net ni [dict get $opt -over]} {
+            error "mos_row: partly contacted net $net has no bus over the row"
+        }
+        if {$span < $bus_height + 0.16} {
+            error "mos_row: a $span um contact span does not reach past the $bus_height um bus"
+        }
     }
 
     # Rule-derived dimensions
@@ -67,6 +79,7 @@ proc mos_row {x y args} {
     # Lay out strips and gates along x
     set strips {}
     set gates {}
+    set fingers {}
     set spans {}
     set cx $x
     foreach island $islands {
@@ -85,6 +98,8 @@ proc mos_row {x y args} {
                 set cx [expr {$cx + $strip}]
             } else {
                 lappend gates [list $token $cx [expr {$cx + $l}] 0]
+                lappend fingers [list $token [lindex $island [expr {$index - 1}]] \
+                    [lindex $island [expr {$index + 1}]] [expr {$cx + $l / 2.0}]]
                 set cx [expr {$cx + $l}]
             }
             incr index
@@ -168,9 +183,14 @@ proc mos_row {x y args} {
         }
         set cx1 [expr {$xc - $cut / 2.0}]
         set cx2 [expr {$xc + $cut / 2.0}]
-        lappend shapes [list $contact_type $cx1 [expr {$y + 0.08}] $cx2 [expr {$y_top - 0.08}]]
         set li_low $y
         set li_high $y_top
+        if {$kind eq "inner" && $net in [dict get $opt -partial] && $span < $w} {
+            lassign [dict get $buses $net] bx1 by1 bx2 by2
+            set li_low [expr {max($y, min(($by1 + $by2 - $span) / 2.0, $y_top - $span))}]
+            set li_high [expr {$li_low + $span}]
+        }
+        lappend shapes [list $contact_type $cx1 [expr {$li_low + 0.08}] $cx2 [expr {$li_high - 0.08}]]
         if {$kind in {left right}} {
             if {$dummy_side eq "top"} {
                 set li_high [expr {$y_top + $pc_high}]
@@ -322,5 +342,6 @@ proc mos_row {x y args} {
         islands $spans \
         bus $bus_rects \
         gate $straps \
+        fingers $fingers \
         pitch [expr {$l + $strip}]]
 }

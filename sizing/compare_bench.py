@@ -66,6 +66,8 @@ def compare(bench, sizing):
 
 def run_bench(netlist):
     """Run the ota bench at tt on a netlist and return its log."""
+    if not Path(netlist).is_file():
+        raise BenchError(f"no netlist {netlist}")
     if not os.environ.get("PDK_ROOT"):
         raise BenchError("PDK_ROOT is not set")
     with tempfile.TemporaryDirectory() as folder:
@@ -83,7 +85,7 @@ def run_bench(netlist):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the hand sizing with the ota bench at tt.")
-    parser.add_argument("--netlist", default=str(ROOT / "cells" / "lna_ota.spice"))
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "lna_ota.spice"))
     parser.add_argument("--tables", default=str(ROOT / "sizing" / "tables"))
     parser.add_argument("--log", help="a bench log to read in place of a new run")
     arguments = parser.parse_args(argv)

@@ -65,8 +65,9 @@ COPY_CALIBRATION = 0.935
 # 1008 um of M1 in the first layout
 GATE_COUPLING_PER_UM = 0.07e-15
 
-# Output capacitance per um of cascode width, fitted to the unity-gain frequency of the ota bench on the schematic
-DRAIN_PER_UM = 0.95e-15
+# Output capacitance per um of cascode width, fitted to the unity-gain frequency of the ota bench on the
+# extracted layout at tt, since the schematic carries no junction or wiring capacitance
+DRAIN_PER_UM = 1.56e-15
 
 # Finger widths in um, equal to the tables' test devices because the kit's models pick their bin from the
 # total width of one instance

@@ -10,9 +10,10 @@ status=0
 expect() {
     local name=$1 want=$2
     shift 2
-    python3 sizing/compare_bench.py "$@" > "build/tests/compare_$name.txt" 2>&1
+    local log="build/tests/compare_${name// /_}.txt"
+    python3 sizing/compare_bench.py "$@" > "$log" 2>&1
     local got=$?
-    sed 's/^/    /' "build/tests/compare_$name.txt"
+    sed 's/^/    /' "$log"
     if { [ "$want" = pass ] && [ "$got" -eq 0 ]; } || { [ "$want" = fail ] && [ "$got" -ne 0 ]; }; then
         echo "PASS $name"
     else
@@ -21,8 +22,17 @@ expect() {
     fi
 }
 
+# Extract the layout that make built
 mkdir -p build/tests
-expect "schematic agrees with the sizing" pass
+if signoff extract signoff/lna.toml lna_ota > build/tests/compare_extract.txt 2>&1; then
+    echo "PASS layout extracted for the comparison"
+else
+    sed 's/^/    /' build/tests/compare_extract.txt
+    echo "FAIL layout extracted for the comparison"
+    status=1
+fi
+
+expect "extracted layout agrees with the sizing" pass
 expect "agreeing log" pass --log "$cases/agreeing.log"
 expect "doubled current" fail --log "$cases/current_doubled.log"
 expect "halved transconductance" fail --log "$cases/gm_halved.log"
@@ -31,4 +41,5 @@ expect "missing figure" fail --log "$cases/missing_figure.log"
 expect "garbled figure" fail --log "$cases/garbled.log"
 expect "figure printed twice" fail --log "$cases/printed_twice.log"
 expect "missing log" fail --log "$cases/no_such.log"
+expect "missing netlist" fail --netlist "$cases/no_such.spice"
 exit $status

@@ -32,3 +32,19 @@ You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Pytho
 | `make tables` | reruns the gm/ID sweeps into `sizing/tables/` |
 
 `.ci/run` installs the Python packages numpy, scipy and spicelib at pinned versions and runs `make test` with one ngspice thread per run.
+
+## Sizing
+
+`sizing/lna_sizing.py` sizes the core from the gm/ID tables in `sizing/tables/`, which `sizing/gmid_sweep.sp` writes for one-finger devices of 5 um and of 0.42 um. Every multi-finger device is drawn with 5 um fingers and written in the schematic as one finger with `m` set to the count. Note that this kit's models pick their bin from the width of one instance, so a device written with `nf` above 1 is modelled as one wide finger and can be off by a factor of several for narrow fingers.
+
+The sizing holds these limits and fails its tests when a sized design misses one:
+
+| limit | where |
+|---|---|
+| gm/ID of M1 and M4 at least 20 | tt |
+| source-drain voltage of M1, M2, M3 and M4 at least 0.15 V | every corner and crossing |
+| source-drain voltage of MP1 at least 0.15 V | tt, ss_hot and ff_cold, reported at the crossings |
+| channel supply current at most 60 uA | every corner |
+| loop gain at 4 MHz at least 3.3 | ss_hot |
+
+`sizing/compare_bench.py` runs the `ota` bench at tt on the schematic and holds the OTA current, transconductance, unity-gain frequency and headroom of the sizing model to it.
