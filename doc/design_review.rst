@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it. Each row below gives the failing case they showed, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first review, rows S1 to S4 from a second reading of the plan, and rows D1 and D2 were found while the OTA core was sized.
+Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated.
 
 .. list-table::
    :header-rows: 1

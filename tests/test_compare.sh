@@ -6,18 +6,18 @@ cd "$(dirname "$0")/.."
 cases=tests/cases/compare
 status=0
 
-# Run one comparison and check its exit status
+# Run one comparison and check its exit status and the line that names the cause
 expect() {
-    local name=$1 want=$2
-    shift 2
+    local name=$1 want=$2 cause=$3
+    shift 3
     local log="build/tests/compare_${name// /_}.txt"
     python3 sizing/compare_bench.py "$@" > "$log" 2>&1
     local got=$?
     sed 's/^/    /' "$log"
-    if { [ "$want" = pass ] && [ "$got" -eq 0 ]; } || { [ "$want" = fail ] && [ "$got" -ne 0 ]; }; then
+    if { [ "$want" = pass ] && [ "$got" -eq 0 ]; } || { [ "$want" = fail ] && [ "$got" -ne 0 ] && grep -q -- "$cause" "$log"; }; then
         echo "PASS $name"
     else
-        echo "FAIL $name: expected the comparison to $want, exit $got"
+        echo "FAIL $name: expected the comparison to $want on '$cause', exit $got"
         status=1
     fi
 }
@@ -32,14 +32,14 @@ else
     status=1
 fi
 
-expect "extracted layout agrees with the sizing" pass
-expect "agreeing log" pass --log "$cases/agreeing.log"
-expect "doubled current" fail --log "$cases/current_doubled.log"
-expect "halved transconductance" fail --log "$cases/gm_halved.log"
-expect "negated headroom" fail --log "$cases/headroom_negated.log"
-expect "missing figure" fail --log "$cases/missing_figure.log"
-expect "garbled figure" fail --log "$cases/garbled.log"
-expect "figure printed twice" fail --log "$cases/printed_twice.log"
-expect "missing log" fail --log "$cases/no_such.log"
-expect "missing netlist" fail --netlist "$cases/no_such.spice"
+expect "extracted layout agrees with the sizing" pass ""
+expect "agreeing log" pass "" --log "$cases/agreeing.txt"
+expect "doubled current" fail "FAIL iota_ua" --log "$cases/current_doubled.txt"
+expect "halved transconductance" fail "FAIL gm_ms" --log "$cases/gm_halved.txt"
+expect "negated headroom" fail "FAIL vsd_m1" --log "$cases/headroom_negated.txt"
+expect "missing figure" fail "ugf_mhz: the bench printed no value" --log "$cases/missing_figure.txt"
+expect "garbled figure" fail "is not a number" --log "$cases/garbled.txt"
+expect "figure printed twice" fail "printed twice" --log "$cases/printed_twice.txt"
+expect "missing log" fail "no bench log" --log "$cases/no_such.txt"
+expect "missing netlist" fail "no netlist" --netlist "$cases/no_such.spice"
 exit $status
