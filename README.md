@@ -20,6 +20,24 @@ M1 (PMOS input), M2 (PMOS cascode), M3 (NMOS cascode) and M4 (NMOS input) form o
 | VCASP | output | PMOS cascode bias, labelled for probing |
 | VCASN | output | NMOS cascode bias, labelled for probing |
 
+## Results
+
+The figures below come from `signoff run signoff/lna.toml` on the extracted layout (parasitics "rc") in the CI run of this revision, with IBIAS of 0.5 uA, the output held at half the supply and a 0.5 pF load. The cell is 74.1 um by 69.1 um (5,122 um2) and is clean in Magic's full rules, in the kit's KLayout deck and in LVS.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| OTA current (uA) | 46.5 | | | 44 to 48 at tt |
+| transconductance (mS) | 1.78 | | | at least 1.6 at tt |
+| open-loop gain (dB) | 57.9 | | | at least 60 at tt, missed |
+| unity-gain frequency (MHz) | | 231 | | at least 414 at ss_hot, missed |
+| VSD of M1 (V) | 0.262 | 0.299 | 0.208 | at least 0.15 |
+| VSD of M2 (V) | 0.338 | 0.240 | 0.332 | at least 0.15 |
+| VDS of M3 (V) | 0.349 | 0.265 | 0.344 | at least 0.15 |
+| VDS of M4 (V) | 0.252 | 0.275 | 0.196 | at least 0.15 |
+| VSD of MP1 (V) | 0.167 | 0.155 | 0.180 | at least 0.15 |
+
+The two missed rows stand in `signoff/pending` with their reasons, and `doc/design_review.rst` explains them as findings D1 and D2. The OTA fails at two crossings, which `doc/ota_crossings.rst` lists.
+
 ## Commands
 
 You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Python 3 and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
