@@ -98,7 +98,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - Not built yet. The co-simulation and the Icarus test must run a 100 us and a 200 us frame up to the following AZH rise.
      - listed in ``signoff/pending``, waits for the sequencer
    * - D1
-     - MP1's gate is the drain of its cascode MC1, so VSD of MP1 can never exceed VSG of MP1. With M1 at gm/ID of 20, VSG of MP1 is 0.18 V at tt, 0.060 V at fs and 0.033 V at ff 85 C. MC1 then runs in triode, and at ff 85 C MP1 has 0.024 V and the OTA draws 150 uA.
+     - MP1's gate is the drain of its cascode MC1, so VSD of MP1 can never exceed VSG of MP1. With M1 at gm/ID of 20, VSG of MP1 is 0.18 V at tt, 0.060 V at fs and 0.034 V at ff 85 C on the extracted layout. MC1 then runs in triode, and at ff 85 C MP1 has 0.025 V and the OTA draws 150 uA.
      - blocks the supply-current row at two crossings
      - None yet. The reference leg needs a drive that is not tied to MP1's own gate, such as a level-shifting follower between MC1's drain and VREFP. At the three sign-off corners MP1 keeps 0.155 V or more, and the sizing code models MC1 in triode so the OTA current lands in its 44 uA to 48 uA budget at tt.
      - ``benches/crossings.sh ota`` in ``doc/ota_crossings.rst``, listed in ``signoff/pending``
