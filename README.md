@@ -65,4 +65,4 @@ The sizing holds these limits and fails its tests when a sized design misses one
 | channel supply current at most 60 uA | every corner |
 | loop gain at 4 MHz at least 3.3 | ss_hot |
 
-`sizing/weak_inversion.py` runs the schematic at tt and fails when M1 or M4 has gm/ID under 20. In this revision they reach 20.36 and 21.82. `sizing/compare_bench.py` runs the `ota` bench at tt on the extracted layout and holds the OTA current, transconductance, unity-gain frequency and headroom of the sizing model to it.
+`sizing/weak_inversion.py` runs the schematic at tt and fails when M1 or M4 has gm/ID under 20. Its run on this revision gives 20.36 for M1 and 21.82 for M4. `sizing/compare_bench.py` runs the `ota` bench at tt on the extracted layout and holds the OTA current, transconductance, unity-gain frequency and headroom of the sizing model to it.
