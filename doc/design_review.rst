@@ -103,7 +103,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - None yet. The reference leg needs a drive that is not tied to MP1's own gate, such as a level-shifting follower between MC1's drain and VREFP. At the three sign-off corners MP1 keeps 0.155 V or more, and the sizing code models MC1 in triode so the OTA current lands in its 44 uA to 48 uA budget at tt.
      - ``benches/crossings.sh ota`` in ``doc/ota_crossings.rst``, listed in ``signoff/pending``
    * - D2
-     - gm/ID of 20 for the PMOS input needs 2000 um of M1 at L = 0.35 um and 47 uA, about 1.5 pF on GP with its contact coupling. The feedback factor on GP falls to 0.024, and with the extracted loads the hand sizing gives loop gain of 2.10 at 4 MHz at ss_hot, under the 3.3 of R9, and a channel gain of 23.2 dB there.
+     - gm/ID of 20 for the PMOS input needs 2000 um of M1 at L = 0.35 um and 47 uA, about 1.5 pF on GP with its contact coupling. The feedback factor on GP falls to 0.024, and with the extracted loads the hand sizing gives loop gain of 2.10 at 4 MHz at ss_hot, under the 3.3 of R9. Its channel gain estimate is 23.2 dB at ss_hot and 22.8 dB at ss -40 C, which would miss the 23 dB row at that crossing.
      - costs gain margin
      - None yet. Raising CI to lower the input impedance towards its 10 kOhm limit, or moving the gain to the NMOS half, would raise the feedback factor. The channel benches will show whether the 23 dB row holds.
      - sizing test of loop gain at ss_hot, listed in ``signoff/pending``, and the ``ota_ugf`` row
