@@ -36,7 +36,7 @@ The figures below come from `signoff run signoff/lna.toml` on the extracted layo
 | VDS of M4 (V) | 0.252 | 0.275 | 0.196 | at least 0.15 |
 | VSD of MP1 (V) | 0.167 | 0.155 | 0.180 | at least 0.15 |
 
-The two missed rows stand in `signoff/pending` with their reasons, and `doc/design_review.rst` explains them as findings D1 and D2. The OTA fails at two crossings, which `doc/ota_crossings.rst` lists.
+The two missed rows stand in `signoff/pending` with their reasons. `doc/design_review.rst` explains the short loop gain as finding D2. The OTA also fails at the ff 85 C and fs crossings (finding D1), which `doc/ota_crossings.rst` lists.
 
 ## Commands
 
@@ -48,6 +48,7 @@ You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Pytho
 | `make test` | runs the project's own tests, then `signoff run` on every configuration, then prints `signoff/pending` |
 | `make sizing` | reruns the hand sizing and rewrites `design/lna_sizes.tcl` |
 | `make tables` | reruns the gm/ID sweeps into `sizing/tables/` |
+| `make crossings` | runs the `ota` bench on the extracted layout at the crossings |
 
 `.ci/run` installs the Python packages numpy, scipy and spicelib at pinned versions and runs `make test` with one ngspice thread per run.
 
@@ -55,7 +56,7 @@ You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Pytho
 
 `sizing/lna_sizing.py` sizes the core from the gm/ID tables in `sizing/tables/`, which `sizing/gmid_sweep.sp` writes for one-finger devices of 5 um and of 0.42 um. Every multi-finger device is drawn with 5 um fingers and written in the schematic as one finger with `m` set to the count. Note that this kit's models pick their bin from the width of one instance, so a device written with `nf` above 1 is modelled as one wide finger and can be off by a factor of several for narrow fingers.
 
-The sizing holds these limits and fails its tests when a sized design misses one:
+The sizing holds these limits, and its tests fail when a sized design misses one. A miss listed in `signoff/pending` is printed and does not fail CI.
 
 | limit | where |
 |---|---|
