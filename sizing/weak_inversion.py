@@ -9,10 +9,11 @@ import sys
 import tempfile
 from pathlib import Path
 
+import compare_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 GM_ID_MIN = 20.0
 DEVICES = ("gm_id_m1", "gm_id_m4")
-VALUE = re.compile(r"^\s*(gm_id_m[14])\s*=\s*(\S+)\s*$")
 
 
 class CheckError(Exception):
@@ -21,23 +22,14 @@ class CheckError(Exception):
 
 def parse(text):
     """gm/ID of M1 and M4 from the log; each must be printed once, as a number."""
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise CheckError(f"{name} is not a number: {value}") from None
-        if name in found:
-            raise CheckError(f"{name} is printed twice")
-        found[name] = number
+    try:
+        found = compare_bench.parse(text)
+    except compare_bench.BenchError as error:
+        raise CheckError(str(error)) from None
     missing = [name for name in DEVICES if name not in found]
     if missing:
         raise CheckError(f"the log holds no value for {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in DEVICES}
 
 
 def judge(values):
