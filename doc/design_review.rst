@@ -51,7 +51,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - With VSD(M1) set by a diode, M1 sees 0.41 V at ss -40 C and M2 is squeezed, and at ff 85 C M1 is near triode.
      - blocks gain at a crossing
      - Low-voltage cascode mirror, with MP1 on its own cascode and the cascode gates from diode stacks. The sizing code holds VSD of M1, M2, M3, M4 and MP1 at 0.15 V or more at every corner and crossing.
-     - ota bench at tt, ss_hot and ff_cold in CI and at the crossings in ``doc/ota_crossings.rst``. The ff 85 C crossing fails for MP1, see D1.
+     - ota bench at tt, ss_hot and ff_cold in CI and at the crossings in ``doc/ota_crossings.rst``. The ff 85 C and fs crossings fail for MP1, see D1.
    * - R9
      - Loop gain at 4 MHz is only about 3, giving 22.99 dB at ss_hot with extracted loads.
      - blocks gain
