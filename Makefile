@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS = lna
 export OMP_NUM_THREADS = 1
 
-.PHONY: all sizing crossings test signoff pending $(CONFIGS:%=signoff-%)
+.PHONY: all sizing crossings rc-check test signoff pending $(CONFIGS:%=signoff-%)
 
 all: build/design/lna_sizes.tcl layout
 
@@ -21,8 +21,17 @@ sizing: build/design/lna_sizes.tcl
 
 # OTA bench at the crossings, on the extracted netlist
 crossings: layout
-	signoff extract signoff/lna.toml lna_ota
+	signoff extract signoff/lna.toml lna_ota --out build/crossings/extract_log
 	benches/crossings.sh ota build/extracted/lna_ota.spice
+
+# OTA bench at tt on the "c" and the "rc" extraction
+rc-check: layout
+	signoff extract signoff/lna.toml lna_ota --out build/rc_check/c_log --to build/rc_check/c
+	signoff extract signoff/lna.toml lna_ota -D parasitics=rc --out build/rc_check/rc_log --to build/rc_check/rc
+	@echo "parasitics c"
+	@CROSSINGS=tt:tt:27:1.2 RUNS=build/rc_check/c benches/crossings.sh ota build/rc_check/c/lna_ota.spice
+	@echo "parasitics rc"
+	@CROSSINGS=tt:tt:27:1.2 RUNS=build/rc_check/rc benches/crossings.sh ota build/rc_check/rc/lna_ota.spice
 
 # Own tests, then sign-off of every configuration
 test: all

@@ -10,12 +10,13 @@ netlist=${2:?usage: benches/crossings.sh BENCH NETLIST}
 [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT is not set"; exit 1; }
 
 # Crossings: name, process, temperature, supply
-crossings="ss_cold:ss:-40:1.08 ff_hot:ff:85:1.08 sf:sf:27:1.08 fs:fs:27:1.08"
+crossings=${CROSSINGS:-"ss_cold:ss:-40:1.08 ff_hot:ff:85:1.08 sf:sf:27:1.08 fs:fs:27:1.08"}
+runs=${RUNS:-build/crossings}
 
 status=0
 for crossing in $crossings; do
     IFS=: read -r name process temperature supply <<< "$crossing"
-    folder="build/crossings/$bench/$name"
+    folder="$runs/$bench/$name"
     rm -rf "$folder"
     mkdir -p "$folder"
 
@@ -25,7 +26,7 @@ for crossing in $crossings; do
         echo ".lib \"\$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" $process"
         echo ".temp $temperature"
         echo ".param vdd=$supply vddh=1.62"
-        echo ".include \"$(pwd)/$netlist\""
+        echo ".include \"$(realpath "$netlist")\""
         tail -n +2 "benches/$bench.sp"
     } > "$folder/deck.sp"
 

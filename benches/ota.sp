@@ -6,10 +6,11 @@ vss vss 0 0
 ibias vbias ibias 0.5u
 vbias vbias 0 {vdd}
 
-* gate drive, GP rides on VREFP and GN on the servo
+* gate drive, GN on the servo and GP first on VREFP, then held at it
 vin in 0 dc 0 ac 1
 egp gp gp_shift vrefp 0 1
-vshift gp_shift gp_in 0
+vshift gp_shift gp_hold 0
+vhold gp_hold gp_in 0
 egpin gp_in 0 in 0 1
 egn gn servo in 0 1
 
@@ -26,6 +27,13 @@ cload load 0 0.5p
 xdut vdd vss ibias gp gn out vrefp vcasp vcasn lna_ota
 
 .control
+
+* Hold GP on a source at the VREFP of a first operating point. A buffer from VREFP would close a loop from OUT
+* through the cascode gates and the reference back to M1, which reads 30% on cout_ff.
+op
+let vrefp_op = v(vrefp)
+alter vhold dc = $&vrefp_op
+alter egp gain = 0
 
 * operating point
 op
@@ -56,6 +64,13 @@ alter cload c = 1u
 ac lin 1 1meg 1meg
 let gm_ms = abs(i(vprobe)/v(in))*1e3
 print gm_ms
+
+* output capacitance at 4 MHz with both gates held
+alter vin ac = 0
+alter vprobe ac = 1
+ac lin 1 4meg 4meg
+let cout_ff = -imag(i(vprobe))/(2*pi*4e6)*1e15
+print cout_ff
 
 * bias legs alone with M1 off
 alter vshift dc = 0.6

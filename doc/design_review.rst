@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated.
+Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -50,13 +50,13 @@ Each row below gives a failing case found in the channel plan before or during d
    * - R8
      - With VSD(M1) set by a diode, M1 sees 0.41 V at ss -40 C and M2 is squeezed, and at ff 85 C M1 is near triode.
      - blocks gain at a crossing
-     - Low-voltage cascode mirror, with MP1 on its own cascode and the cascode gates from diode stacks. The sizing code holds VSD of M1, M2, M3, M4 and MP1 at 0.15 V or more at every corner and crossing.
-     - ota bench at tt, ss_hot and ff_cold in CI and at the crossings in ``doc/ota_crossings.rst``. The ff 85 C and fs crossings fail for MP1, see D1.
+     - MP1 sits on its own cascode MC1, gated by VCASP like M2, so MP1 and M1 see the same source-drain voltage. MC1 drains into a node D that MR pulls from, and MG with the diode MPD sets VREFP from D (see D1). VCASP comes from a long replica of M2 (16 fingers of M2's size in series), so it follows M2 over the corners. The sizing code holds every stack device and MP1 at 0.15 V or more at every corner and crossing.
+     - ``ota`` bench rows in CI at tt, ss_hot and ff_cold (least 0.196 V, M4 at ff_cold), and ``make crossings`` in ``doc/ota_crossings.rst`` (least 0.188 V, M1 at ss -40 C).
    * - R9
      - Loop gain at 4 MHz is only about 3, giving 22.99 dB at ss_hot with extracted loads.
      - blocks gain
-     - The sizing code requires loop gain of 3.3 or more at 4 MHz at ss_hot, counting 80 fF on OUT and 20 fF on each gate node.
-     - sizing tests (limit just inside and just past). The extracted ac bench is not yet run.
+     - The sizing code requires loop gain of 3.3 or more at 4 MHz at ss_hot, counting 80 fF on OUT, 20 fF on each gate node and the extracted output capacitance. It is not met, see D2.
+     - sizing tests (limit just inside and just past, and the sized design, a listed miss), and the ``loop_gain`` bench, which ``sizing/compare_bench.py`` holds to the sizing at tt.
    * - R10
      - Small amplifier devices give an offset sigma of 7.4 mV, so only 81% of samples meet 10 mV.
      - blocks Monte Carlo yield
@@ -98,12 +98,47 @@ Each row below gives a failing case found in the channel plan before or during d
      - Not built yet. The co-simulation and the Icarus test must run a 100 us and a 200 us frame up to the following AZH rise.
      - listed in ``signoff/pending``, waits for the sequencer
    * - D1
-     - MP1's gate is the drain of its cascode MC1, so VSD of MP1 can never exceed VSG of MP1. With M1 at gm/ID of 20, VSG of MP1 is 0.18 V at tt, 0.060 V at fs and 0.034 V at ff 85 C on the extracted layout. MC1 then runs in triode, and at ff 85 C MP1 has 0.025 V and the OTA draws 150 uA.
+     - MP1's gate was the drain of its cascode MC1, so VSD of MP1 could never exceed VSG of MP1. With M1 at gm/ID of 20, VSG of MP1 was 0.034 V at ff 85 C, where MP1 got 0.025 V and the OTA drew 150 uA. M1 itself, 2,000 um at L = 0.35 um, passed 132 uA there with its gate at VDD.
      - blocks the supply-current row at two crossings
-     - None yet. The reference leg needs a drive that is not tied to MP1's own gate, such as a level-shifting follower between MC1's drain and VREFP. At the three sign-off corners MP1 keeps 0.155 V or more, and the sizing code models MC1 in triode so the OTA current lands in its 44 uA to 48 uA budget at tt.
-     - ``benches/crossings.sh ota`` in ``doc/ota_crossings.rst``, listed in ``signoff/pending``
+     - Fixed. M1 and MP1 are now L = 0.5 um, whose VGS = 0 current at ff 85 C is 0.41 of the bias (the sizing code holds it at 0.5 or less, read from the tables). MC1 drains into its own node D, and MG (gate VCASN, source D) pulls VREFP down while the diode MPD pulls it up, so MP1 plus MPD carry MR's current at whatever VSG it takes. The loop has 1 pF of MIM on VREFP for a phase margin of 55 degrees or more. The sinks are L = 2 um to hold their copy over the drain voltage of D.
+     - ``make crossings`` in ``doc/ota_crossings.rst``: core current 46.4 uA to 52.1 uA and MP1 at 0.189 V or more at all four crossings, with 0.285 V at ff 85 C. The ``ota_core_current`` and ``ota_vsd_mp1`` rows hold it at the three corners in CI.
    * - D2
-     - gm/ID of 20 for the PMOS input needs 2000 um of M1 at L = 0.35 um and 47 uA, about 1.5 pF on GP with its contact coupling. The feedback factor on GP falls to 0.024, and with the extracted loads the hand sizing gives loop gain of 2.10 at 4 MHz at ss_hot, under the 3.3 of R9. Its channel gain estimate is 23.2 dB at ss_hot and 22.8 dB at ss -40 C, which would miss the 23 dB row at that crossing.
-     - costs gain margin
-     - None yet. Raising CI to lower the input impedance towards its 10 kOhm limit, or moving the gain to the NMOS half, would raise the feedback factor. The channel benches will show whether the 23 dB row holds.
-     - sizing test of loop gain at ss_hot, listed in ``signoff/pending``, and the ``ota_ugf`` row
+     - gm/ID of 20 on the PMOS input puts about 3.4 pF on GP at L = 0.5 um, so the feedback factor on GP is only 0.025. The extracted core gives a loop gain at 4 MHz of 2.09 at ss_hot against 3.3, and the channel gain estimated with ideal capacitors on the extracted core is 22.84 dB at ss_hot and 22.53 dB at ff 85 C, under the 23 dB row.
+     - blocks the gain row at ss_hot and at a crossing
+     - Not met after four recorded attempts (``doc/ota_core.rst``): equal halves, unequal halves, CI raised to the input impedance limit, and a replica bias for the PMOS cascode. The levers the plan allows are spent. What remains is outside them: a capacitor ratio above 16 that centres the closed-loop gain, or a lower gm/ID on M1.
+     - ``loop_gain`` bench and the ``ota_ugf`` row, listed in ``signoff/pending``, and the channel's ac bench once it exists.
+   * - C1
+     - Adding 0.2 pF at OUT and 1.5 pF at the M1 drain to the schematic takes the gain at 4 MHz at ss_hot from 23.17 dB to 22.95 dB.
+     - blocks the gain row at ss_hot
+     - The same fault as D2, found independently. The replica bias of R8 was added after it and raised the extracted estimate at ss_hot by 0.2 dB, which is not enough.
+     - as D2
+   * - C2
+     - The plan's auto-zero amplifier, a degenerated pair with a gm of 0.06 uS and a 0.25 uA tail, gives at most 36 nA for an input error of 0.6 V, because the pair only steers its whole tail at 4.2 V. Moving GN by 0.5 V on about 1 pF then takes 14 us or more, against the 10 us slot.
+     - blocks the auto-zero row
+     - Not built yet. The amplifier needs a slew path (class-AB output or a precharge of GN) beside its small-signal gm.
+     - listed in ``signoff/pending``, waits for the channel schematic (az bench)
+   * - C3
+     - At ff 85 C only MPD (37 nA) pulls VREFP up. When the GP short closes while VCASN is still low, GP's charge pulls VREFP down, the core draws up to 226 uA and settles only after the slot ends, leaving OUT 518 mV from VREF with a fast auto-zero model.
+     - blocks the start-up row at a crossing
+     - Not fixed yet. VREFP needs a stronger pull-up when D rises, or the short must close only after the cascode biases settle.
+     - listed in ``signoff/pending``, waits for the startup bench at ff 85 C
+   * - C4
+     - VREFP runs from 0.56 V (ss -40 C) to 1.03 V (ff 85 C), not 0.84 V to 1.0 V as planned. At ss -40 C the PMOS short on GP has a VSG of 0.56 V against a threshold of 0.65 V, so a 1/0.35 switch is 1.4 MOhm and takes 7.7 us on GP.
+     - costs margin
+     - Not built yet. The short must be sized at ss -40 C, about 10 um at L = 0.35 um.
+     - listed in ``signoff/pending``, waits for the channel schematic
+   * - C5
+     - IBIAS 10% high puts the core current at 54.5 uA to 57.1 uA, over its 53 uA range, and the channel at 59.8 uA at ff 85 C against the 60 uA row.
+     - costs margin
+     - None. The specification gives IBIAS as 0.5 uA, and the core copies it. A tolerance on IBIAS must be budgeted in the channel's supply row.
+     - channel supply-current row, once the az bench exists
+   * - C6
+     - The ``ota`` bench drove GP from VREFP through an ideal buffer, which closed a path from OUT through the cascode gates and the reference back to M1. ``cout_ff`` read about 30% high.
+     - note, bench figure
+     - Fixed. The bench finds VREFP in a first operating point and then holds GP on a source at that voltage.
+     - ``ota`` bench
+   * - C7
+     - The four-device VCASP stack could not carry 0.5 uA at ss -40 C and sf, so VCASP sat at 0.06 V and the sink MS set it.
+     - note
+     - Partly fixed. The replica stack of R8 puts VCASP at 0.11 V at ss -40 C and 0.13 V at sf, where MS still works near the edge of saturation.
+     - ``make crossings`` (``vcasp_v``)

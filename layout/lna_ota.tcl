@@ -13,21 +13,27 @@ set row_gap 1.0
 
 # Trunk channels, innermost track first. GP and GN share a track, since GP
 # spans only the input rows and GN only the NMOS input row.
-set channels {left {{GP GN} XP XR VREFP IBIAS} right {OUT XN VCASP VCASN}}
+set channels {left {{GP GN} XP XR D VREFP IBIAS} right {OUT XN VCASP VCASN}}
 set trunk_width 0.4
 set trunk_pitch 0.8
 
 # Gate and diffusion nets of each multi-finger device
 set devices {
-    m1 {GP VDD XP} mp1 {VREFP VDD XR} m2 {VCASP XP OUT} mc1 {VCASP XR VREFP}
-    m3 {VCASN XN OUT} m4 {GN VSS XN} mb {IBIAS VSS IBIAS} mr {IBIAS VSS VREFP}
-    ms {IBIAS VSS VCASP}
+    m1 {GP VDD XP} mp1 {VREFP VDD XR} mpd {VREFP VDD VREFP} m2 {VCASP XP OUT}
+    mc1 {VCASP XR D} m3 {VCASN XN OUT} m4 {GN VSS XN} mb {IBIAS VSS IBIAS}
+    mr {IBIAS VSS D} ms {IBIAS VSS VCASP} mg {VCASN D VREFP}
 }
 
 # Finger width of a sized device
 proc finger_width {device} {
     global size
     return [expr {double($size($device,w)) / $size($device,nf)}]
+}
+
+# Gate token of a device, carrying its own length
+proc gate {device net} {
+    global size
+    return [list $net $size($device,l)]
 }
 
 # Spread count items over parts as evenly as possible
@@ -76,54 +82,78 @@ proc join_blocks {blocks} {
     return $tokens
 }
 
-# Row of devices sharing one source, each part being {count drain gate}.
-# The odd finger of each of the first two odd parts goes to a row end with
-# its drain outward, so that the rest stays in drain-sharing pairs.
+# Row of devices sharing one source, each part being {count drain gate side}.
+# The odd finger of an odd part goes to the row end on its side, or to the
+# other end where that is taken, with its drain outward, so that the rest
+# stays in drain-sharing pairs. A part without a side, or with both ends
+# taken, keeps its odd finger in place behind a diffusion break.
 proc shared_source {source parts} {
-    set ends {}
+    set ends {left {} right {}}
     set blocks {}
     foreach part $parts {
-        lassign $part count drain gate
-        if {$count % 2 && [llength $ends] < 2} {
-            lappend ends [list $drain $gate]
-            incr count -1
+        lassign $part count drain gate side
+        if {$count % 2 && $side ne {}} {
+            if {[dict get $ends $side] ne {}} {
+                set side [expr {$side eq "left" ? "right" : "left"}]
+            }
+            if {[dict get $ends $side] eq {}} {
+                dict set ends $side [list $drain $gate]
+                incr count -1
+            }
         }
         lappend blocks [finger_block $count $source $drain $gate]
     }
-    if {[llength $ends] > 0} {
-        lassign [lindex $ends 0] drain gate
+    if {[dict get $ends left] ne {}} {
+        lassign [dict get $ends left] drain gate
         set blocks [linsert $blocks 0 [list $drain $gate $source]]
     }
-    if {[llength $ends] > 1} {
-        lassign [lindex $ends 1] drain gate
+    if {[dict get $ends right] ne {}} {
+        lassign [dict get $ends right] drain gate
         lappend blocks [list $source $gate $drain]
     }
     return [join_blocks $blocks]
 }
 
 # Input row of M1 segments, given as finger counts from the left, with a
-# pair of MP1 fingers sharing their drain between each two segments
-proc input_pattern {segments} {
+# pair of MP1 fingers sharing their drain between each two segments and a
+# lone MP1 finger, if any, at the left end with its drain outward
+proc input_pattern {segments lone} {
     set blocks {}
+    if {$lone} {
+        lappend blocks [lreverse [finger_block 1 VDD XR [gate mp1 VREFP]]]
+    }
     foreach count $segments {
-        if {[llength $blocks]} {
-            lappend blocks [finger_block 2 VDD XR VREFP]
+        if {[llength $blocks] > $lone} {
+            lappend blocks [finger_block 2 VDD XR [gate mp1 VREFP]]
         }
-        lappend blocks [finger_block $count VDD XP GP]
+        lappend blocks [finger_block $count VDD XP [gate m1 GP]]
     }
     return [join_blocks $blocks]
 }
 
-# M1 segments of an input row with pairs MP1 pairs, spread evenly. Odd rows
-# move the outer pairs halfway to the row ends, so that the MP1 fingers
-# cover the width of the array about as M1 does.
-proc input_segments {pairs ratio odd} {
+# M1 segments of an input row with count MP1 fingers, spread evenly. A row
+# of an odd count starts with the lone finger and the M1 fingers that go
+# with it. Shifted rows of an even count move the outer pairs halfway to
+# the row ends, so that the MP1 fingers cover the width of the array about
+# as M1 does.
+proc input_segments {count ratio shifted} {
+    set pairs [expr {$count / 2}]
+    if {$count % 2} {
+        if {!$pairs} {
+            return [list $ratio]
+        }
+        set segments [list [expr {2 * $ratio}]]
+        for {set index 1} {$index < $pairs} {incr index} {
+            lappend segments [expr {2 * $ratio}]
+        }
+        return [lappend segments $ratio]
+    }
     set segments [list $ratio]
     for {set index 1} {$index < $pairs} {incr index} {
         lappend segments [expr {2 * $ratio}]
     }
     lappend segments $ratio
-    set shift [expr {$odd && $pairs > 1 ? 2 * ($ratio / 4) : 0}]
+    set shift [expr {$shifted && $pairs > 1 ? 2 * ($ratio / 4) : 0}]
     set inner [expr {$pairs - 1}]
     lset segments 0 [expr {$ratio - $shift}]
     lset segments end [expr {$ratio - $shift}]
@@ -138,13 +168,20 @@ proc input_segments {pairs ratio odd} {
     return $segments
 }
 
-# Cascode row with its MC1 fingers between two equal halves of M2
-proc cascode_pattern {references ratio} {
+# Cascode row with its MC1 fingers between two equal halves of M2, or at
+# the left or right end, which saves a diffusion break
+proc cascode_pattern {references ratio place} {
     set half [expr {$ratio * $references / 2}]
-    return [join_blocks [list \
-        [finger_block $half XP OUT VCASP] \
-        [finger_block $references XR VREFP VCASP] \
-        [lreverse [finger_block $half XP OUT VCASP]]]]
+    if {$place eq "middle"} {
+        return [join_blocks [list \
+            [finger_block $half XP OUT [gate m2 VCASP]] \
+            [finger_block $references XR D [gate mc1 VCASP]] \
+            [lreverse [finger_block $half XP OUT [gate m2 VCASP]]]]]
+    }
+    set pattern [join_blocks [list \
+        [finger_block $references XR D [gate mc1 VCASP]] \
+        [finger_block [expr {2 * $half}] XP OUT [gate m2 VCASP]]]]
+    return [expr {$place eq "left" ? $pattern : [lreverse $pattern]}]
 }
 
 # Row description, with supply nets dropped onto the tap ring on the named side
@@ -232,78 +269,143 @@ proc block_half {pmos nmos} {
     return [expr {ceil(max($pmos_need, $nmos_need) * 100) / 200.0}]
 }
 
-# Cell width and height of a floorplan, as drawn below
+# Cell width and height of a floorplan as drawn below, with the ring
+# strips and inner half widths of both sides
 proc cell_size {pmos nmos} {
     global clear tap channels trunk_pitch
     set half [block_half $pmos $nmos]
     set hole_x [expr {$half - 1.43}]
-    set nmos_top [lindex [stack_bands $nmos [expr {1.43 + $clear + $tap}] [expr {$hole_x - $clear - $tap}] p 1] 0]
+    set nmos_inner [expr {$hole_x - $clear - $tap}]
+    lassign [stack_bands $nmos [expr {1.43 + $clear + $tap}] $nmos_inner p 1] nmos_top drawn nmos_strips
     set pmos_y [expr {$nmos_top + $clear + 1.43 - 0.18}]
-    set pmos_top [lindex [stack_bands $pmos $pmos_y [expr {$half - 0.59}] n 1] 0]
+    set pmos_inner [expr {$half - 0.59}]
+    lassign [stack_bands $pmos $pmos_y $pmos_inner n 1] pmos_top drawn pmos_strips
     set tracks [expr {[llength [dict get $channels left]] + [llength [dict get $channels right]]}]
     set width [expr {2 * $half + 0.5 + $tracks * $trunk_pitch - $trunk_pitch + 2.0}]
     set height [expr {$pmos_top + 0.18 + 0.5 + 0.6 + 1.1}]
-    return [list $width $height]
+    return [dict create width $width height $height pmos_strips $pmos_strips pmos_inner $pmos_inner \
+        nmos_strips $nmos_strips nmos_inner $nmos_inner]
 }
 
-# Floorplan with references MP1 fingers in each input row and the MC1
-# fingers spread over cascode_rows rows. Bands run from the bottom up.
-proc floorplan {references cascode_rows} {
+# Mirror row index of rows, with its share of MB, MR and MS and MR split
+# about MB and MS. Odd rows are drawn mirrored, so that each pair of rows
+# puts MB and MS on both sides of the middle. An odd MB or MS finger keeps
+# to its own end, so that the mirrored row puts its twin at the other, and
+# an odd MR finger takes an end left free. MG takes an island at the right
+# end of the first row.
+proc mirror_pattern {index rows} {
+    global size
+    set count [lindex [spread $size(mr,nf) $rows] $index]
+    set references [lindex [spread $size(mb,nf) $rows] $index]
+    set outputs [lindex [spread $size(ms,nf) $rows] $index]
+    set pairs [expr {$count / 2}]
+    set outer_pairs [expr {$pairs / 2}]
+    set shares [list [expr {2 * $outer_pairs}] [expr {2 * ($pairs - 2 * $outer_pairs)}] [expr {2 * $outer_pairs}]]
+    set odd_part [expr {$references % 2 == 0 ? 0 : ($outputs % 2 == 0 ? 2 : 1)}]
+    lset shares $odd_part [expr {[lindex $shares $odd_part] + $count % 2}]
+    set pattern [shared_source VSS [list \
+        [list [lindex $shares 0] D [gate mr IBIAS] left] \
+        [list $references IBIAS [gate mb IBIAS] left] \
+        [list [lindex $shares 1] D [gate mr IBIAS]] \
+        [list $outputs VCASP [gate ms IBIAS] right] \
+        [list [lindex $shares 2] D [gate mr IBIAS] right]]]
+    if {$index % 2} {
+        set pattern [lreverse $pattern]
+    }
+    if {$index == 0} {
+        set pattern [join_blocks [list $pattern [finger_block $size(mg,nf) D VREFP [gate mg VCASN]]]]
+    }
+    return $pattern
+}
+
+# Floorplan with the MP1 fingers spread over input_rows rows, the MC1
+# fingers spread over cascode_rows rows, in the middle of each or at
+# alternate ends, and the sink mirror folded over mirror_rows rows. Every
+# input and cascode row keeps its mirror ratio, so that rows of unequal
+# length leave the centroids in place. Bands run from the bottom up.
+proc floorplan {input_rows cascode_rows place mirror_rows} {
     global size
 
-    # NMOS bands, the mirror with MR split about MB and MS. Each row routes
-    # away from its neighbour, except that the M4 XN bus runs on the M3 XN
-    # track and the mirror's VCASP bus passes above the MNA buses.
-    set pairs [expr {$size(mr,nf) / 2}]
-    set outer_pairs [expr {$pairs / 2}]
-    set mirror [shared_source VSS [list \
-        [list [expr {2 * $outer_pairs + $size(mr,nf) % 2}] VREFP IBIAS] \
-        [list $size(mb,nf) IBIAS IBIAS] \
-        [list [expr {2 * ($pairs - 2 * $outer_pairs)}] VREFP IBIAS] \
-        [list $size(ms,nf) VCASP IBIAS] \
-        [list [expr {2 * $outer_pairs}] VREFP IBIAS]]]
-    set nmos [list \
-        [list \
-            [row [list -type n -w [finger_width mb] -l $size(mb,l) -pattern $mirror \
-                -over {VSS IBIAS VREFP VCASP}] {VSS left}] \
-            [row [list -type n -w $size(mna,w) -l $size(mna,l) \
-                -pattern [stack_block $size(mna,stack) VCASN VSS VCASN] -above {VCASN VSS}] {VSS right}]] \
-        [list \
-            [row [list -type n -w [finger_width m4] -l $size(m4,l) \
-                -pattern [finger_block $size(m4,nf) VSS XN GN] -over {XN VSS}] {VSS left}] \
-            [row [list -type n -w [finger_width m3] -l $size(m3,l) \
-                -pattern [finger_block $size(m3,nf) XN OUT VCASN] -over {XN OUT} -partial {OUT}] {}]]]
+    # Mirror bands, one row each
+    set nmos {}
+    for {set index 0} {$index < $mirror_rows} {incr index} {
+        set over {VSS IBIAS D VCASP}
+        if {$index == 0} {
+            set over {VSS IBIAS D VREFP VCASP}
+        }
+        lappend nmos [list [row [list -type n -w [finger_width mb] -l $size(mb,l) \
+            -pattern [mirror_pattern $index $mirror_rows] -over $over] {VSS left}]]
+    }
+
+    # Band of M4, M3 and the MNA stack. It routes outward from M3, so that
+    # the M4 XN bus runs on the M3 XN track and the M3 buses pass over the
+    # MNA stack, whose own buses hang below it.
+    lappend nmos [list \
+        [row [list -type n -w [finger_width m4] -l $size(m4,l) \
+            -pattern [finger_block $size(m4,nf) VSS XN [gate m4 GN]] -over {XN VSS}] {VSS left}] \
+        [row [list -type n -w [finger_width m3] -l $size(m3,l) \
+            -pattern [finger_block $size(m3,nf) XN OUT [gate m3 VCASN]] -over {XN OUT} -partial {OUT}] {}] \
+        [row [list -type n -w $size(mna,w) -l $size(mna,l) \
+            -pattern [stack_block $size(mna,stack) VCASN VSS [gate mna VCASN]] \
+            -gateside {VCASN top} -dummyside bottom -below {VCASN VSS}] {VSS right}]]
 
     # Input rows, alternating so that the MP1 fingers of neighbouring rows
-    # do not line up. The drains are contacted over part of each finger, as
-    # in the cascode rows and M3, since their coupling to the gates beside
-    # them loads XP and OUT. M1 and MP1 drains are contacted alike.
+    # do not line up, with MPD at one end of the middle row. Rows of an odd
+    # MP1 count come in mirrored pairs, which puts their lone fingers at
+    # opposite ends and keeps the centroids together. The drains are
+    # contacted over part of each finger, as in the cascode rows and M3,
+    # since their coupling to the gates beside them loads XP and OUT. M1 and
+    # MP1 drains are contacted alike.
     set ratio [expr {$size(m1,nf) / $size(mp1,nf)}]
     set input {}
-    for {set index 0} {$index < $size(mp1,nf) / $references} {incr index} {
-        set pattern [input_pattern [input_segments [expr {$references / 2}] $ratio [expr {$index % 2}]]]
+    set lone_rows 0
+    foreach count [spread $size(mp1,nf) $input_rows] {
+        set index [llength $input]
+        set lone [expr {$count % 2}]
+        set pattern [input_pattern [input_segments $count $ratio [expr {$index % 2}]] $lone]
+        if {$lone && [incr lone_rows] % 2 == 0} {
+            set pattern [lreverse $pattern]
+        }
+        if {$index == $input_rows / 2 && $size(mpd,nf)} {
+            set diodes [finger_block $size(mpd,nf) VDD VREFP [gate mpd VREFP]]
+            if {[lindex $pattern 0] eq "XR"} {
+                set pattern [join_blocks [list $pattern $diodes]]
+            } else {
+                set pattern [join_blocks [list [lreverse $diodes] $pattern]]
+            }
+        }
         lappend input [list [row [list -type p -w [finger_width m1] -l $size(m1,l) -pattern $pattern \
-            -gateside {GP bottom VREFP top} -over {VDD XP XR} -partial {XP XR}] {VDD left VDD right}]]
+            -gateside {GP bottom VREFP top} -over {VDD XP XR} -partial {XP XR} -diode {VREFP}] {VDD left VDD right}]]
     }
 
     # Cascode rows, each at the mirror ratio
     set ratio [expr {$size(m2,nf) / $size(mc1,nf)}]
     set cascode {}
     foreach references [spread $size(mc1,nf) $cascode_rows] {
+        set row_place [expr {$place eq "middle" ? $place : ([llength $cascode] % 2 ? "right" : "left")}]
         lappend cascode [list [row [list -type p -w [finger_width m2] -l $size(m2,l) \
-            -pattern [cascode_pattern $references $ratio] -over {XP XR VREFP OUT} -partial {XP XR VREFP OUT}] {}]]
+            -pattern [cascode_pattern $references $ratio $row_place] -over {XP XR D OUT} -partial {XP XR D OUT}] {}]]
     }
 
-    # Bias stacks right of the narrowest cascode row where they fit, else on
-    # their own. The cascode OUT bus keeps the top track to pass above theirs.
-    set stacks [row [list -type p -w $size(mpa,w) -l $size(mpa,l) -pattern [join_blocks [list \
-        [stack_block $size(mpa,stack) VCASP VDD VCASP] \
-        [stack_block $size(mpb,stack) VDD VCASN VCASP]]] -above {VCASP VDD VCASN}] {VDD right}]
+    # Bias stacks right of the last cascode row where they fit, else split
+    # over the last two, else on their own. The cascode OUT bus keeps the top
+    # track to pass above theirs.
+    set mpa [stack_block $size(mpa,stack) VCASP VDD [gate mpa VCASP]]
+    set mpb [stack_block $size(mpb,stack) VDD VCASN [gate mpb VCASP]]
+    set stacks [row [list -type p -w $size(mpa,w) -l $size(mpa,l) -pattern [join_blocks [list $mpa $mpb]] \
+        -above {VCASP VDD VCASN}] {VDD right}]
     set budget [expr {max([widest [concat $input $cascode]], [widest $nmos] - 3.1)}]
     set last [expr {[llength $cascode] - 1}]
     set shared [concat [lindex $cascode $last] [list $stacks]]
+    set lower [concat [lindex $cascode end-1] [list [row [list -type p -w $size(mpa,w) -l $size(mpa,l) \
+        -pattern $mpa -above {VCASP VDD}] {VDD right}]]]
+    set upper [concat [lindex $cascode end] [list [row [list -type p -w $size(mpb,w) -l $size(mpb,l) \
+        -pattern $mpb -above {VDD VCASN}] {VDD right}]]]
     if {[band_width $shared] <= $budget} {
         lset cascode $last $shared
+    } elseif {$last > 0 && [widest [list $lower $upper]] <= $budget} {
+        lset cascode end-1 $lower
+        lset cascode end $upper
     } else {
         lappend cascode [list $stacks]
     }
@@ -328,14 +430,13 @@ proc arrive {net x y1 y2} {
     dict lappend arrivals $net [list $y1 $y2]
 }
 
-# Draw a decoupling bank over the well between y1 and y2, or up to limit
-# where it needs more room, its plate dropped onto the tap ring sides and
-# its top plate carried to its trunk along a ring strip
-proc draw_bank {net inner y1 y2 limit strips} {
-    global size tap trunks
+# Place a bank of units over the well between y1 and y2, or up to limit
+# where it needs more room, centred on the ring strip nearest the middle of
+# the span. Gives the bank's corners, its columns and the strips under it.
+proc place_bank {units inner y1 y2 limit strips} {
+    global size
     set w $size(decap,w)
     set l $size(decap,l)
-    set units $size(decap,units)
     set columns [expr {max(1, min($units, int((2 * $inner - 0.6 + 1.0) / ($w + 1.0))))}]
     set rows [expr {($units + $columns - 1) / $columns}]
     set bank_w [expr {$columns * $w + ($columns - 1) * 1.0}]
@@ -347,7 +448,7 @@ proc draw_bank {net inner y1 y2 limit strips} {
         error "$units decoupling units of $w x $l um do not fit over the block"
     }
 
-    # Centre the bank on the strip nearest the middle of the span
+    # Centre on a strip
     set middle [expr {($y1 + $y2) / 2.0}]
     set centre {}
     foreach strip $strips {
@@ -370,8 +471,50 @@ proc draw_bank {net inner y1 y2 limit strips} {
         }
     }
     if {![llength $inside]} {
-        error "the $net bank covers no ring strip"
+        error "a bank of $units units covers no ring strip"
     }
+    return [dict create box [list $cx1 $cy1 $cx2 $cy2] columns $columns inside $inside]
+}
+
+# Split the strips of a span between banks from the bottom up, each bank
+# taking the fewest strips that hold it. Gives the first and last strip of
+# each bank.
+proc split_banks {banks inner strips} {
+    set spans {}
+    set first 0
+    set last [expr {[llength $strips] - 1}]
+    foreach {net units} $banks {
+        set end $first
+        while {1} {
+            incr end
+            if {$end > $last} {
+                error "the $net bank does not fit over its rows"
+            }
+            set y1 [lindex $strips $first 1]
+            set y2 [lindex $strips $end 0]
+            if {![catch {place_bank $units $inner $y1 $y2 $y2 [lrange $strips $first $end]}]} {
+                break
+            }
+        }
+        lappend spans $net [list $first $end]
+        set first $end
+    }
+
+    # Give the strips left over to the last bank
+    lset spans end 1 $last
+    return $spans
+}
+
+# Draw a decoupling bank as placed, its plate dropped onto the tap ring
+# sides and its top plate carried to its trunk along a ring strip
+proc draw_bank {net units inner y1 y2 limit strips} {
+    global size tap trunks
+    set w $size(decap,w)
+    set l $size(decap,l)
+    set placed [place_bank $units $inner $y1 $y2 $limit $strips]
+    lassign [dict get $placed box] cx1 cy1 cx2 cy2
+    set columns [dict get $placed columns]
+    set inside [dict get $placed inside]
 
     # Plate, units and the joined top plate
     set px [expr {$inner + $tap}]
@@ -408,6 +551,11 @@ proc draw_bank {net inner y1 y2 limit strips} {
         paint_rect metal4 [expr {$cx2 - 1.0}] [expr {$yc - 0.3}] [expr {$tx2 + 0.1}] [expr {$yc + 0.3}]
     }
     return [list [expr {$yc - 0.3}] [expr {$yc + 0.3}] [expr {$cy2 + 0.14}]]
+}
+
+# Count with its noun, in the plural where needed
+proc counted {count noun} {
+    return [expr {$count == 1 ? "$count $noun" : "$count ${noun}s"}]
 }
 
 # Centroid of a list of points
@@ -451,31 +599,67 @@ if {[catch {
         }
     }
     if {$size(mp1,nf) % 2} {
-        error "MP1 needs an even finger count, since its fingers share drains in pairs"
+        error "MP1 needs an even finger count, since rows with a lone MP1 finger go in mirrored pairs"
+    }
+
+    # Check the devices that sit in another device's row
+    foreach {guest host} {mpd m1 mg mb} {
+        if {abs([finger_width $guest] - [finger_width $host]) > 1e-6} {
+            error "[string toupper $guest] sits in the [string toupper $host] row,\
+                so its fingers must be [finger_width $host] um wide"
+        }
+    }
+    if {$size(mpb,w) != $size(mpa,w)} {
+        error "MPB shares the MPA row, so it must be $size(mpa,w) um wide"
     }
 
     # Pick the floorplan with the smallest enclosing square, then the smallest area
+    set pmos_banks [list VCASP $size(decap,units) VREFP $size(refcap,units)]
     set best {}
-    for {set references 2} {$references <= $size(mp1,nf)} {incr references 2} {
-        if {$size(mp1,nf) % $references} {
-            continue
-        }
-        for {set cascode_rows 1} {$cascode_rows <= $size(mc1,nf)} {incr cascode_rows} {
-            set plan [floorplan $references $cascode_rows]
-            lassign [cell_size [dict get $plan pmos] [dict get $plan nmos]] width height
-            set side [expr {max($width, $height)}]
-            set area [expr {$width * $height}]
-            if {$best eq {} || $side < $best_side - 0.01 || ($side < $best_side + 0.01 && $area < $best_area)} {
-                lassign [list $side $area] best_side best_area
-                set best [list $plan $references $cascode_rows]
+    for {set mirror_rows 1} {$mirror_rows <= min($size(mb,nf), $size(ms,nf))} {incr mirror_rows} {
+        for {set input_rows 1} {$input_rows <= $size(mp1,nf)} {incr input_rows} {
+            for {set cascode_rows 1} {$cascode_rows <= $size(mc1,nf)} {incr cascode_rows} {
+                # MC1 can go to the row ends only in pairs of like rows, which keeps its centroid
+                set places middle
+                if {$cascode_rows % 2 == 0 && $size(mc1,nf) % $cascode_rows == 0} {
+                    lappend places ends
+                }
+                foreach place $places {
+                    set plan [floorplan $input_rows $cascode_rows $place $mirror_rows]
+                    set fit [cell_size [dict get $plan pmos] [dict get $plan nmos]]
+                    set strips [dict get $fit pmos_strips]
+                    set input_strips [lrange $strips end-[dict get $plan input] end]
+                    if {[catch {split_banks $pmos_banks [dict get $fit pmos_inner] $input_strips}]} {
+                        continue
+                    }
+                    set nmos_strips [dict get $fit nmos_strips]
+                    if {[catch {place_bank $size(decap,units) [dict get $fit nmos_inner] [lindex $nmos_strips 0 1] \
+                            [lindex $nmos_strips end 0] [lindex $strips end 0] $nmos_strips}]} {
+                        continue
+                    }
+                    set width [dict get $fit width]
+                    set height [dict get $fit height]
+                    set side [expr {max($width, $height)}]
+                    set area [expr {$width * $height}]
+                    if {$best eq {} || $side < $best_side - 0.01 || ($side < $best_side + 0.01 && $area < $best_area)} {
+                        lassign [list $side $area] best_side best_area
+                        set best [list $plan $input_rows $cascode_rows $place $mirror_rows]
+                    }
+                }
             }
         }
     }
-    lassign $best plan references cascode_rows
+    if {$best eq {}} {
+        error "no floorplan holds the decoupling banks over its rows"
+    }
+    lassign $best plan input_rows cascode_rows place mirror_rows
     set pmos_bands [dict get $plan pmos]
     set nmos_bands [dict get $plan nmos]
-    set input_rows [dict get $plan input]
-    puts "lna_ota: $input_rows input rows of $references MP1 fingers, $cascode_rows cascode rows, [llength $pmos_bands] PMOS and [llength $nmos_bands] NMOS bands"
+    set counts [lsort -unique -integer -decreasing [spread $size(mp1,nf) $input_rows]]
+    set where [expr {$place eq "middle" ? "in the middle" : "at the ends"}]
+    puts "lna_ota: [counted $input_rows "input row"] of [join $counts " or "] MP1 fingers,\
+        [counted $cascode_rows "cascode row"] with MC1 $where, [counted $mirror_rows "mirror row"],\
+        [counted [llength $pmos_bands] "PMOS band"] and [counted [llength $nmos_bands] "NMOS band"]"
 
     # NMOS bands in the deep n-well
     set half [block_half $pmos_bands $nmos_bands]
@@ -498,8 +682,8 @@ if {[catch {
         set drawn [lindex $entry 1]
         lassign [dict get $drawn diff] dx1 dy1 dx2 dy2
         foreach finger [dict get $drawn fingers] {
-            lassign $finger gate left right x
-            dict lappend found [concat $gate [lsort [list $left $right]]] [list $x [expr {($dy1 + $dy2) / 2.0}]]
+            lassign $finger gate left right x length
+            dict lappend found [concat $gate [lsort [list $left $right]]] [list $x [expr {($dy1 + $dy2) / 2.0}] $length]
         }
     }
     set fingers {}
@@ -508,6 +692,11 @@ if {[catch {
         set points [expr {[dict exists $found $key] ? [dict get $found $key] : {}}]
         if {[llength $points] != $size($device,nf)} {
             error "[string toupper $device] has [llength $points] fingers drawn instead of $size($device,nf)"
+        }
+        foreach point $points {
+            if {abs([lindex $point 2] - $size($device,l)) > 1e-6} {
+                error "[string toupper $device] has a finger of length [lindex $point 2] instead of $size($device,l)"
+            }
         }
         dict set fingers $device $points
     }
@@ -523,6 +712,16 @@ if {[catch {
             error "[string toupper $main] and [string toupper $reference] do not share a centroid"
         }
     }
+
+    # Report the sink mirror centroids. They meet only where the mirror rows
+    # hold equal shares of each device, so they are not checked.
+    set reports {}
+    foreach device {mr mb ms} {
+        lassign [centroid [dict get $fingers $device]] x y
+        lappend reports [format "%s centroid %.3f, %.3f" [string toupper $device] \
+            [expr {round($x * 1000) / 1000.0}] [expr {round($y * 1000) / 1000.0}]]
+    }
+    puts "lna_ota: [join [lrange $reports 0 end-1] ", "] and [lindex $reports end] um"
 
     # Trunks in the side channels
     set trunks {}
@@ -604,17 +803,21 @@ if {[catch {
         paint_rect via1 [expr {-$nmos_inner - $tap + 0.075}] [expr {$y1 + 0.075}] [expr {-$nmos_inner - 0.075}] [expr {$y2 - 0.075}]
     }
 
-    # Decoupling banks, the VCASP one over the input rows and clear of the
-    # cascode rows, whose OUT buses it would load
+    # Decoupling banks, the VCASP and VREFP ones over the input rows and
+    # clear of the cascode rows, whose OUT buses they would load
     puts "lna_ota: drawing the decoupling capacitors"
     set input_strips [lrange $pmos_strips end-$input_rows end]
     set stack_spans {}
-    lassign [draw_bank VCASN $nmos_inner [lindex $nmos_strips 0 1] [lindex $nmos_strips end 0] \
+    lassign [draw_bank VCASN $size(decap,units) $nmos_inner [lindex $nmos_strips 0 1] [lindex $nmos_strips end 0] \
         [lindex $pmos_strips end 0] $nmos_strips] low high
     dict set stack_spans VCASN [list $low $high]
-    lassign [draw_bank VCASP $pmos_inner [lindex $input_strips 0 1] [lindex $input_strips end 0] \
-        [lindex $input_strips end 0] $input_strips] low high
-    dict set stack_spans VCASP [list $low $high]
+    dict for {net span} [split_banks $pmos_banks $pmos_inner $input_strips] {
+        set strips [lrange $input_strips {*}$span]
+        set y1 [lindex $strips 0 1]
+        set y2 [lindex $strips end 0]
+        lassign [draw_bank $net [dict get $pmos_banks $net] $pmos_inner $y1 $y2 $y2 $strips] low high
+        dict set stack_spans $net [list $low $high]
+    }
 
     # Draw the trunks with a via at every arrival
     set labels {}

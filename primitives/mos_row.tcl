@@ -2,16 +2,19 @@
 
 # A pattern such as "VDD GP XP GP VDD" alternates strip and gate nets. A "|"
 # breaks the diffusion into islands and a "-" strip is left bare, which makes
-# a series stack. The dummies at each island end are tied to the strip beside
-# them. A strip under an -over bus gets metal1 only at its via, which keeps
-# drain to source coupling low. Inner strips of a -partial net are contacted
-# only over -span um about their bus, which cuts their coupling to the gates
-# beside them at the cost of some diffusion resistance. Each returned finger
-# gives its gate net, the strip nets on either side and its centre x.
+# a series stack. A gate may be given as {NET LENGTH} to override -l. The
+# dummies at each island end take the length of the gate beside them and are
+# tied to the strip beside them. Inner strips of a -diode net are tied to
+# that net's gate bar, which makes diodes of the fingers beside them. A strip
+# under an -over bus gets metal1 only at its via, which keeps drain to source
+# coupling low. Inner strips of a -partial net are contacted only over -span
+# um about their bus, which cuts their coupling to the gates beside them at
+# the cost of some diffusion resistance. Each returned finger gives its gate
+# net, the strip nets on either side, its centre x and its length.
 proc mos_row {x y args} {
     set opt [dict merge {
         -type n -w 1.0 -l 0.5 -pattern {} -gateside {} -dummyside top
-        -over {} -above {} -below {} -bus 0.5 -partial {} -span 1.5 -dry 0
+        -over {} -above {} -below {} -bus 0.5 -partial {} -span 1.5 -diode {} -dry 0
     } $args]
     set type [dict get $opt -type]
     set w [dict get $opt -w]
@@ -26,8 +29,8 @@ proc mos_row {x y args} {
     } else {
         error "mos_row: type must be n or p, not $type"
     }
-    if {$w < 0.42 || $l < 0.15} {
-        error "mos_row: finger $w x $l is below the LVT minimum"
+    if {$w < 0.42} {
+        error "mos_row: finger width $w is below the LVT minimum"
     }
     set span [dict get $opt -span]
     foreach net [dict get $opt -partial] {
@@ -42,8 +45,6 @@ proc mos_row {x y args} {
     # Rule-derived dimensions
     set cut 0.17
     set cut_to_gate 0.055
-    set head [expr {max($l, 0.27)}]
-    set strip [expr {max(2 * $cut_to_gate + $cut, $head + 0.21 - $l)}]
     set outer 0.29
     set gap 0.30
     set cut_to_diff 0.235
@@ -76,6 +77,28 @@ proc mos_row {x y args} {
         }
     }
 
+    # Split a gate token into its net and length
+    set split_gate {{token l} {
+        lassign $token net length
+        if {$length eq {}} {
+            set length $l
+        }
+        if {$length < 0.15} {
+            error "mos_row: gate length $length of $net is below the LVT minimum"
+        }
+        return [list $net $length]
+    }}
+
+    # Strip width between gates of two lengths, set by the contact or by the
+    # poly spacing of their heads
+    set strip_width {{left right cut cut_to_gate} {
+        set overhang 0.0
+        foreach length [list $left $right] {
+            set overhang [expr {$overhang + (max($length, 0.27) - $length) / 2.0}]
+        }
+        return [expr {max(2 * $cut_to_gate + $cut, $overhang + 0.21)}]
+    }}
+
     # Lay out strips and gates along x
     set strips {}
     set gates {}
@@ -86,27 +109,41 @@ proc mos_row {x y args} {
         set start $cx
         set first [lindex $island 0]
         set last [lindex $island end]
+
+        # Gate lengths of the island, each dummy taking its neighbour's
+        set lengths {}
+        foreach {strip_net token} [lrange $island 0 end-1] {
+            lappend lengths [lindex [apply $split_gate $token $l] 1]
+        }
+        set lengths [list [lindex $lengths 0] {*}$lengths [lindex $lengths end]]
+
         lappend strips [list $first $cx [expr {$cx + $outer}] left [llength $gates]]
         set cx [expr {$cx + $outer}]
-        lappend gates [list $first $cx [expr {$cx + $l}] 1]
-        set cx [expr {$cx + $l}]
+        set length [lindex $lengths 0]
+        lappend gates [list $first $cx [expr {$cx + $length}] 1]
+        set cx [expr {$cx + $length}]
         set index 0
         foreach token $island {
+            set position [expr {$index / 2}]
             if {$index % 2 == 0} {
                 set kind [expr {$token eq "-" ? "series" : "inner"}]
-                lappend strips [list $token $cx [expr {$cx + $strip}] $kind]
-                set cx [expr {$cx + $strip}]
+                set width [apply $strip_width [lindex $lengths $position] [lindex $lengths [expr {$position + 1}]] \
+                    $cut $cut_to_gate]
+                lappend strips [list $token $cx [expr {$cx + $width}] $kind]
+                set cx [expr {$cx + $width}]
             } else {
-                lappend gates [list $token $cx [expr {$cx + $l}] 0]
-                lappend fingers [list $token [lindex $island [expr {$index - 1}]] \
-                    [lindex $island [expr {$index + 1}]] [expr {$cx + $l / 2.0}]]
-                set cx [expr {$cx + $l}]
+                lassign [apply $split_gate $token $l] net length
+                lappend gates [list $net $cx [expr {$cx + $length}] 0]
+                lappend fingers [list $net [lindex $island [expr {$index - 1}]] \
+                    [lindex $island [expr {$index + 1}]] [expr {$cx + $length / 2.0}] $length]
+                set cx [expr {$cx + $length}]
             }
             incr index
         }
         set dummy [llength $gates]
-        lappend gates [list $last $cx [expr {$cx + $l}] 1]
-        set cx [expr {$cx + $l}]
+        set length [lindex $lengths end]
+        lappend gates [list $last $cx [expr {$cx + $length}] 1]
+        set cx [expr {$cx + $length}]
         lappend strips [list $last $cx [expr {$cx + $outer}] right $dummy]
         set cx [expr {$cx + $outer}]
         lappend spans [list $start $cx]
@@ -213,6 +250,7 @@ proc mos_row {x y args} {
     foreach gate $gates side $sides {
         lassign $gate net gx1 gx2 dummy
         set xc [expr {($gx1 + $gx2) / 2.0}]
+        set head [expr {max($gx2 - $gx1, 0.27)}]
         set hx1 [expr {$xc - $head / 2.0}]
         set hx2 [expr {$xc + $head / 2.0}]
         lappend shapes [list $fet_type $gx1 $y $gx2 $y_top]
@@ -244,7 +282,7 @@ proc mos_row {x y args} {
         set jx1 [expr {min($xc - $cut / 2.0, $pad_x - 0.165)}]
         set jx2 [expr {max($xc + $cut / 2.0, $pad_x + 0.165)}]
         lappend shapes [list locali $jx1 $py1 $jx2 $py2]
-        dict lappend occupied $side [list $net $jx1 $jx2]
+        dict lappend occupied $side [list $net $jx1 $jx2 $py1 $py2]
     }
 
     # Join contacted gates of one net into a strapped bar per side
@@ -262,6 +300,33 @@ proc mos_row {x y args} {
             dict set bars $key [list $xc $xc $py1 $py2]
         }
     }
+
+    # Stretch each diode net's bar over its inner strips and run their
+    # local interconnect up to it
+    foreach item $strips xc $centres {
+        lassign $item net sx1 sx2 kind
+        if {$kind ne "inner" || $net ni [dict get $opt -diode]} {
+            continue
+        }
+        set key {}
+        foreach side {top bottom} {
+            if {[dict exists $bars [list $net $side]]} {
+                set key [list $net $side]
+                break
+            }
+        }
+        if {$key eq {}} {
+            error "mos_row: diode strip $net has no gate bar to tie to"
+        }
+        lassign [dict get $bars $key] bx1 bx2 py1 py2
+        dict set bars $key [list [expr {min($bx1, $xc)}] [expr {max($bx2, $xc)}] $py1 $py2]
+        if {[lindex $key 1] eq "top"} {
+            lappend shapes [list locali [expr {$xc - $cut / 2.0}] $y_top [expr {$xc + $cut / 2.0}] $py2]
+        } else {
+            lappend shapes [list locali [expr {$xc - $cut / 2.0}] $py1 [expr {$xc + $cut / 2.0}] $y]
+        }
+    }
+
     set straps {}
     dict for {key bar} $bars {
         lassign $key net side
@@ -274,7 +339,7 @@ proc mos_row {x y args} {
                 error "mos_row: the $side gate bar of $net runs into $other"
             }
         }
-        dict lappend occupied $side [list $net $lx1 $lx2]
+        dict lappend occupied $side [list $net $lx1 $lx2 $py1 $py2]
         lappend shapes [list locali $lx1 $py1 $lx2 $py2]
         set length [expr {max($bx2 - $bx1 + 0.29, 0.4)}]
         set mid [expr {($bx1 + $bx2) / 2.0}]
@@ -284,6 +349,22 @@ proc mos_row {x y args} {
         set strap [list $mx1 [expr {$py1 - 0.05}] $mx2 [expr {$py2 + 0.05}]]
         lappend shapes [list metal1 {*}$strap]
         dict lappend straps $net $strap
+    }
+
+    # Bridge neighbouring pads of one net that sit too close, and those of a
+    # diode net, whose dummy would otherwise float
+    foreach side {top bottom} {
+        set previous {}
+        foreach taken [lsort -real -index 1 [dict get $occupied $side]] {
+            lassign $taken net ox1 ox2 oy1 oy2
+            if {$previous ne {}} {
+                lassign $previous last_net last_x1 last_x2
+                if {$last_net eq $net && $ox1 > $last_x2 && ($ox1 - $last_x2 < 0.17 || $net in [dict get $opt -diode])} {
+                    lappend shapes [list locali $last_x2 $oy1 $ox1 $oy2]
+                }
+            }
+            set previous $taken
+        }
     }
 
     # Drop via1 from each strip to its bus
@@ -342,6 +423,5 @@ proc mos_row {x y args} {
         islands $spans \
         bus $bus_rects \
         gate $straps \
-        fingers $fingers \
-        pitch [expr {$l + $strip}]]
+        fingers $fingers]
 }

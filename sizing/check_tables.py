@@ -20,6 +20,8 @@ CORNERS = {
     "ff_m40": ("ff", -40.0),
     "ss_m40": ("ss", -40.0),
     "ff_85": ("ff", 85.0),
+    "sf_27": ("sf", 27.0),
+    "fs_27": ("fs", 27.0),
 }
 KINDS = {
     "nfet": ("nfet", 5.0),
@@ -27,7 +29,7 @@ KINDS = {
     "nfet_narrow": ("nfet", 0.42),
     "pfet_narrow": ("pfet", 0.42),
 }
-LENGTHS = (0.35, 0.5, 1.0)
+LENGTHS = (0.35, 0.5, 1.0, 2.0)
 DRAIN_BIASES = (0.15, 0.2, 0.3, 0.6)
 GATE_SPAN = (0.0, 1.0)
 
@@ -255,7 +257,7 @@ def check_weak(report, name, table, temperature):
 def main():
     parser = argparse.ArgumentParser(description="Check the gm/ID tables against direct ngspice operating points.")
     parser.add_argument("--tables", type=Path, default=Path(__file__).resolve().parent / "tables",
-                        help="folder with the twenty tables")
+                        help="folder with the twenty-eight tables")
     arguments = parser.parse_args()
 
     report = Report()

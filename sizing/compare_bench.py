@@ -18,11 +18,13 @@ VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 COMPARED = {
     "iota_ua": (lambda figures: figures["current"] * 1e6, 0.10),
     "gm_ms": (lambda figures: figures["gm"] * 1e3, 0.15),
-    "ugf_mhz": (lambda figures: figures["unity_gain"] / 1e6, 0.25),
+    "cout_ff": (lambda figures: figures["output_parasitic"] * 1e15, 0.25),
     "vsd_m1": (lambda figures: figures["headroom"]["m1"], 0.25),
     "vds_m4": (lambda figures: figures["headroom"]["m4"], 0.25),
     "vsd_mp1": (lambda figures: figures["headroom"]["mp1"], 0.25),
+    "loop_gain": (lambda figures: figures["loop_magnitude"], 0.25),
 }
+DECKS = ("ota", "loop_gain")
 
 
 class BenchError(Exception):
@@ -64,43 +66,54 @@ def compare(bench, sizing):
     return lines, agreed
 
 
-def run_bench(netlist):
-    """Run the ota bench at tt on a netlist and return its log."""
+def run_bench(netlist, design):
+    """Run the ota and loop_gain benches at tt on a netlist and return their logs, the loop with the sized
+    channel capacitors."""
     if not Path(netlist).is_file():
         raise BenchError(f"no netlist {netlist}")
     if not os.environ.get("PDK_ROOT"):
         raise BenchError("PDK_ROOT is not set")
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "ota.sp"
-        body = (ROOT / "benches" / "ota.sp").read_text().split("\n", 1)[1]
-        deck.write_text("* ota at tt\n"
-                        ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
-                        f".temp 27\n.param vdd=1.2\n.include \"{Path(netlist).resolve()}\"\n{body}")
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600,
-                              env={**os.environ, "OMP_NUM_THREADS": "1"})
-    if done.returncode != 0 or re.search(r"(?mi)^error", done.stdout + done.stderr):
-        raise BenchError(f"ngspice failed on {netlist}")
-    return done.stdout
+    caps = lna_sizing.capacitors(design)
+    values = {"vdd": 1.2, "cip": caps["input_p"], "cfp": caps["feedback_p"], "cin": caps["input_n"],
+              "cfn": caps["feedback_n"], "load": lna_sizing.LOAD + lna_sizing.OUT_WIRING,
+              "gate_wiring": lna_sizing.GATE_WIRING}
+    parameters = " ".join(f"{name}={value:.6g}" for name, value in values.items())
+    logs = []
+    for name in DECKS:
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / f"{name}.sp"
+            body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+            deck.write_text(f"* {name} at tt\n"
+                            ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+                            f".temp 27\n.param {parameters}\n.include \"{Path(netlist).resolve()}\"\n{body}")
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600,
+                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
+        if done.returncode != 0 or re.search(r"(?mi)^error", done.stdout + done.stderr):
+            raise BenchError(f"ngspice failed on the {name} bench with {netlist}")
+        logs.append(done.stdout)
+    return "\n".join(logs)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the hand sizing with the ota bench at tt.")
+    parser = argparse.ArgumentParser(description="Compare the hand sizing with the ota and loop_gain benches at tt.")
     parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "lna_ota.spice"))
     parser.add_argument("--tables", default=str(ROOT / "sizing" / "tables"))
+    parser.add_argument("--sizes", default=str(ROOT / "design" / "lna_sizes.tcl"))
     parser.add_argument("--log", help="a bench log to read in place of a new run")
     arguments = parser.parse_args(argv)
     try:
         devices = lna_sizing.load_devices(arguments.tables)
-        design, _ = lna_sizing.choose(devices)
+        design = lna_sizing.read_sizes(arguments.sizes)
         sizing = lna_sizing.evaluate(devices, design, "tt")
+        sizing["output_parasitic"] = lna_sizing.DRAIN_PER_UM * (lna_sizing.widths(design)["m2"] + lna_sizing.widths(design)["m3"])
         if arguments.log:
             log = Path(arguments.log)
             if not log.is_file():
                 raise BenchError(f"no bench log {log}")
             text = log.read_text()
         else:
-            print(f"run the ota bench on {arguments.netlist}")
-            text = run_bench(arguments.netlist)
+            print(f"run the ota and loop_gain benches on {arguments.netlist}")
+            text = run_bench(arguments.netlist, design)
         lines, agreed = compare(parse(text), sizing)
     except (BenchError, lna_sizing.TableError, lna_sizing.DesignError, subprocess.TimeoutExpired) as error:
         print(f"FAIL comparison: {error}")

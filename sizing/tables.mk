@@ -1,6 +1,6 @@
 # gm/ID tables
 
-TABLE_CORNERS = tt_27 ss_85 ff_m40 ss_m40 ff_85
+TABLE_CORNERS = tt_27 ss_85 ff_m40 ss_m40 ff_85 sf_27 fs_27
 TABLE_SETS = $(TABLE_CORNERS) $(TABLE_CORNERS:%=narrow_%)
 TABLE_DEVICES = nfet pfet
 TABLE_RUNS = build/tables

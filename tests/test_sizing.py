@@ -24,12 +24,20 @@ def case(name, condition, detail=""):
 
 def figures(corner="tt", **changes):
     """Figures that meet every limit, with some changed."""
-    base = {"corner": corner, "gm_id_m1": 21.0, "gm_id_m4": 22.0, "supply": 50e-6, "loop_gain": 4.0,
+    base = {"corner": corner, "gm_id_m1": 21.0, "gm_id_m4": 22.0, "supply": 50e-6, "core": 47e-6, "loop_gain": 4.0,
+            "open_loop_db": 63.0, "input_impedance": 12e3, "current": 46e-6,
+            "leakage": {"m1": 10e-6, "mp1": 0.5e-6, "m4": 1e-9},
             "headroom": {"m1": 0.2, "m2": 0.2, "m3": 0.2, "m4": 0.2, "mp1": 0.2}}
     headroom = changes.pop("headroom", {})
+    leakage = changes.pop("leakage", {})
     base.update(changes)
     base["headroom"] = {**base["headroom"], **headroom}
+    base["leakage"] = {**base["leakage"], **leakage}
     return base
+
+
+def said(text, found):
+    return any(text in line for line in found)
 
 
 def sizing_fails(tables, expected):
@@ -44,21 +52,45 @@ def sizing_fails(tables, expected):
 # Limits just inside and just past
 print("== limits")
 case("gm/ID of M1 at 20.01 passes", not lna_sizing.violations(figures(gm_id_m1=20.01)))
-case("gm/ID of M1 at 19.99 fails", any("M1 gm/ID" in text for text in lna_sizing.violations(figures(gm_id_m1=19.99))))
-case("gm/ID of M4 at 19.99 fails", any("M4 gm/ID" in text for text in lna_sizing.violations(figures(gm_id_m4=19.99))))
+case("gm/ID of M1 at 19.99 fails", said("M1 gm/ID", lna_sizing.violations(figures(gm_id_m1=19.99))))
+case("gm/ID of M4 at 19.99 fails", said("M4 gm/ID", lna_sizing.violations(figures(gm_id_m4=19.99))))
 for device in ("m1", "m2", "m3", "m4", "mp1"):
     for corner in lna_sizing.CORNERS:
         inside = lna_sizing.violations(figures(corner, headroom={device: 0.151}))
         past = lna_sizing.violations(figures(corner, headroom={device: 0.149}))
-        if device == "mp1" and corner not in lna_sizing.SIGNOFF_CORNERS:
-            case(f"headroom of MP1 at the crossing {corner} is reported, not enforced", not inside and not past)
-            continue
         case(f"headroom of {device.upper()} at {corner} just inside and just past 0.15 V",
-             not inside and any(device.upper() in text for text in past))
+             not inside and said(device.upper(), past))
+for corner in lna_sizing.CORNERS:
+    case(f"core current at {corner} of 39.1 and 52.9 uA passes",
+         not lna_sizing.violations(figures(corner, core=39.1e-6)) and not lna_sizing.violations(figures(corner, core=52.9e-6)))
+    case(f"core current at {corner} of 38.9 and 53.1 uA fails",
+         said("core current", lna_sizing.violations(figures(corner, core=38.9e-6)))
+         and said("core current", lna_sizing.violations(figures(corner, core=53.1e-6))))
 case("supply current of 59.9 uA passes", not lna_sizing.violations(figures(supply=59.9e-6)))
-case("supply current of 60.1 uA fails", any("supply current" in text for text in lna_sizing.violations(figures(supply=60.1e-6))))
+case("supply current of 60.1 uA fails", said("supply current", lna_sizing.violations(figures(supply=60.1e-6))))
+case("input impedance of 10.01 kOhm at ss_hot passes", not lna_sizing.violations(figures("ss_hot", input_impedance=10.01e3)))
+case("input impedance of 9.99 kOhm at ss_hot fails",
+     said("input impedance", lna_sizing.violations(figures("ss_hot", input_impedance=9.99e3))))
 case("loop gain of 3.31 at ss_hot passes", not lna_sizing.violations(figures("ss_hot", loop_gain=3.31)))
-case("loop gain of 3.29 at ss_hot fails", any("loop gain" in text for text in lna_sizing.violations(figures("ss_hot", loop_gain=3.29))))
+case("loop gain of 3.29 at ss_hot fails", said("loop gain", lna_sizing.violations(figures("ss_hot", loop_gain=3.29))))
+case("open-loop gain of 60.1 dB at tt passes", not lna_sizing.violations(figures(open_loop_db=60.1)))
+case("open-loop gain of 59.9 dB at tt fails", said("open-loop gain", lna_sizing.violations(figures(open_loop_db=59.9))))
+
+# Leakage at ff 85 C, each device just inside and just past half its bias
+print("== leakage")
+bias = {"m1": 46e-6, "mp1": 46e-6 / lna_sizing.MIRROR_RATIO, "m4": 46e-6}
+for device in ("m1", "mp1", "m4"):
+    inside = lna_sizing.violations(figures("ff_hot", leakage={device: 0.49 * bias[device]}))
+    past = lna_sizing.violations(figures("ff_hot", leakage={device: 0.51 * bias[device]}))
+    case(f"leakage of {device.upper()} at 0.49 and 0.51 of its bias", not inside and said(f"{device.upper()} leaks", past))
+case("leakage is judged at ff_hot only", not lna_sizing.violations(figures("tt", leakage={"m1": 0.9 * bias["m1"]})))
+first = lna_sizing.leakage_shares(figures("ff_hot", leakage={"m1": 0.3 * bias["m1"], "mp1": 0.4 * bias["mp1"]}))
+second = lna_sizing.leakage_shares(figures("ff_hot", leakage={"m1": 0.4 * bias["m1"], "mp1": 0.3 * bias["mp1"]}))
+pick = lambda value: value
+case("greatest leakage share found on MP1", lna_sizing.worst(first, pick, max)[0] == "mp1")
+case("greatest leakage share found on M1", lna_sizing.worst(second, pick, max)[0] == "m1")
+both = lna_sizing.violations(figures("ff_hot", leakage={"m1": 0.6 * bias["m1"], "mp1": 0.7 * bias["mp1"]}))
+case("the worse of two leaking devices is named", said("MP1 leaks 0.70", both))
 
 # Worst corner in both orders
 print("== worst corner")
@@ -87,6 +119,22 @@ with tempfile.TemporaryDirectory() as folder:
     (missing / "nfet_ss_85.csv").unlink()
     ok, text = sizing_fails(missing, "table missing")
     case("missing table fails with a clear message", ok, text)
+
+    # Leakage point of the input length missing, then garbled
+    leaky = Path(folder) / "leakage"
+    shutil.copytree(ROOT / "sizing" / "tables", leaky)
+    table = leaky / "pfet_ff_85.csv"
+    lines = table.read_text().splitlines()
+    point = [index for index, line in enumerate(lines) if line.split(",")[:3] == ["0.5", "0.3", "0"]]
+    case("the tables hold one leakage point of M1 at ff_hot", len(point) == 1)
+    table.write_text("\n".join(lines[:point[0]] + lines[point[0] + 1:]) + "\n")
+    ok, text = sizing_fails(leaky, "no leakage point")
+    case("missing leakage point fails with a clear message", ok, text)
+    fields = lines[point[0]].split(",")
+    fields[3] = "leak"
+    table.write_text("\n".join(lines[:point[0]] + [",".join(fields)] + lines[point[0] + 1:]) + "\n")
+    ok, text = sizing_fails(leaky, "not a number")
+    case("garbled leakage point fails with a clear message", ok, text)
 ok, text = sizing_fails(ROOT / "tests" / "cases" / "sizing" / "no_such_folder", "table missing")
 case("missing table folder fails", ok, text)
 
@@ -95,7 +143,10 @@ print("== sized design")
 design, results = lna_sizing.choose(lna_sizing.load_devices(ROOT / "sizing" / "tables"))
 missed = [text for figures in results.values() for text in lna_sizing.violations(figures)]
 for kind, word in (("gm/ID of M1 and M4 at tt", "gm/ID"), ("headroom at every corner and crossing", " V across it"),
+                   ("core current at every corner and crossing", "core current"),
                    ("supply current at every corner", "supply current"), ("loop gain at 4 MHz at ss_hot", "loop gain"),
+                   ("open-loop gain at tt", "open-loop gain"), ("input impedance at every corner", "input impedance"),
+                   ("leakage of M1, MP1 and M4 at ff_hot", " leaks "),
                    ("a place in the tables at every corner and crossing", "cannot place")):
     found = [text for text in missed if word in text]
     case(f"sized design meets {kind}", not found, "; ".join(found))

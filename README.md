@@ -6,7 +6,7 @@ This revision holds the OTA core `lna_ota`, its hand sizing from gm/ID tables, i
 
 ## OTA core
 
-M1 (PMOS input), M2 (PMOS cascode), M3 (NMOS cascode) and M4 (NMOS input) form one stack from VDD to VSS. M1 is mirrored from MP1 at a finger ratio of 20, and MP1 sits on its own cascode MC1 with its gate tied to the cascode's drain (a low-voltage cascode mirror), so M1 and MP1 see about the same source-drain voltage. IBIAS feeds an NMOS diode whose copies sink the MP1 leg and the VCASP leg. VCASP and VCASN come from series diode stacks, and each is decoupled by 1 pF of MIM units.
+M1 (PMOS input), M2 (PMOS cascode), M3 (NMOS cascode) and M4 (NMOS input) form one stack from VDD to VSS. M1 is mirrored from MP1 at a finger ratio of 20. MP1 sits on its own cascode MC1, so M1 and MP1 see the same source-drain voltage, and MC1 drains into a node D that the sink MR pulls from. MG and the diode MPD set VREFP, the gate of MP1, from D, so MP1 keeps its headroom even where its source-gate voltage is only 0.05 V (ff at 85 C). VCASP comes from a long replica of M2 and VCASN from a stack of NMOS diodes. VCASP, VCASN and VREFP each carry 1 pF of MIM units. `doc/ota_core.rst` describes the core, its devices and its loop gain.
 
 | port | direction | use |
 |---|---|---|
@@ -22,25 +22,26 @@ M1 (PMOS input), M2 (PMOS cascode), M3 (NMOS cascode) and M4 (NMOS input) form o
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` on the extracted layout (parasitics "rc") in the CI run of this revision, with IBIAS of 0.5 uA, the output held at half the supply and a 0.5 pF load. The cell is 74.1 um by 69.1 um (5,122 um2) and is clean in Magic's full rules, in the kit's KLayout deck and in LVS.
+The figures below come from `signoff run signoff/lna.toml` on the extracted layout (parasitics "c") of this revision, with IBIAS of 0.5 uA, the output held at half the supply and a 0.5 pF load. The cell is 96.2 um by 100.7 um (9,737 um2 by the sign-off's outline) and is clean in Magic's full rules, in the kit's KLayout deck and in LVS.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| OTA current (uA) | 46.5 | | | 44 to 48 at tt |
-| transconductance (mS) | 1.78 | | | at least 1.6 at tt |
-| open-loop gain (dB) | 57.9 | | | at least 60 at tt, missed |
-| unity-gain frequency (MHz) | | 231 | | at least 414 at ss_hot, missed |
-| VSD of M1 (V) | 0.262 | 0.299 | 0.208 | at least 0.15 |
-| VSD of M2 (V) | 0.338 | 0.240 | 0.332 | at least 0.15 |
-| VDS of M3 (V) | 0.349 | 0.265 | 0.344 | at least 0.15 |
-| VDS of M4 (V) | 0.252 | 0.275 | 0.196 | at least 0.15 |
-| VSD of MP1 (V) | 0.167 | 0.155 | 0.180 | at least 0.15 |
+| core current (uA) | 49.80 | 50.65 | 47.36 | 39 to 53 |
+| OTA current (uA) | 46.41 | | | 44 to 48 at tt |
+| transconductance (mS) | 1.815 | | | at least 1.6 at tt |
+| open-loop gain (dB) | 65.4 | | | at least 60 at tt |
+| unity-gain frequency (MHz) | | 174.4 | | at least 414 at ss_hot, missed |
+| VSD of M1 (V) | 0.246 | 0.258 | 0.216 | at least 0.15 |
+| VSD of M2 (V) | 0.353 | 0.282 | 0.323 | at least 0.15 |
+| VDS of M3 (V) | 0.341 | 0.257 | 0.345 | at least 0.15 |
+| VDS of M4 (V) | 0.260 | 0.284 | 0.196 | at least 0.15 |
+| VSD of MP1 (V) | 0.248 | 0.259 | 0.218 | at least 0.15 |
 
-The two missed rows stand in `signoff/pending` with their reasons. `doc/design_review.rst` explains the short loop gain as finding D2. The OTA also fails at the ff 85 C and fs crossings (finding D1), which `doc/ota_crossings.rst` lists.
+The missed row stands in `signoff/pending` as out of reach after four recorded attempts, which `doc/ota_core.rst` gives with their figures. The loop gain at 4 MHz that the channel needs is 2.09 at ss_hot against 3.3 (design review finding D2), and the channel gain it implies is 0.2 dB to 0.5 dB under the 23 dB row at ss_hot and at ff 85 C. The core holds its current and headroom at every crossing (`doc/ota_crossings.rst`).
 
 ## Commands
 
-You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Python 3 and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Python 3 and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. Before the first `make`, install the one Python package that the sizing code imports with `python3 -m pip install -r requirements.txt`.
 
 | command | what it does |
 |---|---|
@@ -49,21 +50,25 @@ You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Pytho
 | `make sizing` | reruns the hand sizing and rewrites `design/lna_sizes.tcl` |
 | `make tables` | reruns the gm/ID sweeps into `sizing/tables/` |
 | `make crossings` | runs the `ota` bench on the extracted layout at the crossings |
+| `make rc-check` | runs the `ota` bench at tt on the "c" and the "rc" extraction, which takes many minutes |
 
-`.ci/run` installs the Python packages numpy, scipy and spicelib at pinned versions and runs `make test` with one ngspice thread per run.
+`.ci/run` installs the packages of `requirements.txt` (numpy at a pinned version) and runs `make test` with one ngspice thread per run.
 
 ## Sizing
 
-`sizing/lna_sizing.py` sizes the core from the gm/ID tables in `sizing/tables/`, which `sizing/gmid_sweep.sp` writes for one-finger devices of 5 um and of 0.42 um. Every multi-finger device is drawn with 5 um fingers and written in the schematic as one finger with `m` set to the count. Note that this kit's models pick their bin from the width of one instance, so a device written with `nf` above 1 is modelled as one wide finger and can be off by a factor of several for narrow fingers.
+`sizing/lna_sizing.py` sizes the core from the gm/ID tables in `sizing/tables/`, which `sizing/gmid_sweep.sp` writes for one-finger devices of 5 um and of 0.42 um at L of 0.35, 0.5, 1 and 2 um, at tt, ss and ff at both temperature extremes, sf and fs. Every multi-finger device is drawn with 5 um fingers and written in the schematic as one finger with `m` set to the count. Note that this kit's models pick their bin from the width of one instance, so a device written with `nf` above 1 is modelled as one wide finger and can be off by a factor of several for narrow fingers.
 
 The sizing holds these limits, and its tests fail when a sized design misses one. A miss listed in `signoff/pending` is printed and does not fail CI.
 
 | limit | where |
 |---|---|
 | gm/ID of M1 and M4 at least 20 | tt |
-| source-drain voltage of M1, M2, M3 and M4 at least 0.15 V | every corner and crossing |
-| source-drain voltage of MP1 at least 0.15 V | tt, ss_hot and ff_cold, reported at the crossings |
+| source-drain voltage of M1, M2, M3, M4 and MP1 at least 0.15 V | every corner and crossing |
+| core current 39 uA to 53 uA | every corner and crossing |
 | channel supply current at most 60 uA | every corner |
-| loop gain at 4 MHz at least 3.3 | ss_hot |
+| VGS = 0 current of M1, MP1 and M4 at most half of its bias | ff at 85 C |
+| open-loop gain at least 60 dB | tt |
+| input impedance of CI at 4 MHz at least 10 kOhm | every corner, the high capacitor corner at ss_hot |
+| loop gain at 4 MHz at least 3.3 | ss_hot, listed as missed |
 
-`sizing/weak_inversion.py` runs the schematic at tt and fails when M1 or M4 has gm/ID under 20. Its run on this revision gives 20.36 for M1 and 21.82 for M4. `sizing/compare_bench.py` runs the `ota` bench at tt on the extracted layout and holds the OTA current, transconductance, unity-gain frequency and headroom of the sizing model to it.
+`sizing/weak_inversion.py` runs the schematic at tt and fails when M1 or M4 has gm/ID under 20. Its run on this revision gives 20.22 for M1 and 21.82 for M4. `sizing/compare_bench.py` runs the `ota` and `loop_gain` benches at tt on the extracted layout and holds the OTA current, transconductance, output capacitance, headroom and loop gain of the sizing model to them.
