@@ -24,14 +24,15 @@ crossings: layout
 	signoff extract signoff/lna.toml lna_ota --out build/crossings/extract_log
 	benches/crossings.sh ota build/extracted/lna_ota.spice
 
-# OTA bench at tt on the "c" and the "rc" extraction
+# OTA bench at tt on the "c" and the "rc" extraction. Both use KLU, because the operating point of the "rc"
+# netlist under the default solver was still running after 25 minutes.
 rc-check: layout
 	signoff extract signoff/lna.toml lna_ota --out build/rc_check/c_log --to build/rc_check/c
 	signoff extract signoff/lna.toml lna_ota -D parasitics=rc --out build/rc_check/rc_log --to build/rc_check/rc
 	@echo "parasitics c"
-	@CROSSINGS=tt:tt:27:1.2 RUNS=build/rc_check/c benches/crossings.sh ota build/rc_check/c/lna_ota.spice
+	@CROSSINGS=tt:tt:27:1.2 RUNS=build/rc_check/c OPTIONS=".options klu" benches/crossings.sh ota build/rc_check/c/lna_ota.spice
 	@echo "parasitics rc"
-	@CROSSINGS=tt:tt:27:1.2 RUNS=build/rc_check/rc benches/crossings.sh ota build/rc_check/rc/lna_ota.spice
+	@CROSSINGS=tt:tt:27:1.2 RUNS=build/rc_check/rc OPTIONS=".options klu" benches/crossings.sh ota build/rc_check/rc/lna_ota.spice
 
 # Own tests, then sign-off of every configuration
 test: all

@@ -26,6 +26,7 @@ for crossing in $crossings; do
         echo ".lib \"\$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" $process"
         echo ".temp $temperature"
         echo ".param vdd=$supply vddh=1.62"
+        [ -z "${OPTIONS:-}" ] || echo "$OPTIONS"
         echo ".include \"$(realpath "$netlist")\""
         tail -n +2 "benches/$bench.sp"
     } > "$folder/deck.sp"

@@ -103,10 +103,10 @@ Each row below gives a failing case found in the channel plan before or during d
      - Fixed. M1 and MP1 are now L = 0.5 um, whose VGS = 0 current at ff 85 C is 0.41 of the bias (the sizing code holds it at 0.5 or less, read from the tables). MC1 drains into its own node D, and MG (gate VCASN, source D) pulls VREFP down while the diode MPD pulls it up, so MP1 plus MPD carry MR's current at whatever VSG it takes. The loop has 1 pF of MIM on VREFP for a phase margin of 55 degrees or more. The sinks are L = 2 um to hold their copy over the drain voltage of D.
      - ``make crossings`` in ``doc/ota_crossings.rst``: core current 46.4 uA to 52.1 uA and MP1 at 0.189 V or more at all four crossings, with 0.285 V at ff 85 C. The ``ota_core_current`` and ``ota_vsd_mp1`` rows hold it at the three corners in CI.
    * - D2
-     - gm/ID of 20 on the PMOS input puts about 3.4 pF on GP at L = 0.5 um, so the feedback factor on GP is only 0.025. The extracted core gives a loop gain at 4 MHz of 2.09 at ss_hot against 3.3, and the channel gain estimated with ideal capacitors on the extracted core is 22.84 dB at ss_hot and 22.53 dB at ff 85 C, under the 23 dB row.
+     - gm/ID of 20 on the PMOS input puts about 3.4 pF on GP at L = 0.5 um, so the feedback factor on GP is only 0.025. The extracted core gives a loop gain at 4 MHz of 2.09 at ss_hot against 3.3, and the channel gain that the ``closed_loop`` bench gives with ideal capacitors on the extracted core is 22.81 dB at ss_hot, 22.50 dB at ff 85 C and 22.86 dB at fs, under the 23 dB row.
      - blocks the gain row at ss_hot and at a crossing
      - Not met after four recorded attempts (``doc/ota_core.rst``): equal halves, unequal halves, CI raised to the input impedance limit, and a replica bias for the PMOS cascode. The levers the plan allows are spent. What remains is outside them: a capacitor ratio above 16 that centres the closed-loop gain, or a lower gm/ID on M1.
-     - ``loop_gain`` bench and the ``ota_ugf`` row, listed in ``signoff/pending``, and the channel's ac bench once it exists.
+     - ``loop_gain`` and ``closed_loop`` benches outside CI (``doc/ota_core.rst``), the ``ota_ugf`` row listed in ``signoff/pending``, and the channel's ac bench once it exists.
    * - C1
      - Adding 0.2 pF at OUT and 1.5 pF at the M1 drain to the schematic takes the gain at 4 MHz at ss_hot from 23.17 dB to 22.95 dB.
      - blocks the gain row at ss_hot

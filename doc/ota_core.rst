@@ -178,12 +178,48 @@ Extraction with "c" and "rc"
 
 CI extracts with parasitics "c", because the operating point of the "rc" netlist takes many minutes. ``make rc-check`` extracts both ways and runs the ``ota`` bench at tt on each. The table gives that run on this revision.
 
-RC_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - "c"
+     - "rc"
+   * - core current (uA)
+     - 49.80
+     - 49.75
+   * - OTA current (uA)
+     - 46.41
+     - 46.36
+   * - VSD of M1 (V)
+     - 0.246
+     - 0.246
+   * - VSD of MP1 (V)
+     - 0.248
+     - 0.248
+   * - open-loop gain (dB)
+     - 65.45
+     - 65.32
+   * - transconductance (mS)
+     - 1.815
+     - 1.773
+   * - unity-gain frequency (MHz)
+     - 205.7
+     - 198.1
+   * - output capacitance (fF)
+     - 219.6
+     - 208.8
+
+The "rc" netlist holds 56,908 resistors, and its bench run took 9 minutes with the KLU solver, which ``make rc-check`` sets for both runs. The two extractions agree within 5%, so CI's "c" figures stand for the layout's.
 
 Loop gain and channel gain
 --------------------------
 
-The channel gain is 16 times the capacitor ratio, less the error of a finite loop gain T at 4 MHz. The plan asks for T of at least 3.3 at ss_hot. The ``loop_gain`` bench breaks the loop at the feedback capacitors and measures T on the extracted core with the channel's capacitors as ideal bench elements, 80 fF more on OUT and 20 fF on each gate. ``sizing/compare_bench.py`` holds the sizing's T at tt to it within 25%. The gain estimates in the last column come from a closed loop of the same elements with the servo of the ac bench, run at every corner and crossing outside CI. Attempts 1 to 3 differ only in the bench's capacitors and were measured on the extracted core of attempt 3, which still had a VCASP stack of four narrow diodes. Attempt 4 was measured on this revision's layout.
+The channel gain is the capacitor ratio of 16, less the error of a finite loop gain T at 4 MHz. The plan asks for T of at least 3.3 at ss_hot. The ``loop_gain`` bench breaks the loop at the feedback capacitors and measures T on the extracted core with the channel's capacitors as ideal bench elements, 80 fF more on OUT and 20 fF on each gate. ``sizing/compare_bench.py`` holds the sizing's T at tt to it within 25%. The ``closed_loop`` bench closes the same elements round the core with the servo of the ac bench and prints the gain at 4 MHz. You can run either at any set of corners with ``benches/crossings.sh``, giving the capacitors in ``OPTIONS``, for example::
+
+   CROSSINGS="ss_hot:ss:85:1.08" OPTIONS=".param cip=2.448p cfp=153f cin=0.816p cfn=51f load=0.58p gate_wiring=20f" \
+       benches/crossings.sh closed_loop build/extracted/lna_ota.spice
+
+The capacitors keep their nominal values at every corner in these runs. Attempts 1 to 3 differ only in the bench's capacitors and were measured on the extracted core of attempt 3, which still had a VCASP stack of four narrow diodes and was not committed. Attempt 4 is this revision's layout, extracted by ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -207,11 +243,11 @@ The channel gain is 16 times the capacitor ratio, less the error of a finite loo
      - CI raised to the input impedance limit at the high capacitor corner, 2.45 pF on GP and 0.82 pF on GN in 51 fF units
      - 2.54
      - 1.82
-     - 22.65 dB at ss_hot on the schematic with 0.58 pF of load
+     - 22.65 dB at ss_hot, from a closed loop on the schematic with 0.58 pF of load
    * - 4
      - as 3, with the PMOS cascode biased from the replica stack, so M2 stays saturated at ss_hot
      - 2.58
      - 2.09
-     - 22.84 dB at ss_hot and 22.53 dB at ff 85 C on the extracted core
+     - 22.81 dB at ss_hot and 22.50 dB at ff 85 C (``closed_loop``, all seven corners and crossings)
 
-Attempt 4 is the design of this revision. The sizing code also searched M4 from 4 to 40 fingers, M2 and M3 at L = 1 um and 2 um and the core current up to the top of its budget, and none of these moved the gain at ss_hot by more than 0.1 dB. T stays short because M1 needs 3,000 um at L = 0.5 um for gm/ID of 20, which puts 3.4 pF on GP against 2.6 pF of CI and CF there, so the PMOS half adds little. The gain row of 23 dB will miss at ss_hot and at ff 85 C by 0.2 dB to 0.5 dB on this core. The ``ota_ugf`` row and the sizing's loop-gain limit stay listed in ``signoff/pending``, and design review row D2 names the levers outside the plan.
+Attempt 4 is the design of this revision. The sizing code also searched M4 from 4 to 40 fingers, M2 and M3 at L = 1 um and 2 um and the core current up to the top of its budget, and none of these moved the gain at ss_hot by more than 0.1 dB. T stays short because M1 needs 3,000 um at L = 0.5 um for gm/ID of 20, which puts 3.4 pF on GP against 2.6 pF of CI and CF there, so the PMOS half adds little. The ``closed_loop`` run gives 23.28 dB at tt, 23.29 dB at ff_cold, 23.35 dB at ss -40 C, 23.20 dB at sf and 22.86 dB at fs, so the gain row of 23 dB will miss at ss_hot, ff 85 C and fs by up to 0.5 dB on this core. The ``ota_ugf`` row and the sizing's loop-gain limit stay listed in ``signoff/pending``, and design review row D2 names the levers outside the plan.

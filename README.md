@@ -37,7 +37,7 @@ The figures below come from `signoff run signoff/lna.toml` on the extracted layo
 | VDS of M4 (V) | 0.260 | 0.284 | 0.196 | at least 0.15 |
 | VSD of MP1 (V) | 0.248 | 0.259 | 0.218 | at least 0.15 |
 
-The missed row stands in `signoff/pending` as out of reach after four recorded attempts, which `doc/ota_core.rst` gives with their figures. The loop gain at 4 MHz that the channel needs is 2.09 at ss_hot against 3.3 (design review finding D2), and the channel gain it implies is 0.2 dB to 0.5 dB under the 23 dB row at ss_hot and at ff 85 C. The core holds its current and headroom at every crossing (`doc/ota_crossings.rst`).
+The missed row stands in `signoff/pending` as out of reach after four recorded attempts, which `doc/ota_core.rst` gives with their figures. The loop gain at 4 MHz that the channel needs is 2.09 at ss_hot against 3.3 (design review finding D2), and the channel gain it implies is up to 0.5 dB under the 23 dB row at ss_hot, at ff 85 C and at fs (the `closed_loop` bench in `doc/ota_core.rst`). The core holds its current and headroom at every crossing (`doc/ota_crossings.rst`).
 
 ## Commands
 
