@@ -243,7 +243,7 @@ The capacitors keep their nominal values at every corner in these runs. Attempts
      - CI raised to the input impedance limit at the high capacitor corner, 2.45 pF on GP and 0.82 pF on GN in 51 fF units
      - 2.54
      - 1.82
-     - 22.65 dB at ss_hot, from a closed loop on the schematic with 0.58 pF of load
+     - 22.65 dB at ss_hot, from a closed loop of ideal capacitors round the schematic with 0.58 pF of load, in a deck outside the repository that the ``closed_loop`` bench replaced
    * - 4
      - as 3, with the PMOS cascode biased from the replica stack, so M2 stays saturated at ss_hot
      - 2.58
