@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS = lna
 export OMP_NUM_THREADS = 1
 
-.PHONY: all sizing crossings rc-check test signoff pending $(CONFIGS:%=signoff-%)
+.PHONY: all sizing crossings mc rc-check test signoff pending $(CONFIGS:%=signoff-%)
 
 all: build/design/lna_sizes.tcl layout
 
@@ -19,10 +19,30 @@ build/design/lna_sizes.tcl: sizing/lna_sizing.py sizing/tables/*.csv
 sizing: build/design/lna_sizes.tcl
 	cp $< design/lna_sizes.tcl
 
-# OTA bench at the crossings, on the extracted netlist
+# OTA bench at the crossings on the extracted netlist, then the channel benches on the schematic at the
+# crossings and at both capacitor corners against both transistor corners
+CHANNEL_BENCHES = ac noise az startup drift op ac_check az_step
+CHANNEL_CROSSINGS = tt:tt:27:1.2 ss_hot:ss:85:1.08:high ff_cold:ff:-40:1.08:low ss_cold:ss:-40:1.08 \
+	ff_hot:ff:85:1.08 sf:sf:27:1.08 fs:fs:27:1.08 fs_cold:fs:-40:1.08 ss_low_cap:ss:85:1.08:low \
+	ff_high_cap:ff:-40:1.08:high
+CHANNEL = cells/lna_ota.spice cells/lna_channel.spice
+
 crossings: layout
 	signoff extract signoff/lna.toml lna_ota --out build/crossings/extract_log
 	benches/crossings.sh ota build/extracted/lna_ota.spice
+	@for bench in $(CHANNEL_BENCHES); do \
+		echo "== $$bench"; \
+		CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh $$bench $(CHANNEL) || exit 1; \
+	done
+	@echo "== az_loop"
+	sed -e 's/^\(\.subckt lna_channel .*\)$$/\1 SENSE/' -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' \
+		-e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' cells/lna_channel.spice > build/crossings/lna_channel_open_loop.spice
+	CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh az_loop cells/lna_ota.spice build/crossings/lna_channel_open_loop.spice
+
+# Monte Carlo of the channel schematic, 500 samples, with the yield and its bound
+mc:
+	signoff sim signoff/lna.toml mc --schematic --samples 500
+	$(PYTHON) checks/yield.py build/signoff/lna.sim.mc/spec/mc --min-yield 0.99 --max-sigma 3.5
 
 # OTA bench at tt on the "c" and the "rc" extraction. Both use KLU, because the operating point of the "rc"
 # netlist under the default solver was still running after 25 minutes.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics in its own decks. Those decks are not part of the repository, so each C row names the project's bench that covers it.
+Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows E1 to E5 came up while the channel schematic was simulated. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics in its own decks. Those decks are not part of the repository, so each C row names the project's bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ Each row below gives a failing case found in the channel plan before or during d
      - An LVT NMOS connect switch with its gate at 1.08 V passes only 85 pA to 2.3 nA at ss and -40 C on GN near 0.6 V, so the auto-zero error is 85 mV to 480 mV.
      - blocks auto-zero and start-up
      - Connect and hold switches are NMOS devices with gates on the 1.8 V phases, with a half-size antiphase dummy on GN.
-     - not yet run, waits for the channel schematic (az and startup at ss -40 C and fs -40 C)
+     - ``az`` and ``startup`` rows in CI at ss -40 C and fs -40 C on the schematic: 1.34 mV and 1.32 mV (auto-zero), 1.32 mV and 1.32 mV (start-up), ``doc/channel.rst``
    * - R2
      - An NMOS pseudo-resistor short at GP (0.84 V to 1.0 V) has 3 to 8 GOhm, so GP stays far from VREFP after power-up.
      - blocks start-up
-     - The short is a PMOS driven low by AZN.
-     - not yet run, waits for the startup bench
+     - The short is a PMOS (5/0.35 um) driven low by AZN, with its well on VREFP.
+     - ``startup`` bench in CI at eight corners and crossings: V(GP) - V(VREFP) is within 0.007 mV of zero at the end of the first slot, and the error is 1.32 mV at most
    * - R3
      - A bench servo of gain 1e6 on GN closes through CF and eats 1.7 dB at 4 MHz.
      - blocks gain and band in the bench
-     - Servo gain of 10 through 1 TOhm.
-     - not yet run, waits for the ac bench and its burst and second-gain comparisons
+     - Servo gain of 10 through 1 TOhm, with its output level trimmed to an operating point (E1).
+     - ``servo_agreement`` and ``burst_agreement`` rows (``ac_check`` bench): the servo gain of 3 agrees within 0.0003 dB and the burst after a real slot within 0.045 dB at every corner and crossing
    * - R4
      - The input pair W/4 fault stays under the 8 nV/rtHz noise limit, so a noise entry alone does not catch it.
      - breaks the faults check
      - Entries on noise, gain and band, and a listed miss where noise does not catch it.
-     - not yet run, waits for the channel faults
+     - On the schematic the case gives 6.21 nV/rtHz, 23.08 dB and 1.74 dB of ripple at ss_hot, so none of the three entries catches it there (``doc/channel.rst``). Listed in ``signoff/pending``. The entries wait for the channel layout.
    * - R5
      - Under a layout fault the benches reach only nets labelled in the top cell.
      - breaks the faults check
@@ -51,7 +51,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - With VSD(M1) set by a diode, M1 sees 0.41 V at ss -40 C and M2 is squeezed, and at ff 85 C M1 is near triode.
      - blocks gain at a crossing
      - MP1 sits on its own cascode MC1, gated by VCASP like M2, so MP1 and M1 see the same source-drain voltage. MC1 drains into a node D that MR pulls from, and MG with the diode MPD sets VREFP from D (see D1). VCASP comes from a long replica of M2 (16 fingers of M2's size in series), so it follows M2 over the corners. The sizing code holds every stack device and MP1 at 0.15 V or more at every corner and crossing.
-     - ``ota`` bench rows in CI at tt, ss_hot and ff_cold (least 0.196 V, M4 at ff_cold), and ``make crossings`` in ``doc/ota_crossings.rst`` (least 0.188 V, M1 at ss -40 C).
+     - ``ota`` bench rows in CI (least 0.188 V, M1 at ss -40 C), and the channel's ``stack_headroom`` row with OUT at VREF (VSD of M2 at least 0.266 V, every device at least 0.181 V). The channel gain at ff 85 C is 23.28 dB and at fs 23.36 dB against the review's 23.3 dB, so the ``gain_crossing`` row misses at ff 85 C by 0.02 dB and is listed (see D2).
    * - R9
      - Loop gain at 4 MHz is only about 3, giving 22.99 dB at ss_hot with extracted loads.
      - blocks gain
@@ -60,13 +60,13 @@ Each row below gives a failing case found in the channel plan before or during d
    * - R10
      - Small amplifier devices give an offset sigma of 7.4 mV, so only 81% of samples meet 10 mV.
      - blocks Monte Carlo yield
-     - Amplifier devices of about 20 um2.
-     - not yet run, waits for ``make mc``
+     - The kit's LVT PMOS has a mismatch coefficient of 10.9 mV um, so a 20 um2 pair alone has 3.4 mV. The pair is 90 um2 a side in 18 separate instances (E2), and the load is long and narrow.
+     - ``make mc``: 500 of 500 samples pass, Wilson 95% lower bound 0.9924, error sigma 1.80 mV
    * - R11
      - Neither a PMOS nor an NMOS pair covers an input at VREF near 0.54 V at every corner.
      - breaks auto-zero at cold
-     - Complementary input stage or an inverter-based transconductor.
-     - not yet run, waits for the channel schematic
+     - VREF runs from 0.415 V (sf) to 0.547 V (fs) at 1.08 V. A PMOS pair of short, wide fingers (W/L of 90 a side) on a wide tail covers it at every corner and crossing, so neither a complementary stage nor an inverter transconductor was needed.
+     - ``amplifier_input_margin`` row (``op`` bench) at eight corners and crossings: least 41 mV at ff 85 C and 59 mV at ss -40 C
    * - R12
      - The three sign-off runs share the cores, so CI on two cores takes four times as long.
      - breaks CI on a two-core machine
@@ -76,12 +76,12 @@ Each row below gives a failing case found in the channel plan before or during d
      - VCASP noise reaches OUT through the 10 kOhm output resistance of M1 and adds 2.8 nV/rtHz.
      - costs noise margin
      - VCASP and VCASN are each decoupled with 1 pF of MIM units inside ``lna_ota``.
-     - LVS of ``lna_ota`` holds the decoupling units. The noise bench is not yet run.
+     - LVS of ``lna_ota`` holds the decoupling units. The ``noise`` bench on the schematic gives 5.36 nV/rtHz at ss_hot and 5.55 nV/rtHz at ff 85 C. The extracted figure waits for the channel layout.
    * - S1
      - The auto-zero loop tracks transducer ringing at 4 MHz and can hold up to 126 mV of it at OUT.
      - costs output range
      - Not built yet. The loop's unity-gain frequency must be lowered to about 0.3 MHz with the slew current kept, and a bench must drive a 4 MHz burst on IN through the end of the slot.
-     - listed in ``signoff/pending``, waits for the channel schematic
+     - listed in ``signoff/pending``. The loop's unity-gain frequency is 2.0 MHz to 3.0 MHz on the schematic, so the ``ring`` bench is the next step.
    * - S2
      - The settled flag has no circuit, port, budget or bench, so the shifter benches pass with it stuck.
      - breaks an acceptance item
@@ -115,23 +115,23 @@ Each row below gives a failing case found in the channel plan before or during d
    * - C2
      - The plan's auto-zero amplifier, a degenerated pair with a gm of 0.06 uS and a 0.25 uA tail, gives at most 36 nA for an input error of 0.6 V, because the pair only steers its whole tail at 4.2 V. Moving GN by 0.5 V on about 1 pF then takes 14 us or more, against the 10 us slot.
      - blocks the auto-zero row
-     - Not built yet. The amplifier needs a slew path (class-AB output or a precharge of GN) beside its small-signal gm.
-     - listed in ``signoff/pending``, waits for the channel schematic (az bench)
+     - Not needed yet. The present amplifier has 2 uS of gm at a 0.19 uA tail and settles a discharged GN within 5 us. A slew path is needed once S1 lowers the loop to about 0.1 MHz.
+     - ``az`` row in CI (1.34 mV at most), listed in ``signoff/pending`` with S1
    * - C3
      - At ff 85 C only MPD (37 nA) pulls VREFP up. When the GP short closes while VCASN is still low, GP's charge pulls VREFP down, the core draws up to 226 uA and settles only after the slot ends, leaving OUT 518 mV from VREF with a fast auto-zero model.
      - blocks the start-up row at a crossing
-     - Not fixed yet. VREFP needs a stronger pull-up when D rises, or the short must close only after the cascode biases settle.
-     - listed in ``signoff/pending``, waits for the startup bench at ff 85 C
+     - Not seen on the schematic. The ``startup`` bench at ff 85 C ends the first slot with 0.99 mV of error and GP within 0.002 mV of VREFP.
+     - ``startup`` row in CI at ff 85 C
    * - C4
      - VREFP runs from 0.56 V (ss -40 C) to 1.03 V (ff 85 C), not 0.84 V to 1.0 V as planned. At ss -40 C the PMOS short on GP has a VSG of 0.56 V against a threshold of 0.65 V, so a 1/0.35 switch is 1.4 MOhm and takes 7.7 us on GP.
      - costs margin
-     - Not built yet. The short must be sized at ss -40 C, about 10 um at L = 0.35 um.
-     - listed in ``signoff/pending``, waits for the channel schematic
+     - The short is 5 um at L = 0.35 um with its well on VREFP. At ss -40 C GP reaches VREFP within 0.007 mV in the first slot.
+     - ``startup`` row in CI at ss -40 C
    * - C5
      - IBIAS 10% high puts the core current at 54.5 uA to 57.1 uA, over its 53 uA range, and the channel at 59.8 uA at ff 85 C against the 60 uA row.
      - costs margin
      - None. The specification gives IBIAS as 0.5 uA, and the core copies it. A tolerance on IBIAS must be budgeted in the channel's supply row.
-     - channel supply-current row, once the az bench exists
+     - ``az`` bench: the channel draws 53.2 uA at ff 85 C with IBIAS at 0.5 uA, so 10% more IBIAS would take it near the 60 uA row
    * - C6
      - The ``ota`` bench drove GP from VREFP through an ideal buffer, which closed a path from OUT through the cascode gates and the reference back to M1. ``cout_ff`` read about 30% high.
      - note, bench figure
@@ -142,3 +142,28 @@ Each row below gives a failing case found in the channel plan before or during d
      - note
      - Partly fixed. The replica stack of R8 puts VCASP at 0.11 V at ss -40 C and 0.13 V at sf, where MS still works near the edge of saturation.
      - ``make crossings`` (``vcasp_v``)
+   * - E1
+     - The ac bench's servo, an ideal gain of 10 referred to ground, holds OUT at VREF plus a tenth of V(GN), about 50 mV high, and at a gain of 3 about 170 mV high. The 4 MHz gain then moved by up to 1 dB between the two servo gains at ss_hot.
+     - breaks the R3 comparison
+     - Fixed. The servo's output level is trimmed to an operating point taken at a servo gain of 1e6, then the gain returns to 10.
+     - ``servo_agreement`` row
+   * - E2
+     - The kit draws one mismatch value for an instance whatever its ``m``, so a pair written as one line with ``m`` gets the offset of one finger in Monte Carlo.
+     - hides or inflates offset in Monte Carlo
+     - Devices whose matching sets a row are written as separate instances (the amplifier pair and load). The core's large devices keep ``m``, which overstates their mismatch.
+     - ``make mc``
+   * - E3
+     - With the pseudo-resistor's and the GP short's wells on VDD, junction leakage pulled GP to VDD at ss -40 C in the receive, where the pseudo-resistor passes almost nothing, and the channel drew 7 uA.
+     - blocks every row at a crossing
+     - Fixed. The pseudo-resistor's well is on its middle node and the short's well on VREFP, so no junction on GP sees a voltage.
+     - ``ac`` and ``az`` rows at ss -40 C
+   * - E4
+     - The auto-zero loop has a phase margin of 46 to 52 degrees and overshoots a step by 25% to 37%, because the amplifier's mirror pole and the channel's bandwidth sit near its 2 MHz to 3 MHz unity-gain frequency.
+     - costs margin
+     - None yet. Lowering the loop towards 0.1 MHz for S1 also moves it clear of both poles.
+     - ``az_loop`` and ``az_step`` in ``make crossings`` (``doc/channel.rst``)
+   * - E5
+     - The held-bias drift over 200 us reaches 18.3 mV at ff 85 C and 10.7 mV at sf against the 10 mV stretch row, mostly the switch step of 3 mV to 9 mV and leakage on GN.
+     - misses a stretch row at two crossings
+     - None yet. The stretch row gates nothing, and the three CI corners give 8.3 mV at most.
+     - ``drift`` bench, stretch row ``held_bias_drift``

@@ -111,6 +111,46 @@ SINK_DIODE_FINGERS = 8
 # Leakage read at the table's drain bias nearest the stack's, with the gate at the source
 LEAKAGE_DRAIN = 0.3
 
+# Channel switches at the kit's least width and the project's least length
+MINIMUM_WIDTH = 0.42
+MINIMUM_LENGTH = 0.35
+DUMMY_COUNT = 1
+
+# GP pseudo-resistor, two narrow PMOS in series, each held to the resistance minimum at ff 85 C
+PSEUDO_COUNT = 2
+PSEUDO_LENGTH = 8.0
+PSEUDO_RESISTANCE_MIN = 100e6
+
+# GP short, which must bring a discharged GP to within SHORT_ERROR of VREFP in one slot at ss -40 C
+SHORT_FINGER = 5.0
+SHORT_CORNER = "ss_cold"
+SHORT_ERROR = 1e-3
+SLOT = 10e-6
+
+# Reference inverter. L = 20 um lies beyond the tables' longest 2 um, so this is a fixed choice and its current
+# at ff_cold is not checked here.
+REFERENCE_WIDTH = 1.0
+REFERENCE_LENGTH = 20.0
+
+# Auto-zero amplifier, its tail copied from IBIAS by sink fingers on MB's gate. The diode and tail counts and the
+# load are fixed choices, the first two held to the saturation limit.
+AMPLIFIER_TAIL = 0.19e-6
+AMPLIFIER_FINGER = 5.0
+MIRROR_COUNT = 4
+MIRROR_LENGTH = 1.0
+TAIL_CORNER = "ss_cold"
+TAIL_SATURATION_MAX = 0.1
+PAIR_LENGTH = 1.0
+PAIR_OFFSET_MAX = 1.65e-3
+LOAD_WIDTH = 1.0
+LOAD_LENGTH = 20.0
+LOAD_COUNT = 2
+
+# Threshold mismatch of one PMOS LVT instance in V um (sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt in the PDK's
+# continuous/models_global.spice). The kit draws one value per instance whatever its m, so the pair is split into
+# separate instances to average it.
+PMOS_MISMATCH = 10.89e-3
+
 
 class TableError(Exception):
     pass
@@ -229,8 +269,12 @@ def load_devices(folder):
         for kind in ("nfet", "pfet", "nfet_narrow", "pfet_narrow"):
             table = read_table(Path(folder) / corner_file(kind, corner))
             # Stacks are drawn at one length only, and at L = 2 the narrow device's current sits on the junction
-            # floor at low VGS, where it no longer rises in the table's five digits
-            for length in ((STACK_LENGTH,) if kind.endswith("narrow") else LENGTHS):
+            # floor at low VGS, where it no longer rises in the table's five digits. The pseudo-resistor needs the
+            # narrow PMOS at L = 2 at ff 85 C alone, where it still rises.
+            lengths = LENGTHS
+            if kind.endswith("narrow"):
+                lengths = (STACK_LENGTH, LENGTHS[-1]) if (kind, corner) == ("pfet_narrow", LEAKAGE_CORNER) else (STACK_LENGTH,)
+            for length in lengths:
                 found[kind, corner, length] = Device(table, length, f"{kind} {corner} L={length}", CORNERS[corner][1])
     return found
 
@@ -555,7 +599,131 @@ def choose(devices):
     return design, evaluate_all(devices, design)
 
 
-def write_sizes(design, path):
+def pseudo_resistance(leakage_per_um, thermal, length):
+    """Small-signal resistance of one pseudo-resistor device at VDS = 0, UT over its VGS = 0 current. The current
+    is read at the tables' longest length and scaled by length."""
+    return thermal / (leakage_per_um * MINIMUM_WIDTH * LENGTHS[-1] / length)
+
+
+def short_settling(current, capacitance, step, drain):
+    """Time constant of the GP short and the time it takes to bring GP from a step away to within SHORT_ERROR.
+
+    While GP is further from VREFP than the lowest tabulated drain bias, the short carries at least its table
+    current there. Closer in it is taken as the chord resistance at that bias, whose conductance only grows as
+    VDS falls."""
+    time_constant = capacitance * drain / current
+    slew = capacitance * max(step - drain, 0.0) / current
+    return time_constant, slew + time_constant * math.log(max(min(step, drain) / SHORT_ERROR, 1.0))
+
+
+def short_count(current_per_um, capacitance, step, drain):
+    """Fewest short fingers that settle GP within the slot."""
+    for count in range(1, 21):
+        if short_settling(count * SHORT_FINGER * current_per_um, capacitance, step, drain)[1] <= SLOT:
+            return count
+    raise DesignError(f"no GP short up to 20 fingers settles GP within {SLOT * 1e6:g} us")
+
+
+def pair_offset(count):
+    """Offset sigma of the amplifier pair with count instances a side."""
+    return math.sqrt(2) * PMOS_MISMATCH / math.sqrt(count * AMPLIFIER_FINGER * PAIR_LENGTH)
+
+
+def pair_count(limit=PAIR_OFFSET_MAX):
+    """Fewest pair instances a side whose offset sigma is at most the limit."""
+    for count in range(1, 101):
+        if pair_offset(count) <= limit:
+            return count
+    raise DesignError(f"no amplifier pair up to 100 instances a side reaches {limit * 1e3:g} mV")
+
+
+def sink_fingers():
+    """Sink fingers on MB's gate that come nearest the amplifier's tail target."""
+    return max(round(AMPLIFIER_TAIL * SINK_DIODE_FINGERS / IBIAS), 1)
+
+
+def size_channel(devices, design, results):
+    """Sizes of the channel's switches, reference and auto-zero amplifier, with the figures their rules use."""
+    # Pseudo-resistor at ff 85 C
+    narrow = devices["pfet_narrow", LEAKAGE_CORNER, LENGTHS[-1]]
+    leakage_per_um = narrow.leakage()
+    resistance = pseudo_resistance(leakage_per_um, narrow.thermal, PSEUDO_LENGTH)
+    least_length = PSEUDO_RESISTANCE_MIN * leakage_per_um * MINIMUM_WIDTH * LENGTHS[-1] / narrow.thermal
+
+    # GP short from a discharged GP, its VSG being VREFP
+    operating = results[SHORT_CORNER]
+    if "error" in operating:
+        raise DesignError(f"no VREFP for the GP short at {SHORT_CORNER}: {operating['error']}")
+    vrefp = CORNERS[SHORT_CORNER][2] - operating["vsg_mp1"]
+    switch = devices["pfet", SHORT_CORNER, MINIMUM_LENGTH]
+    drain = switch.drains[0]
+    current_per_um = switch.current(vrefp, drain)
+    caps = capacitors(design, SHORT_CORNER)
+    gate = caps["input_p"] + caps["feedback_p"] + operating["gate_p"]
+    short = short_count(current_per_um, gate, vrefp, drain)
+    time_constant, settling = short_settling(short * SHORT_FINGER * current_per_um, gate, vrefp, drain)
+
+    # Amplifier tail, its diode branch carrying the same current
+    sink = sink_fingers()
+    tail = IBIAS * sink / SINK_DIODE_FINGERS
+    mirror = devices["pfet", TAIL_CORNER, MIRROR_LENGTH]
+    saturation = 2 / mirror.bias(tail / (MIRROR_COUNT * AMPLIFIER_FINGER), mirror.drains[0])["gm_id"]
+
+    # Amplifier pair
+    pair = pair_count()
+
+    minimum = {"w": MINIMUM_WIDTH, "l": MINIMUM_LENGTH}
+    sizes = {
+        "pseudo": {"w": MINIMUM_WIDTH, "l": PSEUDO_LENGTH, "count": PSEUDO_COUNT},
+        "short": {"w": SHORT_FINGER, "l": MINIMUM_LENGTH, "count": short},
+        "connect": {**minimum, "count": 2 * DUMMY_COUNT},
+        "dummy": {**minimum, "count": DUMMY_COUNT},
+        "driver": dict(minimum),
+        "sense": dict(minimum),
+        "hold": dict(minimum),
+        "reference": {"w": REFERENCE_WIDTH, "l": REFERENCE_LENGTH},
+        "amplifier_sink": {"w": FINGER["sink"] * sink, "l": SINK_LENGTH, "nf": sink},
+        "amplifier_diode": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": MIRROR_COUNT},
+        "amplifier_tail": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": MIRROR_COUNT},
+        "amplifier_pair": {"w": AMPLIFIER_FINGER, "l": PAIR_LENGTH, "count": pair},
+        "amplifier_load": {"w": LOAD_WIDTH, "l": LOAD_LENGTH, "count": LOAD_COUNT},
+    }
+    figures = {"pseudo_resistance": resistance, "pseudo_least_length": least_length, "short_vsg": vrefp,
+               "short_capacitance": gate, "short_time_constant": time_constant, "short_settling": settling,
+               "tail": tail, "amplifier_current": 2 * tail, "tail_saturation": saturation,
+               "pair_offset": pair_offset(pair)}
+    return sizes, figures
+
+
+def channel_violations(figures):
+    """Each limit of the channel rules that the sized channel breaks, as a sentence."""
+    found = []
+    if figures["pseudo_resistance"] < PSEUDO_RESISTANCE_MIN:
+        found.append(f"pseudo-resistor device {figures['pseudo_resistance'] / 1e6:.1f} MOhm at {LEAKAGE_CORNER} "
+                     f"is under {PSEUDO_RESISTANCE_MIN / 1e6:g} MOhm")
+    if figures["short_settling"] > SLOT:
+        found.append(f"GP short settles in {figures['short_settling'] * 1e6:.2f} us at {SHORT_CORNER}, "
+                     f"over the {SLOT * 1e6:g} us slot")
+    if figures["amplifier_current"] > AMPLIFIER_CURRENT:
+        found.append(f"amplifier current {figures['amplifier_current'] * 1e6:.3f} uA is over "
+                     f"{AMPLIFIER_CURRENT * 1e6:g} uA")
+    if figures["tail_saturation"] > TAIL_SATURATION_MAX:
+        found.append(f"amplifier tail saturation edge {figures['tail_saturation']:.3f} V at {TAIL_CORNER} is over "
+                     f"{TAIL_SATURATION_MAX:g} V")
+    if figures["pair_offset"] > PAIR_OFFSET_MAX:
+        found.append(f"amplifier pair offset sigma {figures['pair_offset'] * 1e3:.3f} mV is over "
+                     f"{PAIR_OFFSET_MAX * 1e3:g} mV")
+    return found
+
+
+CHANNEL_FIELDS = {"pseudo": ("w", "l", "count"), "short": ("w", "l", "count"), "connect": ("w", "l", "count"),
+                  "dummy": ("w", "l", "count"), "driver": ("w", "l"), "sense": ("w", "l"), "hold": ("w", "l"),
+                  "reference": ("w", "l"), "amplifier_sink": ("w", "l", "nf"),
+                  "amplifier_diode": ("w", "l", "count"), "amplifier_tail": ("w", "l", "count"),
+                  "amplifier_pair": ("w", "l", "count"), "amplifier_load": ("w", "l", "count")}
+
+
+def write_sizes(design, channel, path):
     caps = capacitors(design)
     ratio = MIRROR_RATIO
     entries = [
@@ -583,12 +751,14 @@ def write_sizes(design, path):
               f"set size(unit,w) {design['unit_side']:g}", f"set size(unit,l) {design['unit_side']:g}",
               f"set size(cip,units) {GAIN_RATIO * design['cf_p']}", f"set size(cfp,units) {design['cf_p']}",
               f"set size(cin,units) {GAIN_RATIO * design['cf_n']}", f"set size(cfn,units) {design['cf_n']}"]
+    for name, fields in CHANNEL_FIELDS.items():
+        lines += [f"set size({name},{field}) {channel[name][field]:g}" for field in fields]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_sizes(path):
-    """The design held in a size table that write_sizes wrote."""
+def read_size_lines(path):
+    """Every size in a table that write_sizes wrote, by device and key."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: size table missing")
@@ -603,6 +773,12 @@ def read_sizes(path):
             size[match.group(1), match.group(2)] = float(match.group(3))
         except ValueError:
             raise TableError(f"{path}:{number}: size is not a number") from None
+    return size
+
+
+def read_sizes(path):
+    """The core design held in a size table that write_sizes wrote."""
+    size = read_size_lines(path)
     try:
         return {"l1": size["m1", "l"], "m1_nf": int(size["m1", "nf"]), "m2_l": size["m2", "l"],
                 "m2_nf": int(size["m2", "nf"]), "m3_l": size["m3", "l"], "m3_nf": int(size["m3", "nf"]),
@@ -611,6 +787,24 @@ def read_sizes(path):
                 "cf_p": int(size["cfp", "units"]), "cf_n": int(size["cfn", "units"]), "unit_side": size["unit", "w"]}
     except KeyError as missing:
         raise TableError(f"{path}: no size {','.join(missing.args[0])}") from None
+
+
+def read_channel(path):
+    """The channel's device sizes held in a size table, counts and fingers as whole numbers."""
+    size = read_size_lines(path)
+    channel = {}
+    for name, fields in CHANNEL_FIELDS.items():
+        channel[name] = {}
+        for field in fields:
+            if (name, field) not in size:
+                raise TableError(f"{path}: no size {name},{field}")
+            value = size[name, field]
+            if field in ("count", "nf"):
+                if value != int(value) or value < 1:
+                    raise TableError(f"{path}: size {name},{field} is not a whole number of one or more")
+                value = int(value)
+            channel[name][field] = value
+    return channel
 
 
 def report(design, results):
@@ -649,6 +843,27 @@ def report(design, results):
         print(f"limit missed: {text}")
 
 
+def report_channel(sizes, figures):
+    size = lambda name: f"{sizes[name]['w']:g}/{sizes[name]['l']:g}"
+    print("channel devices")
+    print(f"pseudo-resistor {sizes['pseudo']['count']} x {size('pseudo')} in series, {figures['pseudo_resistance'] / 1e6:.0f} MOhm "
+          f"each at {LEAKAGE_CORNER}, {PSEUDO_RESISTANCE_MIN / 1e6:g} MOhm from L = {figures['pseudo_least_length']:.2f} um")
+    print(f"GP short {sizes['short']['count']} x {size('short')} at VSG {figures['short_vsg']:.3f} V, time constant "
+          f"{figures['short_time_constant'] * 1e6:.2f} us on {figures['short_capacitance'] * 1e12:.2f} pF at {SHORT_CORNER}, "
+          f"GP within {SHORT_ERROR * 1e3:g} mV of VREFP after {figures['short_settling'] * 1e6:.2f} us")
+    print(f"connect {sizes['connect']['count']} x {size('connect')}, dummy {sizes['dummy']['count']} x {size('dummy')}, "
+          f"driver {size('driver')}, sense {size('sense')}, hold {size('hold')}")
+    print(f"reference inverter {size('reference')}, a fixed choice beyond the tables' L = {LENGTHS[-1]:g} um")
+    print(f"amplifier sink {sizes['amplifier_sink']['nf']} fingers, {size('amplifier_sink')} in all, for a "
+          f"{figures['tail'] * 1e6:.3f} uA tail, {figures['amplifier_current'] * 1e6:.3f} uA in all")
+    print(f"amplifier diode and tail {sizes['amplifier_tail']['count']} x {size('amplifier_tail')} each, saturation edge "
+          f"{figures['tail_saturation']:.3f} V at {TAIL_CORNER}")
+    print(f"amplifier pair {sizes['amplifier_pair']['count']} x {size('amplifier_pair')} a side, offset sigma "
+          f"{figures['pair_offset'] * 1e3:.3f} mV, load {sizes['amplifier_load']['count']} x {size('amplifier_load')} a side")
+    for text in channel_violations(figures):
+        print(f"limit missed: {text}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the receive-channel OTA from the gm/ID tables.")
     parser.add_argument("--tables", default="sizing/tables")
@@ -657,11 +872,13 @@ def main(argv=None):
     try:
         devices = load_devices(arguments.tables)
         design, results = choose(devices)
+        channel, figures = size_channel(devices, design, results)
     except (TableError, DesignError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
     report(design, results)
-    write_sizes(design, arguments.output)
+    report_channel(channel, figures)
+    write_sizes(design, channel, arguments.output)
     print(f"wrote {arguments.output}")
     return 0
 

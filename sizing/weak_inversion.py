@@ -42,9 +42,10 @@ def judge(values):
     return lines, least, all(values[name] >= GM_ID_MIN for name in DEVICES)
 
 
-def simulate(schematic):
-    if not Path(schematic).is_file():
-        raise CheckError(f"no schematic {schematic}")
+def simulate(schematics):
+    for schematic in schematics:
+        if not Path(schematic).is_file():
+            raise CheckError(f"no schematic {schematic}")
     if not os.environ.get("PDK_ROOT"):
         raise CheckError("PDK_ROOT is not set")
     body = (ROOT / "sizing" / "weak_inversion.sp").read_text().split("\n", 1)[1]
@@ -52,17 +53,20 @@ def simulate(schematic):
         deck = Path(folder) / "deck.sp"
         deck.write_text("* weak inversion at tt\n"
                         ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
-                        f".temp 27\n.include \"{Path(schematic).resolve()}\"\n{body}")
+                        ".temp 27\n"
+                        + "".join(f".include \"{Path(schematic).resolve()}\"\n" for schematic in schematics)
+                        + body)
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300,
                               env={**os.environ, "OMP_NUM_THREADS": "1"})
     if done.returncode != 0 or re.search(r"(?mi)^error", done.stdout + done.stderr):
-        raise CheckError(f"ngspice failed on {schematic}")
+        raise CheckError(f"ngspice failed on {' '.join(schematics)}")
     return done.stdout
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Hold gm/ID of M1 and M4 at tt to 20 or more.")
-    parser.add_argument("--schematic", default=str(ROOT / "cells" / "lna_ota.spice"))
+    parser.add_argument("--schematic", nargs="+",
+                        default=[str(ROOT / "cells" / "lna_ota.spice"), str(ROOT / "cells" / "lna_channel.spice")])
     parser.add_argument("--log", help="a simulation log to read in place of a new run")
     arguments = parser.parse_args(argv)
     try:
@@ -71,7 +75,7 @@ def main(argv=None):
                 raise CheckError(f"no log {arguments.log}")
             text = Path(arguments.log).read_text()
         else:
-            print(f"run the operating point of {arguments.schematic} at tt")
+            print(f"run the operating point of {' '.join(arguments.schematic)} at tt")
             text = simulate(arguments.schematic)
         lines, least, passed = judge(parse(text))
     except (CheckError, subprocess.TimeoutExpired) as error:

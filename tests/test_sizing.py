@@ -3,6 +3,7 @@
 
 import contextlib
 import io
+import math
 import shutil
 import sys
 import tempfile
@@ -34,6 +35,12 @@ def figures(corner="tt", **changes):
     base["headroom"] = {**base["headroom"], **headroom}
     base["leakage"] = {**base["leakage"], **leakage}
     return base
+
+
+def channel_figures(**changes):
+    """Channel figures that meet every limit, with some changed."""
+    return {"pseudo_resistance": 250e6, "short_settling": 7e-6, "amplifier_current": 0.4e-6, "tail_saturation": 0.09,
+            "pair_offset": 1.6e-3, **changes}
 
 
 def said(text, found):
@@ -103,6 +110,50 @@ case("greatest value found in the first corner", lna_sizing.worst(first, pick, m
 case("greatest value found in the second corner", lna_sizing.worst(second, pick, max) == ("ss_hot", 0.2))
 case("a crossing out of the tables is a violation", bool(lna_sizing.violations({"corner": "ff_hot", "error": "outside"})))
 
+# Channel limits just inside and just past
+print("== channel limits")
+for name, inside, past, word, label in (("pseudo_resistance", 100.1e6, 99.9e6, "pseudo-resistor", "pseudo-resistor of 100.1 and 99.9 MOhm"),
+                                        ("short_settling", 9.99e-6, 10.01e-6, "GP short", "GP short settling in 9.99 and 10.01 us"),
+                                        ("amplifier_current", 0.499e-6, 0.501e-6, "amplifier current", "amplifier current of 0.499 and 0.501 uA"),
+                                        ("tail_saturation", 0.099, 0.101, "tail saturation", "tail saturation edge of 0.099 and 0.101 V"),
+                                        ("pair_offset", 1.649e-3, 1.651e-3, "pair offset", "pair offset sigma of 1.649 and 1.651 mV")):
+    case(f"{label} just inside and just past",
+         not lna_sizing.channel_violations(channel_figures(**{name: inside}))
+         and said(word, lna_sizing.channel_violations(channel_figures(**{name: past}))))
+both = lna_sizing.channel_violations(channel_figures(pair_offset=2e-3, short_settling=11e-6))
+case("two missed channel limits are both named", said("pair offset", both) and said("GP short", both))
+
+# Channel rules against hand figures
+print("== channel rules")
+resistance = lna_sizing.pseudo_resistance(1e-9, 0.03, 8.0)
+case("pseudo-resistor of 1 nA/um at L = 2, UT 30 mV, drawn 0.42/8 is 285.7 MOhm", abs(resistance - 285.714e6) < 0.01e6,
+     f"{resistance / 1e6:.3f} MOhm")
+time_constant, settling = lna_sizing.short_settling(1e-6, 1e-12, 0.55, 0.15)
+case("short of 1 uA on 1 pF from 0.55 V has 0.15 us and settles in 1.152 us",
+     abs(time_constant - 0.15e-6) < 1e-12 and abs(settling - (0.4e-6 + 0.15e-6 * math.log(150))) < 1e-12,
+     f"{time_constant * 1e6:.4f} us, {settling * 1e6:.4f} us")
+time_constant, settling = lna_sizing.short_settling(1e-6, 1e-12, 0.1, 0.15)
+case("short from a step under the lowest drain bias settles with no slew",
+     abs(settling - 0.15e-6 * math.log(100)) < 1e-12, f"{settling * 1e6:.4f} us")
+
+# Fewest short fingers either side of the slot, one finger then two
+per_finger = lna_sizing.short_settling(lna_sizing.SHORT_FINGER * 1e-7, 1e-12, 0.55, 0.15)[1]
+edge = lna_sizing.SLOT / per_finger * 1e-12
+case("one short finger when it settles just inside the slot", lna_sizing.short_count(1e-7, 0.999 * edge, 0.55, 0.15) == 1)
+case("two short fingers when one settles just past the slot", lna_sizing.short_count(1e-7, 1.001 * edge, 0.55, 0.15) == 2)
+
+# Fewest 5 um2 pair instances either side of the offset limit
+least = lna_sizing.pair_offset(18)
+case("pair offset of 18 instances is 1.6234 mV and of 17 is 1.6704 mV",
+     abs(least - 1.6234e-3) < 1e-7 and abs(lna_sizing.pair_offset(17) - 1.6704e-3) < 1e-7,
+     f"{least * 1e3:.4f} and {lna_sizing.pair_offset(17) * 1e3:.4f} mV")
+case("pair count at 1.65 mV is 18", lna_sizing.pair_count() == 18)
+case("pair count is 18 with the limit at 18 instances' offset", lna_sizing.pair_count(least) == 18)
+case("pair count is 19 with the limit just under 18 instances' offset", lna_sizing.pair_count(least * 0.999) == 19)
+case("pair count is 17 with the limit at 17 instances' offset", lna_sizing.pair_count(lna_sizing.pair_offset(17)) == 17)
+case("amplifier sink of 3 fingers for a 0.1875 uA tail",
+     lna_sizing.sink_fingers() == 3 and abs(lna_sizing.IBIAS * 3 / lna_sizing.SINK_DIODE_FINGERS - 0.1875e-6) < 1e-15)
+
 # Missing and garbled tables
 print("== tables")
 with tempfile.TemporaryDirectory() as folder:
@@ -140,7 +191,8 @@ case("missing table folder fails", ok, text)
 
 # Sized design against every enforced limit
 print("== sized design")
-design, results = lna_sizing.choose(lna_sizing.load_devices(ROOT / "sizing" / "tables"))
+devices = lna_sizing.load_devices(ROOT / "sizing" / "tables")
+design, results = lna_sizing.choose(devices)
 missed = [text for figures in results.values() for text in lna_sizing.violations(figures)]
 for kind, word in (("gm/ID of M1 and M4 at tt", "gm/ID"), ("headroom at every corner and crossing", " V across it"),
                    ("core current at every corner and crossing", "core current"),
@@ -150,6 +202,53 @@ for kind, word in (("gm/ID of M1 and M4 at tt", "gm/ID"), ("headroom at every co
                    ("a place in the tables at every corner and crossing", "cannot place")):
     found = [text for text in missed if word in text]
     case(f"sized design meets {kind}", not found, "; ".join(found))
+
+# Sized channel against its limits
+print("== sized channel")
+channel, channel_found = lna_sizing.size_channel(devices, design, results)
+missed = lna_sizing.channel_violations(channel_found)
+case("sized channel meets every channel limit", not missed, "; ".join(missed))
+case("pseudo-resistor length is at least the least the rule allows",
+     channel["pseudo"]["l"] >= channel_found["pseudo_least_length"], f"{channel_found['pseudo_least_length']:.2f} um")
+
+# Pseudo-resistor leakage point missing
+with tempfile.TemporaryDirectory() as folder:
+    leaky = Path(folder) / "narrow"
+    shutil.copytree(ROOT / "sizing" / "tables", leaky)
+    table = leaky / "pfet_narrow_ff_85.csv"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(line for line in lines if line.split(",")[:3] != ["2", "0.3", "0"]) + "\n")
+    try:
+        lna_sizing.size_channel(lna_sizing.load_devices(leaky), design, results)
+        case("missing pseudo-resistor leakage point fails", False, "sized with no leakage point")
+    except lna_sizing.TableError as error:
+        case("missing pseudo-resistor leakage point fails", "no leakage point" in str(error), str(error))
+
+# Channel sizes read back, and the core read from a table without them
+print("== size table")
+committed = ROOT / "design" / "lna_sizes.tcl"
+case("channel sizes read back from design/lna_sizes.tcl", lna_sizing.read_channel(committed) == channel)
+core_keys = ("l1", "m1_nf", "m2_l", "m2_nf", "m3_l", "m3_nf", "l4", "m4_nf", "mr_nf", "mpa_stack", "mna_stack",
+             "cf_p", "cf_n", "unit_side")
+case("core design read back from design/lna_sizes.tcl",
+     lna_sizing.read_sizes(committed) == {key: design[key] for key in core_keys})
+with tempfile.TemporaryDirectory() as folder:
+    lines = committed.read_text().splitlines()
+    core_only = Path(folder) / "core.tcl"
+    core_only.write_text("\n".join(line for line in lines if not any(f"size({name}," in line for name in lna_sizing.CHANNEL_FIELDS)) + "\n")
+    case("core design read from a table without channel sizes", lna_sizing.read_sizes(core_only) == lna_sizing.read_sizes(committed))
+    for name, edit, expected in (("missing pair count", lambda line: None if "amplifier_pair,count" in line else line,
+                                  "no size amplifier_pair,count"),
+                                 ("fractional pair count", lambda line: line.replace("amplifier_pair,count) 18", "amplifier_pair,count) 17.5"),
+                                  "amplifier_pair,count is not a whole number"),
+                                 ("garbled short width", lambda line: line.replace("short,w) 5", "short,w) 5x"), "not a number")):
+        broken = Path(folder) / "broken.tcl"
+        broken.write_text("\n".join(line for line in map(edit, lines) if line is not None) + "\n")
+        try:
+            lna_sizing.read_channel(broken)
+            case(f"{name} fails", False, "read without error")
+        except lna_sizing.TableError as error:
+            case(f"{name} fails", expected in str(error), str(error))
 
 # Committed table against a fresh run
 print("== committed sizes")

@@ -1,0 +1,56 @@
+* Gain and auto-zero of one mismatch sample
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+vss vss 0 0
+ibias vdd ibias 0.5u
+
+* transducer side and load
+vin in 0 dc 0.6 ac 1
+cload out 0 0.5p
+
+* receive phase for the ac run, then the slot from a discharged hold node
+vazh azh 0 pwl(0 0 0.5u 0 0.502u {vddh} 10.5u {vddh} 10.502u 0)
+vhold hold 0 pwl(0 {vddh} 0.48u {vddh} 0.482u 0 10.522u 0 10.524u {vddh})
+vazn azn 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 10.5u 0 10.502u {vdd})
+
+* GN servo of gain 10 through 1 TOhm for the ac run only
+vservo offset 0 0
+eservo servo offset out xdut.vref 10
+rservo servo xdut.gn 1e12
+
+xdut in out ibias azh azn hold vddh vdd vss lna_channel
+
+.ic v(xdut.gn)=0
+
+.control
+* Trim the servo's output level to an operating point at a high servo gain. Left at zero, it would hold
+* OUT at VREF plus a tenth of V(GN), about 50 mV high.
+alter eservo gain = 1e6
+op
+let servo_level = v(servo)
+alter vservo dc = $&servo_level
+alter eservo gain = 10
+
+* gain at 4 MHz
+ac lin 1 4meg 4meg
+let gain_db = vdb(out)
+print gain_db
+set gain = "$&gain_db"
+
+* auto-zero error without the servo
+alter eservo gain = 0
+tran 5n 10.5u
+meas tran out_end find v(out) at=10.5u
+meas tran vref_end find v(xdut.vref) at=10.5u
+let offset_mv = (out_end - vref_end)*1e3
+let error_mv = abs(offset_mv)
+print error_mv offset_mv
+
+* both rows at once
+let pass = ($gain >= 23) & ($gain <= 25) & (error_mv <= 10)
+print pass
+.endc
+
+.end

@@ -1,0 +1,522 @@
+Receive channel schematic
+=========================
+
+``cells/lna_channel.spice`` is the whole receive channel as a schematic, written apart from any layout. It wraps the OTA core ``lna_ota`` with the split capacitors of the paper "LNA array for piezoelectric ultrasound transducers" (section III, equation 1), the bias of GP from VREFP, and the auto-zero loop that sets GN. The channel has no layout yet, so ``signoff run signoff/lna.toml`` holds the schematic to every row of the channel and lists each row in ``signoff/pending`` as waiting for the layout.
+
+In the receive phase IN drives GP and GN through CI, and OUT feeds back through CF on each gate, so the gain is CI/CF = 16 on both halves. GP sits at VREFP through a PMOS pseudo-resistor. GN keeps the charge that the auto-zero loop left on it. During the transmit slot the sense switch connects OUT to the amplifier, which compares it with VREF and drives GN through the connect switch until OUT sits at VREF. At the same time the PMOS short ties GP to VREFP. When the slot ends the connect and sense switches open, the dummy on GN takes back most of the injected charge, and the hold switches tie the amplifier's input and output to VREF, so the open connect switch sees only the small voltage between GN and VREF.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - use
+   * - IN
+     - input
+     - analog
+     - transducer element, DC set by the transducer side
+   * - OUT
+     - output
+     - analog
+     - specified with a 0.5 pF load
+   * - IBIAS
+     - input
+     - current
+     - 0.5 uA pushed in from the bias generator
+   * - AZH
+     - input
+     - 1.8 V logic
+     - high closes the connect and sense switches
+   * - AZN
+     - input
+     - 1.2 V logic
+     - low shorts the pseudo-resistor
+   * - HOLD
+     - input
+     - 1.8 V logic
+     - high ties the amplifier's input and output to VREF
+   * - VDDH
+     - supply
+     - 1.8 V
+     - 1.62 V at the extreme corners, gate drive of the dummy only
+   * - VDD
+     - supply
+     - 1.2 V
+     - 1.08 V at the extreme corners
+   * - VSS
+     - supply
+     - 0 V
+     -
+
+GN, GP, VREF and VREFP are internal nets, which the benches reach as ``xdut.gn`` and so on. The SETTLED output and the gain inputs G0 and G1 are not built yet.
+
+Devices
+-------
+
+Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.py`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - size
+     - note
+   * - input capacitors
+     - XCIP on GP, XCIN on GN
+     - 48 and 16 MIM units of 4.9 um square
+     - top plate on the gate node
+   * - feedback capacitors
+     - XCFP on GP, XCFN on GN
+     - 3 units and 1 unit
+     - CI/CF = 16 on each half
+   * - pseudo-resistor
+     - XMPR1, XMPR2
+     - PMOS 0.42/8 um, gate, source and well on the middle node
+     - over 100 MOhm at small signal
+   * - GP short
+     - XMSH
+     - PMOS 5/0.35 um, well on VREFP
+     - its well on VREFP keeps junction current off GP in the receive
+   * - connect switch
+     - XMCON1, XMCON2
+     - NMOS 0.42/0.35 um, two instances
+     - gate on AZH
+   * - dummy
+     - XMDUM
+     - NMOS 0.42/0.35 um, drain and source on GN
+     - gate in antiphase from XMIN and XMIP on VDDH
+   * - sense and hold switches
+     - XMSEN, XMHIN, XMHFB
+     - NMOS 0.42/0.35 um
+     - gates on AZH and HOLD
+   * - reference inverter
+     - XMRN, XMRP
+     - 1/20 um each, input tied to output
+     - VREF, 4 nA (ss -40 C) to 190 nA (ff 85 C)
+   * - amplifier bias
+     - XMAB, XMAD1 to 4, XMAT1 to 4
+     - NMOS 5/2 um with m = 3 from IBIAS, PMOS 5/1 um diode and tail
+     - 0.19 uA tail
+   * - amplifier pair
+     - XMAP1 to 18, XMAM1 to 18
+     - PMOS 5/1 um, 18 instances a side
+     - 90 um2 a side, inputs SENSE and VREF
+   * - amplifier load
+     - XMAL1, 2 and XMAO1, 2
+     - NMOS 1/20 um, two instances a side
+     - mirror into the amplifier output FEEDBACK
+
+Note that the kit's mismatch model draws one value for each instance, whatever its ``m``. The amplifier pair is therefore written as separate instances, because its offset appears at OUT one for one. The kit's LVT PMOS has a threshold mismatch coefficient of 10.9 mV um, twice the NMOS's, so each half needs about 90 um2 for an offset sigma near 1.65 mV. Short fingers give the pair a low source-gate voltage, so that it covers VREF at ss -40 C, where VREF is only 0.445 V.
+
+Phases
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - AZH
+     - HOLD
+     - AZN
+   * - transmit slot, 10 us
+     - high
+     - low
+     - low
+   * - gap, 20 ns
+     - low
+     - low
+     - high
+   * - receive
+     - low
+     - high
+     - high
+
+Benches
+-------
+
+Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value``. ``signoff run`` runs them on the schematic at tt, ss_hot and ff_cold and at the crossings that ``signoff/lna.toml`` adds (ss -40 C, ff 85 C, sf, fs and fs -40 C, all at 1.08 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it does
+     - figures
+   * - ``ac``
+     - receive phase, servo of gain 10 through 1 TOhm on GN
+     - ``gain_db``, ``ripple_db``, ``zin_kohm``
+   * - ``noise``
+     - ``.noise`` at 4 MHz with the same servo
+     - ``vn_nv``
+   * - ``az``
+     - slot from GN at 0 V, OUT minus VREF 10 us after AZH rises, then the receive
+     - ``error_mv``, ``idd_ua``
+   * - ``startup``
+     - supplies ramp over 10 us, first slot at 90% of the supply
+     - ``error_mv``, ``gp_mv``
+   * - ``drift``
+     - one slot, then 200 us of receive with no input
+     - ``out_mv``
+   * - ``mc``
+     - ``ac`` and ``az`` in one run for each mismatch sample
+     - ``pass``, ``offset_mv``
+   * - ``op``
+     - operating point in the slot
+     - ``input_margin_mv``, ``stack_headroom_v``
+   * - ``ac_check``
+     - ac gain at a servo gain of 3, and the gain of a 1 mV 4 MHz burst in the receive after a real slot
+     - ``servo_delta_db``, ``burst_delta_db``
+   * - ``az_step``
+     - 2 mV step on IN during the slot
+     - ``overshoot_pct``
+   * - ``az_loop``
+     - auto-zero loop broken at the amplifier input
+     - ``unity_mhz``, ``margin_deg``
+
+The servo's output level is trimmed to an operating point taken at a servo gain of 1e6, and then the gain is set back to 10. A servo referred to ground would hold OUT at VREF plus a tenth of V(GN), about 50 mV high, and at a gain of 3 about 170 mV high, which moved the 4 MHz gain by up to 1 dB between the two servo gains at ss_hot.
+
+``az_loop`` needs an open-loop copy of the schematic with SENSE as a tenth port, which ``make crossings`` writes into ``build/crossings``. ``az_step`` and ``az_loop`` run only in ``make crossings``.
+
+Results
+-------
+
+The table gives the run ``make crossings`` on the schematic of this revision. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss -40 C
+     - ff 85 C
+     - sf
+     - fs
+     - fs -40 C
+     - ss, low C
+     - ff, high C
+     - limit
+   * - gain (dB)
+     - 23.54
+     - 23.36
+     - 23.51
+     - 23.57
+     - 23.28
+     - 23.42
+     - 23.36
+     - 23.54
+     - 23.25
+     - 23.59
+     - 23 to 25
+   * - ripple, 2 to 8 MHz (dB)
+     - 0.72
+     - 0.92
+     - 0.64
+     - 0.65
+     - 0.88
+     - 0.76
+     - 0.77
+     - 0.64
+     - 0.95
+     - 0.62
+     - at most 3
+   * - input impedance (kOhm)
+     - 12.65
+     - 11.09
+     - 14.73
+     - 12.63
+     - 12.82
+     - 12.73
+     - 12.76
+     - 12.64
+     - 14.97
+     - 10.91
+     - at least 10
+   * - noise (nV/rtHz)
+     - 4.71
+     - 5.36
+     - 3.96
+     - 3.79
+     - 5.55
+     - 4.71
+     - 4.74
+     - 3.80
+     - 5.83
+     - 3.64
+     - at most 8
+   * - supply current (uA)
+     - 50.85
+     - 51.66
+     - 48.32
+     - 47.22
+     - 53.22
+     - 50.22
+     - 50.78
+     - 48.08
+     - 51.66
+     - 48.32
+     - at most 60
+   * - auto-zero error (mV)
+     - 0.25
+     - 0.22
+     - 0.74
+     - 1.34
+     - 1.00
+     - 0.31
+     - 0.68
+     - 1.32
+     - 0.21
+     - 0.75
+     - at most 10
+   * - start-up error (mV)
+     - 0.24
+     - 0.20
+     - 0.74
+     - 1.32
+     - 0.99
+     - 0.31
+     - 0.67
+     - 1.32
+     - 0.20
+     - 0.74
+     - at most 10
+   * - V(GP) - V(VREFP) after start-up (mV)
+     - 0.000
+     - 0.000
+     - 0.000
+     - -0.007
+     - 0.002
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     -
+   * - held-bias drift, 200 us (mV)
+     - 7.2
+     - 2.4
+     - 8.3
+     - 8.2
+     - 18.3
+     - 10.7
+     - 8.4
+     - 3.0
+     - 4.5
+     - 5.5
+     - at most 10, stretch
+   * - amplifier input margin (mV)
+     - 219
+     - 118
+     - 159
+     - 59
+     - 41
+     - 131
+     - 60
+     - 148
+     - 118
+     - 159
+     - at least 0
+   * - VSD of M2 with OUT at VREF (V)
+     - 0.429
+     - 0.339
+     - 0.377
+     - 0.445
+     - 0.292
+     - 0.444
+     - 0.266
+     - 0.313
+     - 0.339
+     - 0.377
+     - at least 0.15
+   * - least stack device voltage (V)
+     - 0.247
+     - 0.200
+     - 0.195
+     - 0.189
+     - 0.250
+     - 0.181
+     - 0.246
+     - 0.216
+     - 0.200
+     - 0.195
+     - at least 0.15
+   * - burst against ac gain (dB)
+     - 0.006
+     - 0.016
+     - 0.004
+     - 0.014
+     - 0.045
+     - 0.008
+     - 0.012
+     - 0.000
+     - 0.018
+     - 0.003
+     - at most 0.05
+   * - step overshoot (%)
+     - 32.1
+     - 31.8
+     - 32.3
+     - 25.2
+     - 32.9
+     - 31.2
+     - 32.1
+     - 30.5
+     - 37.2
+     - 28.5
+     -
+
+The servo gain of 3 gave the same 4 MHz gain as 10 within 0.0003 dB at every corner.
+
+The gain row holds at every corner and crossing, but the design review's margin of 23.3 dB at ff 85 C (review R8) is missed by 0.02 dB. It is listed in ``signoff/pending``, because the loop gain at 4 MHz that sets it is out of reach on this core (review D2). Note that the extraction of the channel layout will add wiring on OUT and on the gate nodes, which review D2 puts at about 0.2 dB.
+
+Auto-zero loop
+--------------
+
+The amplifier is a PMOS pair on an NMOS mirror, with a 0.19 uA tail copied from IBIAS. Its input margin is the least source-drain voltage of its tail and pair above four thermal voltages, which is where a device in weak inversion leaves saturation. It is least at ff 85 C (41 mV), where the pair's drain sits high, and at ss -40 C (59 mV), where VREF is lowest. From a discharged GN the amplifier slews GN at its tail current and the loop settles within 5 us at every corner and crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss -40 C
+     - ff 85 C
+     - sf
+     - fs
+     - fs -40 C
+     - ss, low C
+     - ff, high C
+   * - unity-gain frequency (MHz)
+     - 2.72
+     - 2.04
+     - 2.99
+     - 2.05
+     - 2.83
+     - 2.24
+     - 2.84
+     - 2.69
+     - 2.60
+     - 2.35
+   * - phase margin (degrees)
+     - 48.7
+     - 48.2
+     - 48.6
+     - 51.6
+     - 48.5
+     - 48.4
+     - 49.3
+     - 49.5
+     - 46.3
+     - 49.9
+
+The table gives the ``az_loop`` run of ``make crossings``. A phase margin of 46 to 52 degrees gives the 25% to 37% overshoot of ``az_step``. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2). Both are the next step, with the ``ring`` bench.
+
+Monte Carlo
+-----------
+
+``make mc`` runs the ``mc`` bench on 500 mismatch samples at tt, 1.08 V and a 1.62 V gate rail, and ``checks/yield.py`` prints the yield with its 95% Wilson interval and the spread of the auto-zero error. Its run on this revision gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - target
+   * - passing samples
+     - 500 of 500
+     -
+   * - yield
+     - 1.000, Wilson 95% interval 0.9924 to 1.000
+     - at least 0.95 (row), at least 0.99 (review R10)
+   * - auto-zero error, mean
+     - 0.47 mV
+     -
+   * - auto-zero error, sigma
+     - 1.80 mV
+     - under 3.5 mV (review R10)
+   * - largest auto-zero error
+     - 6.32 mV (sample 294)
+     - at most 10 mV
+   * - least gain
+     - 23.13 dB (sample 137)
+     - at least 23 dB
+
+The CI run holds the first 40 of these samples to the ``mc_yield`` row.
+
+Second simulations
+------------------
+
+``tests/test_channel.sh`` compares each kind of figure with a second simulation or a hand estimate at tt. Each comparison is also fed a doubled, a halved and a sign-swapped value, which it must refuse. The ac gain is compared with a second servo gain and a burst by the ``ac_check`` bench above. The table gives the test's run on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - simulated
+     - second figure
+     - tolerance
+   * - auto-zero error moved by a planted +5 mV offset in the amplifier
+     - +5.003 mV
+     - +5 mV, the loop drives SENSE to the offset gate
+     - 10%
+   * - the same with -5 mV
+     - -5.003 mV
+     - -5 mV
+     - 10%
+   * - OUT step when AZH falls, dummy removed
+     - +15.62 mV
+     - +15.50 mV from half the channel charge and the overlap charge of the connect switch over CF_eff of 74.9 fF
+     - 40%
+   * - OUT step with the dummy
+     - +1.57 mV
+     - smaller than without it
+     -
+   * - supply current against the sum of the branches from VDD (``branches`` bench)
+     - 50.843 uA
+     - 50.843 uA
+     - 1%
+   * - noise at 4 MHz against the sizing estimate
+     - 4.71 nV/rtHz
+     - 4.54 nV/rtHz
+     - 30%
+
+Note that electrons pushed onto GN turn M4 down, so OUT steps up when the connect switch opens.
+
+Input pair W/4
+--------------
+
+The planned fault divides the widths of M1 and M4 by four. On the schematic (the finger width of both set to 1.25 um in a copy of ``lna_ota``) it gave the following, so none of its three planned entries would catch it on the schematic (review R4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - gain (dB)
+     - 23.48
+     - 23.08
+     - 23.61
+     - 23 to 25
+   * - ripple (dB)
+     - 1.11
+     - 1.74
+     - 0.71
+     - at most 3
+   * - noise (nV/rtHz)
+     - 5.06
+     - 6.21
+     - 3.88
+     - at most 8
+
+The core current falls only to 31 uA to 40 uA, not to a quarter, because the narrow fingers carry more current per um than the 5 um fingers of MP1. The fault entries wait for the channel layout, and this result stands in ``signoff/pending``.

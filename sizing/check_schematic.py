@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+# Schematic sizes against the size table
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Instance prefixes of each size-table key. An instance carries the prefix alone or followed by a number.
+PREFIXES = {
+    "m1": ("XM1",), "mp1": ("XMP1",), "mpd": ("XMPD",), "m2": ("XM2",), "mc1": ("XMC1",), "m3": ("XM3",),
+    "m4": ("XM4",), "mb": ("XMB",), "mr": ("XMR",), "ms": ("XMS",), "mg": ("XMG",),
+    "mpa": ("XMPA",), "mpb": ("XMPB",), "mna": ("XMNA",), "decap": ("XCP", "XCN"), "refcap": ("XCR",),
+    "cip": ("XCIP",), "cfp": ("XCFP",), "cin": ("XCIN",), "cfn": ("XCFN",),
+    "pseudo": ("XMPR",), "short": ("XMSH",), "connect": ("XMCON",), "dummy": ("XMDUM",),
+    "driver": ("XMIN", "XMIP"), "sense": ("XMSEN",), "hold": ("XMHIN", "XMHFB"), "reference": ("XMRN", "XMRP"),
+    "amplifier_sink": ("XMAB",), "amplifier_diode": ("XMAD",), "amplifier_tail": ("XMAT",),
+    "amplifier_pair": ("XMAP", "XMAM"), "amplifier_load": ("XMAL", "XMAO"),
+}
+
+# How the table holds each key, for every prefix on its own:
+#   total     one line, W x m the table's w and m its nf (fingered devices)
+#   stack     stack lines of w, m 1
+#   units     m over the lines adds up to units, each line a square of the side key's w and l
+#   count     count lines of w, m 1
+#   single    one line of w, m 1
+KINDS = {
+    **dict.fromkeys(("m1", "mp1", "mpd", "m2", "mc1", "m3", "m4", "mb", "mr", "ms", "mg", "amplifier_sink"), "total"),
+    **dict.fromkeys(("mpa", "mpb", "mna"), "stack"),
+    **dict.fromkeys(("decap", "refcap", "cip", "cfp", "cin", "cfn"), "units"),
+    **dict.fromkeys(("pseudo", "short", "connect", "dummy", "amplifier_diode", "amplifier_tail", "amplifier_pair",
+                     "amplifier_load"), "count"),
+    **dict.fromkeys(("driver", "sense", "hold", "reference"), "single"),
+}
+FIELDS = {"total": ("w", "l", "nf"), "stack": ("w", "l", "stack"), "units": ("units",), "count": ("w", "l", "count"),
+          "single": ("w", "l")}
+
+# The refcap units share the decap's side, which the table gives once
+SIDES = {"decap": "decap", "refcap": "decap", "cip": "unit", "cfp": "unit", "cin": "unit", "cfn": "unit"}
+CORE_KEYS = ("m1", "mp1", "mpd", "m2", "mc1", "m3", "m4", "mb", "mr", "ms", "mg", "mpa", "mpb", "mna", "decap", "refcap")
+
+# Kit devices and their node counts
+MODELS = {"sky130_fd_pr__nfet_01v8_lvt": 4, "sky130_fd_pr__pfet_01v8_lvt": 4, "sky130_fd_pr__cap_mim_m3_1": 2}
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class CheckError(Exception):
+    pass
+
+
+class Instance:
+    def __init__(self, name, model, width, length, multiplier, place):
+        self.name, self.model, self.place = name, model, place
+        self.width, self.length, self.multiplier = width, length, multiplier
+
+
+def same(first, second):
+    return math.isclose(first, second, rel_tol=1e-9, abs_tol=1e-12)
+
+
+def key_of(name, keys):
+    """The key whose prefix names an instance, or None."""
+    found = [key for key in keys for prefix in PREFIXES[key] if re.fullmatch(re.escape(prefix) + r"\d*", name)]
+    if len(found) > 1:
+        raise CheckError(f"{name} matches the prefixes of {' and '.join(found)}")
+    return found[0] if found else None
+
+
+def read_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no size table {path}")
+    sizes = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"set\s+size\((\w+),(\w+)\)\s+(\S+)", line.strip())
+        if not match or not NUMBER.fullmatch(match.group(3)):
+            raise CheckError(f"{path}:{number}: not a size line: {line.strip()}")
+        if (match.group(1), match.group(2)) in sizes:
+            raise CheckError(f"{path}:{number}: size {match.group(1)},{match.group(2)} given twice")
+        sizes[match.group(1), match.group(2)] = float(match.group(3))
+    return sizes
+
+
+def logical_lines(path):
+    """SPICE lines with comments removed and continuations joined, each with its first line number."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no schematic {path}")
+    lines = []
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        text = re.split(r"\s\$|;", raw, maxsplit=1)[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise CheckError(f"{path}:{number}: continuation with no line before it")
+            lines[-1][1] += " " + text[1:]
+            continue
+        lines.append([number, text])
+    return [(f"{path}:{number}", " ".join(text.split())) for number, text in lines]
+
+
+def read_schematic(path, keys, known):
+    """Kit device instances of one schematic, and its subcircuits with their port counts.
+
+    known holds the subcircuits that an instance may call besides the kit's devices."""
+    instances, circuits, current, seen = [], {}, None, set()
+    for place, text in logical_lines(path):
+        text = re.sub(r"\s*=\s*", "=", text)
+        tokens = text.split()
+        word = tokens[0].lower()
+        if word == ".subckt":
+            if current or len(tokens) < 2:
+                raise CheckError(f"{place}: misplaced or unnamed .subckt")
+            current = tokens[1].lower()
+            circuits[current] = len([token for token in tokens[2:] if "=" not in token])
+            continue
+        if word == ".ends":
+            if not current:
+                raise CheckError(f"{place}: .ends without .subckt")
+            current = None
+            continue
+        if word == ".end":
+            continue
+        name = tokens[0].upper()
+        try:
+            key = key_of(name, keys)
+        except CheckError as error:
+            raise CheckError(f"{place}: {error}") from None
+        label = f"{name} ({key})" if key else name
+        if word.startswith("."):
+            raise CheckError(f"{place}: unexpected control line {tokens[0]}")
+        if not current:
+            raise CheckError(f"{place}: {label} lies outside a subcircuit")
+        if not name.startswith("X"):
+            raise CheckError(f"{place}: {label} is not a kit device or subcircuit call")
+        if (current, name) in seen:
+            raise CheckError(f"{place}: {label} is named twice in {current}")
+        seen.add((current, name))
+        positional = [token for token in tokens[1:] if "=" not in token]
+        parameters = [token for token in tokens[1:] if "=" in token]
+        if not positional or tokens[1:len(positional) + 1] != positional:
+            raise CheckError(f"{place}: {label} has parameters before its nodes")
+        model = positional[-1].lower()
+        nodes = len(positional) - 1
+        if model in known or model in circuits:
+            ports = known.get(model, circuits.get(model))
+            if nodes != ports:
+                raise CheckError(f"{place}: {label} gives {nodes} nodes to {model}, which has {ports}")
+            if parameters:
+                raise CheckError(f"{place}: {label} passes parameters to {model}")
+            continue
+        if model not in MODELS:
+            raise CheckError(f"{place}: {label} calls {positional[-1]}, neither a kit device nor a known subcircuit")
+        if nodes != MODELS[model]:
+            raise CheckError(f"{place}: {label} has {nodes} nodes, {model} takes {MODELS[model]}")
+        values = {}
+        for parameter in parameters:
+            field, _, value = parameter.partition("=")
+            field = field.lower()
+            if field not in ("w", "l", "m"):
+                raise CheckError(f"{place}: {label} has a parameter {field} that the check does not hold")
+            if field in values:
+                raise CheckError(f"{place}: {label} gives {field} twice")
+            if not NUMBER.fullmatch(value):
+                raise CheckError(f"{place}: {label} {field} is not a number: {value or 'empty'}")
+            values[field] = float(value)
+        missing = [field.upper() for field in ("w", "l") if field not in values]
+        if missing:
+            raise CheckError(f"{place}: {label} has no {' or '.join(missing)}")
+        multiplier = values.get("m", 1.0)
+        if multiplier != int(multiplier) or multiplier < 1:
+            raise CheckError(f"{place}: {label} m is not a whole number of one or more")
+        instances.append(Instance(name, model, values["w"], values["l"], int(multiplier), place))
+    if current:
+        raise CheckError(f"{path}: .subckt {current} has no .ends")
+    return instances, circuits
+
+
+def table_fields(key, sizes, table):
+    """The table's values that a key needs, or the sizes it lacks."""
+    needed = [(key, field) for field in FIELDS[KINDS[key]]]
+    if key in SIDES:
+        needed += [(SIDES[key], "w"), (SIDES[key], "l")]
+    missing = [f"{name},{field}" for name, field in needed if (name, field) not in sizes]
+    if missing:
+        return None, f"no size {' or '.join(missing)} in {table}"
+    values = {field: sizes[key, field] for field in FIELDS[KINDS[key]]}
+    if key in SIDES:
+        values["side_w"], values["side_l"] = sizes[SIDES[key], "w"], sizes[SIDES[key], "l"]
+    return values, None
+
+
+def compare(key, values, found):
+    """Mismatches of one key between its table values and its instances by prefix."""
+    kind = KINDS[key]
+    wrong = []
+    for prefix in PREFIXES[key]:
+        group = found[prefix]
+        if not group:
+            wrong.append(f"no {prefix} instance in the schematic")
+            continue
+        count = {"stack": values.get("stack"), "count": values.get("count")}.get(kind, 1)
+        if kind == "units":
+            total = sum(instance.multiplier for instance in group)
+            if not same(total, values["units"]):
+                wrong.append(f"{prefix} holds {total} units against {values['units']:g}")
+        elif not same(len(group), count):
+            wrong.append(f"{prefix} has {len(group)} instances against {count:g}")
+        width, length = (values["side_w"], values["side_l"]) if kind == "units" else (values["w"], values["l"])
+        for instance in group:
+            drawn = instance.width * instance.multiplier if kind == "total" else instance.width
+            if not same(drawn, width):
+                label = "W x m" if kind == "total" else "W"
+                wrong.append(f"{instance.name} {label} {drawn:g} against {width:g}")
+            if not same(instance.length, length):
+                wrong.append(f"{instance.name} L {instance.length:g} against {length:g}")
+            multiplier = values["nf"] if kind == "total" else 1
+            if kind != "units" and not same(instance.multiplier, multiplier):
+                wrong.append(f"{instance.name} m {instance.multiplier} against {multiplier:g}")
+    return wrong
+
+
+def describe(key, values, found):
+    """Both sides of a key in a few words."""
+    drawn = []
+    for prefix in PREFIXES[key]:
+        group = found[prefix]
+        widths = "/".join(sorted({f"{instance.width:g}" for instance in group})) or "-"
+        lengths = "/".join(sorted({f"{instance.length:g}" for instance in group})) or "-"
+        multipliers = "/".join(sorted({f"{instance.multiplier}" for instance in group})) or "-"
+        drawn.append(f"{prefix} {len(group)} x W {widths} L {lengths} m {multipliers}")
+    table = " ".join(f"{field} {value:g}" for field, value in values.items())
+    return f"schematic {', '.join(drawn)}; table {table}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Hold the channel and core schematics to the size table.")
+    parser.add_argument("--sizes", default=str(ROOT / "design" / "lna_sizes.tcl"))
+    parser.add_argument("--schematic", default=str(ROOT / "cells" / "lna_channel.spice"))
+    parser.add_argument("--core", default=str(ROOT / "cells" / "lna_ota.spice"))
+    arguments = parser.parse_args(argv)
+    print(f"check {arguments.schematic} and {arguments.core} against {arguments.sizes}")
+
+    # Read the table and both schematics
+    channel_keys = [key for key in PREFIXES if key not in CORE_KEYS]
+    try:
+        sizes = read_sizes(arguments.sizes)
+        core, circuits = read_schematic(arguments.core, CORE_KEYS, {})
+        if "lna_ota" not in circuits:
+            raise CheckError(f"{arguments.core} holds no lna_ota subcircuit")
+        channel, defined = read_schematic(arguments.schematic, channel_keys, circuits)
+        if "lna_channel" not in defined:
+            raise CheckError(f"{arguments.schematic} holds no lna_channel subcircuit")
+    except CheckError as error:
+        print(f"FAIL schematic check: {error}")
+        return 1
+
+    # Flag table devices that no prefix covers
+    failed = False
+    for name in sorted({name for name, _ in sizes} - set(PREFIXES) - set(SIDES.values())):
+        print(f"FAIL {name}: the table sizes it, but no schematic prefix is mapped to it")
+        failed = True
+
+    # Sort instances by key, holding back those of no key
+    found = {prefix: [] for prefixes in PREFIXES.values() for prefix in prefixes}
+    for instances, keys, path in ((core, CORE_KEYS, arguments.core), (channel, channel_keys, arguments.schematic)):
+        for instance in instances:
+            key = key_of(instance.name, keys)
+            if key is None:
+                print(f"FAIL unlisted: {instance.name} at {instance.place} matches no size-table key of {Path(path).name}")
+                failed = True
+                continue
+            prefix = next(prefix for prefix in PREFIXES[key] if re.fullmatch(re.escape(prefix) + r"\d*", instance.name))
+            found[prefix].append(instance)
+
+    # Compare each key
+    for key in PREFIXES:
+        values, missing = table_fields(key, sizes, arguments.sizes)
+        if missing:
+            print(f"FAIL {key}: {missing}")
+            failed = True
+            continue
+        wrong = compare(key, values, found)
+        if wrong:
+            print(f"FAIL {key}: {', '.join(wrong)}; {describe(key, values, found)}")
+            failed = True
+        else:
+            print(f"PASS {key}: {describe(key, values, found)}")
+    print("schematic check failed" if failed else "schematic holds every size of the table")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,323 @@
+#!/usr/bin/env bash
+# Channel figures against hand estimates
+set -u
+cd "$(dirname "$0")/.."
+
+cases=tests/cases/channel
+work=build/tests/channel
+crossing=tt:tt:27:1.2
+core=cells/lna_ota.spice
+channel=cells/lna_channel.spice
+models=${PDK_ROOT:-}/sky130A/libs.tech/combined/continuous/models_fet.spice
+export OMP_NUM_THREADS=1
+status=0
+rm -rf "$work"
+mkdir -p "$work"
+
+fail() {
+    echo "FAIL $1: $2"
+    status=1
+}
+
+# Run a bench at tt through the crossings script, its log left in $work/NAME/BENCH/tt/run.log
+simulate() {
+    local name=$1 bench=$2
+    shift 2
+    echo "    $name: $bench on $*"
+    CROSSINGS=$crossing RUNS="$work/$name" timeout 300 benches/crossings.sh "$bench" "$@" > "$work/$name.txt" 2>&1
+    local got=$?
+    sed 's/^/    /' "$work/$name.txt"
+    [ "$got" -eq 0 ]
+}
+
+# Apply a deliberate-test-bug patch to a copy of the channel in $work/NAME/cells
+patched() {
+    local name=$1 patch=$2
+    mkdir -p "$work/$name/cells"
+    cp "$channel" "$work/$name/cells/lna_channel.spice"
+    if ! patch -s -p1 -d "$work/$name" < "$cases/$patch" > "$work/$name/patch.txt" 2>&1; then
+        sed 's/^/    /' "$work/$name/patch.txt"
+        return 1
+    fi
+    ! cmp -s "$channel" "$work/$name/cells/lna_channel.spice"
+}
+
+# Print the last value a log gives a name, failing on a missing or garbled number
+figure() {
+    local log=$1 name=$2 value
+    [ -f "$log" ] || { echo "    no log $log" >&2; return 1; }
+    value=$(awk -v name="$name" '$1 == name && $2 == "=" { value = $3 } END { print value }' "$log")
+    if [ -z "$value" ]; then
+        echo "    no value for $name in $log" >&2
+        return 1
+    fi
+    if ! [[ $value =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; then
+        echo "    $name in $log is not a number: '$value'" >&2
+        return 1
+    fi
+    echo "$value"
+}
+
+# Accept a figure of its reference's sign that lies within a fraction of it
+within() {
+    awk -v figure="$1" -v reference="$2" -v fraction="$3" 'BEGIN {
+        error = figure - reference
+        if (error < 0) error = -error
+        size = reference < 0 ? -reference : reference
+        exit !(figure * reference > 0 && error <= fraction * size) }'
+}
+
+# Judge one comparison and print both figures
+compare() {
+    local name=$1 figure=$2 reference=$3 fraction=$4 unit=$5
+    local off
+    off=$(awk -v figure="$figure" -v reference="$reference" 'BEGIN {
+        if (reference == 0) print "undefined"; else printf "%+.1f%%", 100 * (figure - reference) / (reference < 0 ? -reference : reference) }')
+    echo "    $name: $(printf '%.4g' "$figure") $unit against $(printf '%.4g' "$reference") $unit ($off, limit $(awk -v fraction="$fraction" 'BEGIN { print 100 * fraction }')% and the same sign)"
+    if within "$figure" "$reference" "$fraction"; then
+        echo "PASS $name"
+    else
+        fail "$name" "$(printf '%.4g' "$figure") $unit is not within $(awk -v fraction="$fraction" 'BEGIN { print 100 * fraction }')% of $(printf '%.4g' "$reference") $unit with its sign"
+    fi
+}
+
+# Show that a comparison rejects a value that is doubled, halved or of the other sign
+rejects() {
+    local name=$1 figure=$2 reference=$3 fraction=$4
+    if [ -z "$figure" ] || [ -z "$reference" ]; then
+        fail "$name" "no figure to feed the comparison"
+    elif within "$figure" "$reference" "$fraction"; then
+        fail "$name" "the comparison accepts $(printf '%.4g' "$figure") against $(printf '%.4g' "$reference")"
+    else
+        echo "    $name: $(printf '%.4g' "$figure") against $(printf '%.4g' "$reference") is refused"
+        echo "PASS $name"
+    fi
+}
+
+# Scale a figure, leaving a missing one missing
+scaled() {
+    [ -n "$1" ] && awk -v value="$1" -v factor="$2" 'BEGIN { printf "%.9g", value * factor }'
+}
+
+# Check the tools, whose absence fails every case below through its runs
+command -v ngspice > /dev/null || echo "    ngspice is not on the PATH"
+[ -f "$models" ] || echo "    no kit models at '$models' (is PDK_ROOT set?)"
+
+# Auto-zero error against a planted amplifier offset
+echo "    auto-zero error with a planted offset"
+original_log=$work/original/az/tt/run.log
+simulate original az "$core" "$channel" || true
+original_offset=$(figure "$original_log" offset_mv) || original_offset=
+# The loop drives SENSE, the XMAP gates fed from OUT, to the XMAM gates, so OUT settles at VREF plus the
+# planted source measured from VREF to the XMAM gates, and offset_mv moves by exactly that voltage.
+plus_move=
+for pair in plus:+5 minus:-5; do
+    sign=${pair%%:*}
+    planted=${pair#*:}
+    name="auto-zero error follows a $planted mV offset"
+    move=
+    if ! patched "offset_$sign" "offset_${sign}_5mv.patch"; then
+        fail "$name" "offset_${sign}_5mv.patch did not apply to a copy of $channel"
+    elif ! simulate "offset_$sign" az "$core" "$work/offset_$sign/cells/lna_channel.spice"; then
+        fail "$name" "the az run failed, see $work/offset_$sign/az/tt/run.log"
+    elif [ -z "$original_offset" ]; then
+        fail "$name" "the az run on $channel gave no offset_mv"
+    elif offset=$(figure "$work/offset_$sign/az/tt/run.log" offset_mv); then
+        move=$(awk -v patched="$offset" -v original="$original_offset" 'BEGIN { printf "%.9g", patched - original }')
+        echo "    offset_mv $original_offset without and $offset with the planted $planted mV"
+        compare "$name" "$move" "$planted" 0.10 mV
+    else
+        fail "$name" "the az run on the patched copy gave no offset_mv"
+    fi
+    [ $sign = plus ] && plus_move=$move
+done
+rejects "offset comparison refuses a doubled move" "$(scaled "$plus_move" 2)" 5 0.10
+rejects "offset comparison refuses a move of the other sign" "$(scaled "$plus_move" -1)" 5 0.10
+
+# Charge-injection step against the connect switch's charge
+echo "    charge-injection step when AZH falls"
+
+# Copy an az deck with the step, the op's gm and Cgg, and the capacitors measured, and run it
+step_deck() {
+    local name=$1 from=$2
+    local folder=$work/$name
+    mkdir -p "$folder"
+    [ -f "$from" ] || { echo "    no deck $from"; return 1; }
+    sed -e '/^tran /i\
+save all @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xmcon1.msky130_fd_pr__nfet_01v8_lvt[vth]' \
+        -e '/^\.endc/i\
+meas tran out_before find v(out) at=10.499u\
+meas tran out_after find v(out) at=11.5u\
+meas tran gn_before find v(xdut.gn) at=10.499u\
+meas tran vddh_level find v(vddh) at=10.499u\
+meas tran vth_connect find @m.xdut.xmcon1.msky130_fd_pr__nfet_01v8_lvt[vth] at=10.4u\
+meas tran gm_m1 find @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] at=11.5u\
+meas tran gm_m4 find @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] at=11.5u\
+meas tran cgg_m1 find @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg] at=11.5u\
+meas tran cgg_m4 find @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[cgg] at=11.5u\
+let cap_cip = @c.xdut.xcip.c1[capacitance]\
+let cap_cfp = @c.xdut.xcfp.c1[capacitance]\
+let cap_cin = @c.xdut.xcin.c1[capacitance]\
+let cap_cfn = @c.xdut.xcfn.c1[capacitance]\
+let step_mv = (out_after - out_before)*1e3\
+print cap_cip cap_cfp cap_cin cap_cfn step_mv' "$from" > "$folder/deck.sp"
+    echo "    $name: step deck from $from"
+    (cd "$folder" && timeout 300 ngspice -b deck.sp > run.log 2>&1) || { echo "    ngspice failed, see $folder/run.log"; return 1; }
+    if grep -E -i -q '^(error[^_]|.*simulation\(s\) aborted)' "$folder/run.log"; then
+        grep -E -i -m 3 '^(error[^_]|.*simulation\(s\) aborted)' "$folder/run.log" | sed 's/^/    /'
+        echo "    errors in $folder/run.log"
+        return 1
+    fi
+}
+name="charge step without the dummy against the hand estimate"
+hand_step=
+undummied_step=
+dummy_step=
+if ! patched no_dummy no_dummy.patch; then
+    fail "$name" "no_dummy.patch did not apply to a copy of $channel"
+elif ! simulate no_dummy az "$core" "$work/no_dummy/cells/lna_channel.spice" \
+        || ! step_deck no_dummy_step "$work/no_dummy/az/tt/deck.sp"; then
+    fail "$name" "the step run without the dummy failed"
+else
+    log=$work/no_dummy_step/run.log
+    missing=0
+    for key in step_mv gn_before vddh_level vth_connect gm_m1 gm_m4 cgg_m1 cgg_m4 cap_cip cap_cfp cap_cin cap_cfn; do
+        value=$(figure "$log" $key) || { missing=1; continue; }
+        printf -v "$key" '%s' "$value"
+    done
+    if [ "$missing" -ne 0 ]; then
+        fail "$name" "the step run left figures out of $log"
+    else
+        undummied_step=$step_mv
+
+        # Hand figure from the kit's gate oxide and overlap, and the op's gate capacitance and gm
+        python3 - "$models" "$gn_before" "$vddh_level" "$vth_connect" "$gm_m1" "$gm_m4" "$cgg_m1" "$cgg_m4" \
+            "$cap_cip" "$cap_cfp" "$cap_cin" "$cap_cfn" > "$work/hand_step.txt" 2>&1 <<'EOF'
+import re
+import sys
+from pathlib import Path
+
+models = Path(sys.argv[1])
+gn, vddh, vth, gm1, gm4, cgg1, cgg4, cip, cfp, cin, cfn = map(float, sys.argv[2:])
+width, length, count = 0.42e-6, 0.35e-6, 2
+
+# Find the nfet_01v8_lvt bin of a 0.42 x 0.35 um switch in the kit's continuous/models_fet.spice
+found = None
+for block in re.split(r"(?m)^\.model\s+", models.read_text())[1:]:
+    name = block.split()[0]
+    if not name.startswith("nlowvt_model."):
+        continue
+    fields = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", block))
+    bounds = [float(fields[key]) for key in ("lmin", "lmax", "wmin", "wmax")]
+    if bounds[0] <= length * 1.0001 and length < bounds[1] and bounds[2] <= width * 1.0001 and width < bounds[3]:
+        found = name, fields
+        break
+if found is None:
+    sys.exit(f"no nlowvt_model bin for W = 0.42 um, L = 0.35 um in {models}")
+name, fields = found
+
+# Read toxe and cgso, whose divisor sw_func_tox_lv_ratio is 1 at tt where the oxide is nominal
+tox = float(fields["toxe"])
+overlap = float(re.search(r"[-+0-9.Ee]+", fields["cgso"]).group())
+cox = 3.9 * 8.854e-12 / tox
+print(f"{name} in {models}: toxe {tox * 1e9:.3f} nm, Cox {cox * 1e3:.3f} fF/um2, cgso {overlap * 1e9:.4f} fF/um")
+
+# Half the channel charge of both connect switches and their GN-side overlap reach GN as electrons
+channel = count * width * length * cox * (vddh - gn - vth)
+edge = count * overlap * width * vddh
+charge = -(channel / 2 + edge)
+print(f"VGS {vddh - gn:.3f} V, VT {vth:.3f} V from the op, channel {channel * 1e15:.3f} fC, "
+      f"overlap {edge * 1e15:.3f} fC, {charge * 1e15:.3f} fC onto GN")
+
+# CF_eff weighs the GP half by its share of the OTA's input, gm1 CFP/CtotP against gm4 CFN/CtotN
+total_p = cip + cfp + cgg1
+total_n = cin + cfn + cgg4
+feedback = cfn + cfp * (gm1 / gm4) * (total_n / total_p)
+print(f"CF_eff {feedback * 1e15:.1f} fF from the op (CF_n x 1.5 is {cfn * 1.5e15:.1f} fF)")
+print(f"hand_step_mv = {-charge / feedback * 1e3:.6g}")
+EOF
+        got=$?
+        sed 's/^/    /' "$work/hand_step.txt"
+        if [ "$got" -ne 0 ] || ! hand_step=$(figure "$work/hand_step.txt" hand_step_mv); then
+            hand_step=
+            fail "$name" "the hand figure could not be worked out"
+        else
+            # Electrons on GN turn M4 down, so OUT rises until CFN brings GN back, and the hand step is positive.
+            compare "$name" "$undummied_step" "$hand_step" 0.40 mV
+        fi
+    fi
+fi
+
+name="dummy shrinks the charge step"
+if ! step_deck dummy_step "$work/original/az/tt/deck.sp"; then
+    fail "$name" "the step run with the dummy failed"
+elif ! dummy_step=$(figure "$work/dummy_step/run.log" step_mv); then
+    dummy_step=
+    fail "$name" "no step_mv in $work/dummy_step/run.log"
+elif [ -z "$undummied_step" ]; then
+    fail "$name" "no step without the dummy to hold it against"
+else
+    echo "    step $(printf '%.4g' "$dummy_step") mV with the dummy, $(printf '%.4g' "$undummied_step") mV without"
+    if awk -v with="$dummy_step" -v without="$undummied_step" 'BEGIN { exit !(with * with < without * without) }'; then
+        echo "PASS $name"
+    else
+        fail "$name" "$(printf '%.4g' "$dummy_step") mV with the dummy is not smaller than $(printf '%.4g' "$undummied_step") mV without"
+    fi
+fi
+rejects "charge step comparison refuses a doubled step" "$(scaled "$undummied_step" 2)" "$hand_step" 0.40
+rejects "charge step comparison refuses a halved step" "$(scaled "$undummied_step" 0.5)" "$hand_step" 0.40
+rejects "charge step comparison refuses a step of the other sign" "$(scaled "$undummied_step" -1)" "$hand_step" 0.40
+
+# Supply current against the sum of its branches
+echo "    supply current and its branches"
+branches_log=$work/branches/branches/tt/run.log
+simulate branches branches "$core" "$channel" || echo "    the branches run failed, see $branches_log"
+branch_sum=
+for phase in slot receive; do
+    name="supply current equals its branches in the $phase"
+    if idd=$(figure "$branches_log" "idd_${phase}_ua") && sum=$(figure "$branches_log" "branches_${phase}_ua"); then
+        compare "$name" "$sum" "$idd" 0.01 uA
+        [ $phase = slot ] && branch_sum=$sum && slot_idd=$idd
+    else
+        fail "$name" "no idd_${phase}_ua or branches_${phase}_ua in $branches_log"
+    fi
+done
+name="branches bench supply current agrees with the az bench"
+if idd=$(figure "$branches_log" idd_ua) && az_idd=$(figure "$original_log" idd_ua); then
+    compare "$name" "$idd" "$az_idd" 0.01 uA
+else
+    fail "$name" "no idd_ua in $branches_log or $original_log"
+fi
+rejects "branch comparison refuses a doubled sum" "$(scaled "$branch_sum" 2)" "${slot_idd:-}" 0.01
+rejects "branch comparison refuses a sum of the other sign" "$(scaled "$branch_sum" -1)" "${slot_idd:-}" 0.01
+
+# Noise against the sizing estimate
+echo "    input-referred noise"
+name="noise against the sizing estimate"
+noise_log=$work/noise/noise/tt/run.log
+estimate=
+simulated=
+simulate noise noise "$core" "$channel" || echo "    the noise run failed, see $noise_log"
+python3 - > "$work/noise_estimate.txt" 2>&1 <<'EOF'
+import sys
+sys.path.insert(0, "sizing")
+import lna_sizing as sizing
+
+design = sizing.read_sizes("design/lna_sizes.tcl")
+devices = sizing.load_devices("sizing/tables")
+print(f"vn_estimate_nv = {sizing.evaluate(devices, design, 'tt')['noise'] * 1e9:.6g}")
+EOF
+got=$?
+sed 's/^/    /' "$work/noise_estimate.txt"
+if [ "$got" -ne 0 ] || ! estimate=$(figure "$work/noise_estimate.txt" vn_estimate_nv); then
+    estimate=
+    fail "$name" "the sizing gave no estimate at tt"
+elif ! simulated=$(figure "$noise_log" vn_nv); then
+    simulated=
+    fail "$name" "no vn_nv in $noise_log"
+else
+    compare "$name" "$simulated" "$estimate" 0.30 nV/rtHz
+fi
+rejects "noise comparison refuses a doubled figure" "$(scaled "$simulated" 2)" "$estimate" 0.30
+rejects "noise comparison refuses a figure of the other sign" "$(scaled "$simulated" -1)" "$estimate" 0.30
+exit $status

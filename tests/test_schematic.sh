@@ -1,0 +1,83 @@
+#!/usr/bin/env bash
+# Schematic size check tests
+set -u
+cd "$(dirname "$0")/.."
+
+work=build/tests/schematic
+sizes=design/lna_sizes.tcl
+channel=cells/lna_channel.spice
+core=cells/lna_ota.spice
+status=0
+rm -rf "$work"
+mkdir -p "$work"
+
+# Run the check and look for the line that names the outcome
+expect() {
+    local name=$1 want=$2 line=$3
+    shift 3
+    local log="$work/${name// /_}.txt"
+    python3 sizing/check_schematic.py "$@" > "$log" 2>&1
+    local got=$?
+    sed 's/^/    /' "$log"
+    if { [ "$want" = pass ] && [ "$got" -eq 0 ]; } || { [ "$want" = fail ] && [ "$got" -ne 0 ]; } && grep -q -- "$line" "$log"; then
+        echo "PASS $name"
+    else
+        echo "FAIL $name: expected the check to $want with '$line', exit $got"
+        status=1
+    fi
+}
+
+# Write a copy of a file edited by sed, so the cases follow the real files
+edit() {
+    local source=$1 copy=$2
+    shift 2
+    sed "$@" "$source" > "$work/$copy"
+    if cmp -s "$source" "$work/$copy"; then
+        echo "FAIL case $copy: the edit changed nothing in $source"
+        status=1
+    fi
+}
+
+# Read the pair's size from the table, so the cases follow it
+pair=$(sed -n 's/^set size(amplifier_pair,count) //p' "$sizes")
+pair_length=$(sed -n 's/^set size(amplifier_pair,l) //p' "$sizes")
+if ! [[ "$pair" =~ ^[0-9]+$ && "$pair_length" =~ ^[0-9.]+$ ]]; then
+    echo "FAIL pair size: no whole amplifier_pair count and length in $sizes"
+    exit 1
+fi
+
+edit "$channel" extra_pair.spice -e "s/^XMAP$pair \\(.*\\)\$/XMAP$pair \\1\\nXMAP$((pair + 1)) \\1/"
+edit "$channel" pair_missing.spice -e '/^XMAP5 /d'
+edit "$channel" width_off.spice -e 's/^\(XMAM3 .*\) W=5 /\1 W=5.01 /'
+edit "$channel" unit_short.spice -e 's/^\(XCIP .*\) m=48$/\1 m=47/'
+edit "$channel" garbled.spice -e "s/^\\(XMAP3 .*\\) L=$pair_length\$/\\1 L=${pair_length}x/"
+edit "$channel" continued.spice -e "s/^\\(XMAP1 .*_lvt\\) \\(W=5 L=$pair_length\\)\$/\\1\\n* pair device split over two lines\\n+ \\2 \$ width and length/"
+edit "$channel" named_twice.spice -e '/^XMAP5 /d' -e 's/^\(XMAP3 .*\)$/\1\n\1/'
+edit "$channel" stray_device.spice -e 's/^\(XMAL2 \(.*\)\)$/\1\nXMX1 \2/'
+edit "$core" input_off.spice -e 's/^\(XM1 .*\) m=600$/\1 m=599/'
+edit "$core" stack_short.spice -e '/^XMNA11 /d' -e 's/^XMNA10 NA9 VCASN NA10 /XMNA10 NA9 VCASN VSS /'
+edit "$core" decap_missing.spice -e '/^XCP4 /d'
+edit "$sizes" no_pair_count.tcl -e '/^set size(amplifier_pair,count) /d'
+edit "$sizes" garbled.tcl -e 's/^set size(amplifier_pair,w) 5$/set size(amplifier_pair,w) 5x/'
+edit "$sizes" unmapped.tcl -e '$ a set size(comparator,w) 1'
+
+expect "real files" pass "schematic holds every size of the table"
+expect "real pair sizes" pass "PASS amplifier_pair: schematic XMAP $pair x W 5 L $pair_length"
+expect "pair instance missing" fail "FAIL amplifier_pair: XMAP has $((pair - 1)) instances against $pair" --schematic "$work/pair_missing.spice"
+expect "pair width 5.01" fail "FAIL amplifier_pair: XMAM3 W 5.01 against 5" --schematic "$work/width_off.spice"
+expect "extra pair instance" fail "FAIL amplifier_pair: XMAP has $((pair + 1)) instances against $pair" --schematic "$work/extra_pair.spice"
+expect "pair instance named twice" fail "XMAP3 (amplifier_pair) is named twice" --schematic "$work/named_twice.spice"
+expect "device of no key" fail "FAIL unlisted: XMX1" --schematic "$work/stray_device.spice"
+expect "input capacitor one unit short" fail "FAIL cip: XCIP holds 47 units against 48" --schematic "$work/unit_short.spice"
+expect "garbled schematic line" fail "XMAP3 (amplifier_pair) l is not a number" --schematic "$work/garbled.spice"
+expect "continuation and comments" pass "PASS amplifier_pair: schematic XMAP $pair x W 5 L $pair_length" --schematic "$work/continued.spice"
+expect "M1 one finger short" fail "FAIL m1: XM1 W x m 2995 against 3000" --core "$work/input_off.spice"
+expect "VCASN stack one short" fail "FAIL mna: XMNA has 10 instances against 11" --core "$work/stack_short.spice"
+expect "VCASP decap one unit short" fail "FAIL decap: XCP holds 3 units against 4" --core "$work/decap_missing.spice"
+expect "missing table" fail "no size table" --sizes "$work/no_such.tcl"
+expect "missing pair count" fail "FAIL amplifier_pair: no size amplifier_pair,count" --sizes "$work/no_pair_count.tcl"
+expect "garbled table line" fail "not a size line: set size(amplifier_pair,w) 5x" --sizes "$work/garbled.tcl"
+expect "table key of no prefix" fail "FAIL comparator: the table sizes it" --sizes "$work/unmapped.tcl"
+expect "missing schematic" fail "no schematic" --schematic "$work/no_such.spice"
+expect "missing core" fail "no schematic" --core "$work/no_such.spice"
+exit $status

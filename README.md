@@ -2,7 +2,25 @@
 
 The kit builds one receive channel of a 2D PZT catheter probe in SKY130, drawn from matched layout primitives written as Magic Tcl procedures. The channel is a capacitive-feedback voltage LNA on a cascoded-inverter OTA, after section III of the paper "LNA array for piezoelectric ultrasound transducers", moved to a 1.2 V domain with LVT devices. Level shifters to the 1.8 V control and a Verilog auto-zero sequencer complete it.
 
-This revision holds the OTA core `lna_ota`, its hand sizing from gm/ID tables, its layout and its sign-off. The rest of the channel, the primitive library at three sizes and the shifters are listed in `signoff/pending` until they are built.
+This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign-off, and the whole channel `lna_channel` as a schematic with every bench of the specification. The channel layout, the primitive library at three sizes and the shifters are listed in `signoff/pending` until they are built.
+
+## Receive channel
+
+`cells/lna_channel.spice` wraps the OTA core with the split MIM capacitors (CI/CF = 16 on each gate), a PMOS pseudo-resistor from VREFP to GP with a PMOS short for the transmit slot, and the auto-zero loop that holds GN. During the slot a PMOS-pair amplifier compares OUT with VREF, which a long-channel inverter makes, and drives GN through an NMOS connect switch with its gate on the 1.8 V phase AZH. A half-size dummy driven in antiphase takes back most of the switch charge when the slot ends. `doc/channel.rst` gives the devices, the benches and the results at every corner and crossing.
+
+| port | direction | use |
+|---|---|---|
+| IN | input | transducer element |
+| OUT | output | to the next stage, 0.5 pF load |
+| IBIAS | input | 0.5 uA pushed in from the bias generator |
+| AZH | input | 1.8 V logic, high closes the connect and sense switches |
+| AZN | input | 1.2 V logic, low shorts the pseudo-resistor |
+| HOLD | input | 1.8 V logic, high ties the amplifier's input and output to VREF |
+| VDDH | supply | 1.8 V, 1.62 V at the extreme corners |
+| VDD | supply | 1.2 V, 1.08 V at the extreme corners |
+| VSS | supply | 0 V |
+
+The channel has no layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C. On the schematic every binding row is met at all eight: the gain is 23.28 dB to 23.57 dB, the noise at most 5.55 nV/rtHz, the supply current at most 53.2 uA and the auto-zero error at most 1.34 mV. `make mc` gives 500 of 500 passing samples with an auto-zero error sigma of 1.80 mV. Each row stays in `signoff/pending` until the layout is drawn.
 
 ## OTA core
 
@@ -49,7 +67,8 @@ You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Pytho
 | `make test` | runs the project's own tests, then `signoff run` on every configuration, then prints `signoff/pending` |
 | `make sizing` | reruns the hand sizing and rewrites `design/lna_sizes.tcl` |
 | `make tables` | reruns the gm/ID sweeps into `sizing/tables/` |
-| `make crossings` | runs the `ota` bench on the extracted layout at the crossings |
+| `make crossings` | runs the `ota` bench on the extracted layout and the channel benches on the schematic at the crossings and the capacitor corners |
+| `make mc` | runs 500 Monte Carlo samples of the channel and prints the yield with its 95% Wilson interval (`checks/yield.py`) |
 | `make rc-check` | runs the `ota` bench at tt on the "c" and the "rc" extraction, which takes many minutes |
 
 `.ci/run` installs the packages of `requirements.txt` (numpy at a pinned version) and runs `make test` with one ngspice thread per run.
@@ -71,4 +90,4 @@ The sizing holds these limits, and its tests fail when a sized design misses one
 | input impedance of CI at 4 MHz at least 10 kOhm | every corner, the high capacitor corner at ss_hot |
 | loop gain at 4 MHz at least 3.3 | ss_hot, listed as missed |
 
-`sizing/weak_inversion.py` runs the schematic at tt and fails when M1 or M4 has gm/ID under 20. Its run on this revision gives 20.22 for M1 and 21.82 for M4. `sizing/compare_bench.py` runs the `ota` and `loop_gain` benches at tt on the extracted layout and holds the OTA current, transconductance, output capacitance, headroom and loop gain of the sizing model to them.
+`sizing/weak_inversion.py` runs the channel schematic at tt in the receive phase and fails when M1 or M4 has gm/ID under 20. Its run on this revision gives 20.19 for M1 and 21.82 for M4. `sizing/compare_bench.py` runs the `ota` and `loop_gain` benches at tt on the extracted layout and holds the OTA current, transconductance, output capacitance, headroom and loop gain of the sizing model to them.
