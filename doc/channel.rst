@@ -177,6 +177,9 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
    * - ``az_loop``
      - auto-zero loop broken at the amplifier input
      - ``unity_mhz``, ``margin_deg``
+   * - ``ring``
+     - 10 mV of 4 MHz ringing on IN from 2 us before to 1 us after the end of the slot, at eight phases, against a run without it
+     - ``error_mv``
 
 The servo's output level is trimmed to an operating point taken at a servo gain of 1e6, and then the gain is set back to 10. A servo referred to ground would hold OUT at VREF plus a tenth of V(GN), about 50 mV high, and at a gain of 3 about 170 mV high, which moved the 4 MHz gain by up to 1 dB between the two servo gains at ss_hot.
 
@@ -417,7 +420,12 @@ The amplifier is a PMOS pair on an NMOS mirror, with a 0.19 uA tail copied from 
      - 46.3
      - 49.9
 
-The table gives the ``az_loop`` run of ``make crossings``. A phase margin of 46 to 52 degrees gives the 25% to 37% overshoot of ``az_step``. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2). Both are the next step, with the ``ring`` bench.
+The table gives the ``az_loop`` run of ``make crossings``. A phase margin of 46 to 52 degrees gives the 25% to 37% overshoot of ``az_step``. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2).
+
+Ringing
+-------
+
+The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. Its run in ``signoff run`` on this revision gave 79.9 mV at tt, 64.8 mV at ss_hot and 85.8 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 109 mV at tt from the loop's 2.72 MHz, and ``tests/test_channel.sh`` holds the two within 40%. The row stays listed in ``signoff/pending`` with the three attempts of ``doc/attempts/ring_1.rst`` to ``ring_3.rst``.
 
 Monte Carlo
 -----------

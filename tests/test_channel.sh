@@ -320,4 +320,29 @@ else
 fi
 rejects "noise comparison refuses a doubled figure" "$(scaled "$simulated" 2)" "$estimate" 0.30
 rejects "noise comparison refuses a figure of the other sign" "$(scaled "$simulated" -1)" "$estimate" 0.30
+
+# Ring error against 16 x 10 mV x f_u / 4 MHz, with f_u from the loop broken at the amplifier input
+echo "    ring error against the loop's unity-gain frequency"
+name="ring error against the hand figure"
+ring_log=$work/ring/ring/tt/run.log
+loop_log=$work/loop/az_loop/tt/run.log
+hand=
+ring=
+mkdir -p "$work/loop"
+sed -e 's/^\(\.subckt lna_channel .*\)$/\1 SENSE/' -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' \
+    -e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' "$channel" > "$work/loop/lna_channel_open_loop.spice"
+simulate ring ring "$core" "$channel" || echo "    the ring run failed, see $ring_log"
+simulate loop az_loop "$core" "$work/loop/lna_channel_open_loop.spice" || echo "    the loop run failed, see $loop_log"
+if ! unity=$(figure "$loop_log" unity_mhz); then
+    fail "$name" "no unity_mhz in $loop_log"
+elif ! ring=$(figure "$ring_log" error_mv); then
+    ring=
+    fail "$name" "no error_mv in $ring_log"
+else
+    hand=$(awk -v unity="$unity" 'BEGIN { printf "%.9g", 16 * 10 * unity / 4 }')
+    echo "    unity-gain frequency $unity MHz gives $hand mV by hand"
+    compare "$name" "$ring" "$hand" 0.40 mV
+fi
+rejects "ring comparison refuses a doubled figure" "$(scaled "$ring" 2)" "$hand" 0.40
+rejects "ring comparison refuses a halved figure" "$(scaled "$ring" 0.5)" "$hand" 0.40
 exit $status
