@@ -425,7 +425,7 @@ The table gives the ``az_loop`` run of ``make crossings``. A phase margin of 46 
 Ringing
 -------
 
-The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. Its run in ``signoff run`` on this revision gave 79.9 mV at tt, 64.8 mV at ss_hot and 85.8 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 109 mV at tt from the loop's 2.72 MHz, and ``tests/test_channel.sh`` holds the two within 40%. The row stays listed in ``signoff/pending`` with the three attempts of ``doc/attempts/ring_1.rst`` to ``ring_3.rst``.
+The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. Its run in ``signoff run`` on this revision gave 79.9 mV at tt, 64.8 mV at ss_hot and 85.8 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 109 mV at tt from the loop's 2.72 MHz, and ``tests/test_channel.sh`` holds the two within 40%. The row stays listed in ``signoff/pending`` with the four attempts of ``doc/attempts/ring_1.rst`` to ``ring_4.rst``, the best of which gave 17.6 mV to 21.0 mV on a schematic that is not committed.
 
 Monte Carlo
 -----------
