@@ -21,7 +21,7 @@ cinject sense inject 1
 vinject inject 0 dc 0 ac 1
 
 * The netlist is the open-loop copy that make crossings writes, with SENSE as a tenth port.
-xdut in out ibias azh azn hold vddh vdd vss sense lna_channel
+xdut in out ibias azh azn hold settled vddh vdd vss sense lna_channel
 
 .control
 op

@@ -20,7 +20,7 @@ vservo offset 0 0
 eservo servo offset out xdut.vref 0
 rservo servo xdut.gn 1e12
 
-xdut in out ibias azh azn hold vddh vdd vss lna_channel
+xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
 
 .control
 * The device names below exist in the schematic only, so run this bench on cells/lna_channel.spice and
@@ -45,8 +45,11 @@ let diode_ua = 1e6*(@m.xdut.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xma
 * amplifier tail
 let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id])
 
-let branches_slot_ua = core_ua + reference_ua + diode_ua + tail_ua + bias_ua
-print core_ua reference_ua diode_ua tail_ua bias_ua
+* window comparator tails and gain-stage sources, flag logic
+let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
+
+let branches_slot_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + bias_ua
+print core_ua reference_ua diode_ua tail_ua window_ua bias_ua
 print idd_slot_ua branches_slot_ua
 
 * Switch to the receive and close the GN servo
@@ -60,8 +63,9 @@ let core_ua = 1e6*(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.
 let reference_ua = 1e6*@m.xdut.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
 let diode_ua = 1e6*(@m.xdut.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
 let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id])
-let branches_receive_ua = core_ua + reference_ua + diode_ua + tail_ua + bias_ua
-print core_ua reference_ua diode_ua tail_ua bias_ua
+let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
+let branches_receive_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + bias_ua
+print core_ua reference_ua diode_ua tail_ua window_ua bias_ua
 let out_receive_mv = (v(out) - v(xdut.vref))*1e3
 print idd_receive_ua branches_receive_ua out_receive_mv
 

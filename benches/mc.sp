@@ -10,17 +10,24 @@ ibias vdd ibias 0.5u
 vin in 0 dc 0.6 ac 1
 cload out 0 0.5p
 
-* receive phase for the ac run, then the slot from a discharged hold node
-vazh azh 0 pwl(0 0 0.5u 0 0.502u {vddh} 10.5u {vddh} 10.502u 0)
-vhold hold 0 pwl(0 {vddh} 0.48u {vddh} 0.482u 0 10.522u 0 10.524u {vddh})
-vazn azn 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 10.5u 0 10.502u {vdd})
+* receive phase for the ac run, then the slot from a discharged hold node, and the slot phase at DC once slot
+* is set for the window thresholds
+.param slot=0
+vazh azh 0 dc {slot*vddh} pwl(0 0 0.5u 0 0.502u {vddh} 10.5u {vddh} 10.502u 0)
+vhold hold 0 dc {(1-slot)*vddh} pwl(0 {vddh} 0.48u {vddh} 0.482u 0 10.522u 0 10.524u {vddh})
+vazn azn 0 dc {(1-slot)*vdd} pwl(0 {vdd} 0.5u {vdd} 0.502u 0 10.5u 0 10.502u {vdd})
 
 * GN servo of gain 10 through 1 TOhm for the ac run only
 vservo offset 0 0
 eservo servo offset out xdut.vref 10
 rservo servo xdut.gn 1e12
 
-xdut in out ibias azh azn hold vddh vdd vss lna_channel
+* OUT forced to VREF plus an error, for the window thresholds only
+rforce out forced {1 + (1 - slot)*1e15}
+verror window_error 0 0
+eforced forced window_error xdut.vref 0 1
+
+xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
 
 .ic v(xdut.gn)=0
 
@@ -47,9 +54,22 @@ meas tran vref_end find v(xdut.vref) at=10.5u
 let offset_mv = (out_end - vref_end)*1e3
 let error_mv = abs(offset_mv)
 print error_mv offset_mv
+set error_value = "$&error_mv"
+
+* Find the window thresholds of the SETTLED comparator at DC in the slot phase, with OUT forced. The sweep
+* steps by 0.5 mV, because each point needs gmin stepping, and the measure interpolates between points.
+alterparam slot = 1
+reset
+dc verror 1m 21m 0.5m
+meas dc high_edge when v(xdut.not_above)=0.5 fall=1
+dc verror -21m -1m 0.5m
+meas dc low_edge when v(xdut.not_below)=0.5 rise=1
+let window_high_mv = dc1.high_edge*1e3
+let window_low_mv = low_edge*1e3
+print window_high_mv window_low_mv
 
 * both rows at once
-let pass = ($gain >= 23) & ($gain <= 25) & (error_mv <= 10)
+let pass = ($gain >= 23) & ($gain <= 25) & ($error_value <= 10)
 print pass
 .endc
 

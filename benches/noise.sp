@@ -20,7 +20,7 @@ vservo offset 0 0
 eservo servo offset out xdut.vref 10
 rservo servo xdut.gn 1e12
 
-xdut in out ibias azh azn hold vddh vdd vss lna_channel
+xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
 
 .control
 * Trim the servo's output level to an operating point at a high servo gain. Left at zero, it would hold

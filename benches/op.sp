@@ -15,7 +15,7 @@ vazh azh 0 {vddh}
 vhold hold 0 0
 vazn azn 0 0
 
-xdut in out ibias azh azn hold vddh vdd vss lna_channel
+xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
 
 * four thermal voltages at the run's temperature
 bthermal saturation 0 v = 4*1.380649e-23*(temper + 273.15)/1.602176634e-19

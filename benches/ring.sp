@@ -17,7 +17,7 @@ vazh azh 0 pwl(0 {vddh} 3u {vddh} 3.002u 0)
 vhold hold 0 pwl(0 0 3.022u 0 3.024u {vddh})
 vazn azn 0 pwl(0 0 3u 0 3.002u {vdd})
 
-xdut in out ibias azh azn hold vddh vdd vss lna_channel
+xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
 
 .control
 * output without ringing

@@ -15,7 +15,7 @@ vazh azh 0 pwl(0 0 9u 0 9.002u {0.9002*vddh} 10u {vddh} 19u {vddh} 19.002u 0)
 vhold hold 0 pwl(0 0 8.98u {0.898*vddh} 8.982u 0 19.022u 0 19.024u {vddh})
 vazn azn 0 pwl(0 0 9u {0.9*vdd} 9.002u 0 19u 0 19.002u {vdd})
 
-xdut in out ibias azh azn hold vddh vdd vss lna_channel
+xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
 
 .control
 tran 5n 20u uic

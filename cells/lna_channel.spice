@@ -1,6 +1,6 @@
 * Receive channel
 
-.subckt lna_channel IN OUT IBIAS AZH AZN HOLD VDDH VDD VSS
+.subckt lna_channel IN OUT IBIAS AZH AZN HOLD SETTLED VDDH VDD VSS
 
 * OTA core
 XCORE VDD VSS IBIAS GP GN OUT VREFP VCASP VCASN lna_ota
@@ -92,5 +92,146 @@ XMAL1 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMAL2 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMAO1 FEEDBACK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMAO2 FEEDBACK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+
+* Window comparator on SENSE, which is OUT during the slot, against VREF. Each input pair balances where the weak-inversion currents of its
+* 27 and 21 fingers cross, 10 mV from VREF at 27 C, so the window grows with absolute temperature.
+XMWT1 HIGH_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMWT2 HIGH_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMWT3 LOW_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMWT4 LOW_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+
+* high side input stage
+XMHA1 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA2 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA3 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA4 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA5 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA6 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA7 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA8 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA9 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA10 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA11 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA12 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA13 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA14 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA15 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA16 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA17 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA18 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA19 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA20 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA21 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA22 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA23 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA24 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA25 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA26 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA27 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB1 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB2 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB3 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB4 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB5 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB6 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB7 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB8 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB9 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB10 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB11 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB12 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB13 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB14 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB15 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB16 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB17 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB18 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB19 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB20 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB21 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHL1 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHL2 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHO1 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHO2 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+
+* high side gain stage, low when OUT is 10 mV or more above VREF
+XMHG1 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHG2 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHS NOT_ABOVE PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+
+* low side input stage
+XMLA1 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA2 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA3 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA4 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA5 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA6 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA7 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA8 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA9 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA10 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA11 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA12 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA13 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA14 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA15 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA16 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA17 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA18 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA19 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA20 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA21 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB1 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB2 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB3 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB4 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB5 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB6 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB7 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB8 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB9 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB10 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB11 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB12 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB13 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB14 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB15 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB16 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB17 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB18 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB19 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB20 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB21 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB22 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB23 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB24 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB25 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB26 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB27 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLL1 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLL2 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLO1 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLO2 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+
+* low side gain stage, low when OUT is 10 mV or more below VREF
+XMLG1 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLG2 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLS NOT_BELOW PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+
+* outside the window when either side is out
+XMNP1 OUTSIDE NOT_ABOVE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNP2 OUTSIDE NOT_BELOW VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNN1 OUTSIDE NOT_ABOVE NAND_MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMNN2 NAND_MIDDLE NOT_BELOW VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+
+* latch, open while AZH is high and holding from its fall through the receive
+XMLTN1 OUTSIDE AZH LATCH VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMLTP1 OUTSIDE AZH_B LATCH VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMLIN1 SETTLED LATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMLIP1 SETTLED LATCH VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMLIN2 LATCH_FEEDBACK SETTLED VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMLIP2 LATCH_FEEDBACK SETTLED VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMLTN2 LATCH_FEEDBACK AZH_B LATCH VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMLTP2 LATCH_FEEDBACK AZH LATCH VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 
 .ends lna_channel

@@ -39,6 +39,10 @@ Ports
      - input
      - 1.8 V logic
      - high ties the amplifier's input and output to VREF
+   * - SETTLED
+     - output
+     - 1.2 V logic
+     - high when OUT was within the window of VREF as AZH fell, held through the receive
    * - VDDH
      - supply
      - 1.8 V
@@ -52,7 +56,7 @@ Ports
      - 0 V
      -
 
-GN, GP, VREF and VREFP are internal nets, which the benches reach as ``xdut.gn`` and so on. The SETTLED output and the gain inputs G0 and G1 are not built yet.
+GN, GP, VREF and VREFP are internal nets, which the benches reach as ``xdut.gn`` and so on. The gain inputs G0 and G1 are not built yet.
 
 Devices
 -------
@@ -110,6 +114,18 @@ Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.
      - XMAL1, 2 and XMAO1, 2
      - NMOS 1/20 um, two instances a side
      - mirror into the amplifier output FEEDBACK
+   * - window comparator inputs
+     - XMHA, XMHB (high side), XMLA, XMLB (low side)
+     - PMOS 5/1 um, 27 and 21 instances a side
+     - on SENSE and VREF, tails XMWT1 to 4 from PBIAS
+   * - window comparator loads and gain stages
+     - XMHL, XMHO, XMHG, XMLL, XMLO, XMLG, XMHS, XMLS
+     - NMOS 1/20 um, two instances each, PMOS 5/1 um sources
+     - a second stage for each side, low when OUT is out of the window
+   * - flag logic
+     - XMNP, XMNN (NAND), XMLT, XMLI (latch)
+     - 0.42/0.35 um
+     - the latch is open while AZH is high and holds from its fall
 
 Note that the kit's mismatch model draws one value for each instance, whatever its ``m``. The amplifier pair is therefore written as separate instances, because its offset appears at OUT one for one. The kit's LVT PMOS has a threshold mismatch coefficient of 10.9 mV um, twice the NMOS's, so each half needs about 90 um2 for an offset sigma near 1.65 mV. Short fingers give the pair a low source-gate voltage, so that it covers VREF at ss -40 C, where VREF is only 0.445 V.
 
@@ -163,8 +179,8 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
      - one slot, then 200 us of receive with no input
      - ``out_mv``
    * - ``mc``
-     - ``ac`` and ``az`` in one run for each mismatch sample
-     - ``pass``, ``offset_mv``
+     - ``ac`` and ``az`` in one run for each mismatch sample, then the window thresholds at DC
+     - ``pass``, ``offset_mv``, ``window_high_mv``, ``window_low_mv``
    * - ``op``
      - operating point in the slot
      - ``input_margin_mv``, ``stack_headroom_v``
@@ -177,6 +193,9 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
    * - ``az_loop``
      - auto-zero loop broken at the amplifier input
      - ``unity_mhz``, ``margin_deg``
+   * - ``settled``
+     - OUT held by the bench at VREF plus 7 mV and 13 mV of each sign, with a 50 mV echo at 4 MHz in the receive
+     - ``pass``
    * - ``ring``
      - 10 mV of 4 MHz ringing on IN from 2 us before to 1 us after the end of the slot, at eight phases, against a run without it
      - ``error_mv``
@@ -254,22 +273,22 @@ The table gives the run ``make crossings`` on the schematic of this revision. Th
      - 3.64
      - at most 8
    * - supply current (uA)
-     - 50.85
-     - 51.66
+     - 51.08
+     - 51.88
+     - 48.52
+     - 47.43
+     - 54.19
+     - 50.44
+     - 51.41
      - 48.32
-     - 47.22
-     - 53.22
-     - 50.22
-     - 50.78
-     - 48.08
-     - 51.66
-     - 48.32
+     - 51.88
+     - 48.52
      - at most 60
    * - auto-zero error (mV)
      - 0.25
      - 0.22
      - 0.74
-     - 1.34
+     - 1.35
      - 1.00
      - 0.31
      - 0.68
@@ -281,7 +300,7 @@ The table gives the run ``make crossings`` on the schematic of this revision. Th
      - 0.24
      - 0.20
      - 0.74
-     - 1.32
+     - 1.36
      - 0.99
      - 0.31
      - 0.67
@@ -293,7 +312,7 @@ The table gives the run ``make crossings`` on the schematic of this revision. Th
      - 0.000
      - 0.000
      - 0.000
-     - -0.007
+     - -0.036
      - 0.002
      - 0.000
      - 0.000
@@ -309,7 +328,7 @@ The table gives the run ``make crossings`` on the schematic of this revision. Th
      - 18.3
      - 10.7
      - 8.4
-     - 3.0
+     - 3.2
      - 4.5
      - 5.5
      - at most 10, stretch
@@ -353,7 +372,7 @@ The table gives the run ``make crossings`` on the schematic of this revision. Th
      - 0.006
      - 0.016
      - 0.004
-     - 0.014
+     - 0.012
      - 0.045
      - 0.008
      - 0.012
@@ -362,16 +381,16 @@ The table gives the run ``make crossings`` on the schematic of this revision. Th
      - 0.003
      - at most 0.05
    * - step overshoot (%)
-     - 32.1
-     - 31.8
-     - 32.3
-     - 25.2
+     - 43.4
+     - 43.1
+     - 44.0
      - 32.9
-     - 31.2
-     - 32.1
-     - 30.5
-     - 37.2
-     - 28.5
+     - 45.1
+     - 41.0
+     - 45.6
+     - 42.3
+     - 52.4
+     - 36.9
      -
 
 The servo gain of 3 gave the same 4 MHz gain as 10 within 0.0003 dB at every corner.
@@ -398,34 +417,59 @@ The amplifier is a PMOS pair on an NMOS mirror, with a 0.19 uA tail copied from 
      - ss, low C
      - ff, high C
    * - unity-gain frequency (MHz)
-     - 2.72
-     - 2.04
-     - 2.99
+     - 2.71
+     - 2.03
+     - 2.98
      - 2.05
+     - 2.81
+     - 2.23
      - 2.83
-     - 2.24
-     - 2.84
-     - 2.69
-     - 2.60
-     - 2.35
+     - 2.68
+     - 2.59
+     - 2.34
    * - phase margin (degrees)
-     - 48.7
-     - 48.2
-     - 48.6
-     - 51.6
+     - 48.9
      - 48.5
-     - 48.4
-     - 49.3
-     - 49.5
-     - 46.3
-     - 49.9
+     - 48.8
+     - 51.7
+     - 49.1
+     - 48.5
+     - 49.7
+     - 49.7
+     - 46.7
+     - 50.1
 
-The table gives the ``az_loop`` run of ``make crossings``. A phase margin of 46 to 52 degrees gives the 25% to 37% overshoot of ``az_step``. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2).
+The table gives the ``az_loop`` run of ``make crossings``, with a phase margin of 47 to 52 degrees. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. Note that ``az_loop`` drives SENSE from the bench, so it leaves out the sense switch and the window comparator's inputs on SENSE. ``az_step`` keeps them and overshoots by 33% to 52%, against 25% to 37% before the comparator was added, so the true margin is lower than the table gives. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2).
 
 Ringing
 -------
 
-The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. Its run in ``signoff run`` on this revision gave 79.9 mV at tt, 64.8 mV at ss_hot and 85.8 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 109 mV at tt from the loop's 2.72 MHz, and ``tests/test_channel.sh`` holds the two within 40%. The row stays listed in ``signoff/pending`` with the four attempts of ``doc/attempts/ring_1.rst`` to ``ring_4.rst``, the best of which gave 17.6 mV to 21.0 mV on a schematic that is not committed.
+The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. Its run on this revision gave 82.2 mV at tt, 58.3 mV at ss_hot and 89.3 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 108 mV at tt from the loop's 2.71 MHz, and ``tests/test_channel.sh`` holds the two within 40%. The row stays listed in ``signoff/pending`` with the four attempts of ``doc/attempts/ring_1.rst`` to ``ring_4.rst``, the best of which gave 17.6 mV to 21.0 mV on a schematic that is not committed.
+
+Settled flag
+------------
+
+Two comparators watch SENSE, which is OUT during the slot, against VREF. Each has a PMOS input pair of 27 and 21 fingers, whose weak-inversion currents cross 10 mV from VREF at 27 C, and a second gain stage matched to its mirror. A NAND gate marks OUT outside the window, and a latch on the 1.2 V rail, opened by AZH and AZH_B, passes the result through the slot and holds it from the fall of AZH. In the receive the hold switch ties SENSE to VREF, so an echo at OUT never reaches the comparators. The window follows n UT, so it widens with temperature. The comparators and flag draw 0.2 uA to 1.0 uA.
+
+The ``settled`` bench holds OUT at VREF plus an error from the bench, so it tests the comparators and the latch alone. Its run on this revision read settled for 7 mV of each sign and not settled for 13 mV of each sign, through the 50 mV echo, at all ten corners and crossings of ``make crossings``. The ``mc`` bench finds both thresholds at DC for each sample. At the nominal process and 1.08 V they were as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - threshold
+     - tt
+     - ss_hot
+     - ff_cold
+   * - upper (mV)
+     - 10.49
+     - 11.83
+     - 9.37
+   * - lower (mV)
+     - -10.10
+     - -11.49
+     - -8.95
+
+Over 40 mismatch samples the upper threshold has a sigma of 1.56 mV and the lower one 1.74 mV, against the budget's 1.5 mV. The input pairs alone give 1.42 mV by hand, and the NMOS mirror and the gain stage add the rest, so both rows are listed in ``signoff/pending``.
 
 Monte Carlo
 -----------

@@ -16,12 +16,12 @@ Each row below gives a failing case found in the channel plan before or during d
      - An LVT NMOS connect switch with its gate at 1.08 V passes only 85 pA to 2.3 nA at ss and -40 C on GN near 0.6 V, so the auto-zero error is 85 mV to 480 mV.
      - blocks auto-zero and start-up
      - Connect and hold switches are NMOS devices with gates on the 1.8 V phases, with a half-size antiphase dummy on GN.
-     - ``az`` and ``startup`` rows in CI at ss -40 C and fs -40 C on the schematic: 1.34 mV and 1.32 mV (auto-zero), 1.32 mV and 1.32 mV (start-up), ``doc/channel.rst``
+     - ``az`` and ``startup`` rows in CI at ss -40 C and fs -40 C on the schematic: 1.35 mV and 1.32 mV (auto-zero), 1.36 mV and 1.32 mV (start-up), ``doc/channel.rst``
    * - R2
      - An NMOS pseudo-resistor short at GP (0.84 V to 1.0 V) has 3 to 8 GOhm, so GP stays far from VREFP after power-up.
      - blocks start-up
      - The short is a PMOS (5/0.35 um) driven low by AZN, with its well on VREFP.
-     - ``startup`` bench in CI at eight corners and crossings: V(GP) - V(VREFP) is within 0.007 mV of zero at the end of the first slot, and the error is 1.32 mV at most
+     - ``startup`` bench in CI at eight corners and crossings: V(GP) - V(VREFP) is within 0.04 mV of zero at the end of the first slot, and the error is 1.36 mV at most
    * - R3
      - A bench servo of gain 1e6 on GN closes through CF and eats 1.7 dB at 4 MHz.
      - blocks gain and band in the bench
@@ -80,13 +80,13 @@ Each row below gives a failing case found in the channel plan before or during d
    * - S1
      - The auto-zero loop tracks transducer ringing at 4 MHz and can hold up to 126 mV of it at OUT.
      - costs output range
-     - Not fixed yet. The ``ring`` bench holds 79.9 mV at tt, 64.8 mV at ss_hot and 85.8 mV at ff_cold with the loop at 2.0 MHz to 3.0 MHz. Four attempts (``doc/attempts/ring_1.rst`` to ``ring_4.rst``) lowered the loop to about 0.2 MHz with a timed coarse amplifier for the slew. That met the auto-zero row but left 36 mV to 55 mV, because the weak-inversion pair is driven past its linear range by the ringing and its mirror rectifies it. A low-pass filter ahead of the fine pair brought the error to 17.6 mV to 21.0 mV, but the fine loop is then unstable at ff 85 C.
-     - ``ring_error`` row at the three corners, listed in ``signoff/pending``, and ``tests/test_channel.sh``, which holds the ring error within 40% of 16 x 10 mV x f_u / 4 MHz at tt (79.9 mV against 109 mV)
+     - Not fixed yet. The ``ring`` bench holds 82.2 mV at tt, 58.3 mV at ss_hot and 89.3 mV at ff_cold with the loop at 2.0 MHz to 3.0 MHz. Four attempts (``doc/attempts/ring_1.rst`` to ``ring_4.rst``) lowered the loop to about 0.2 MHz with a timed coarse amplifier for the slew. That met the auto-zero row but left 36 mV to 55 mV, because the weak-inversion pair is driven past its linear range by the ringing and its mirror rectifies it. A low-pass filter ahead of the fine pair brought the error to 17.6 mV to 21.0 mV, but the fine loop is then unstable at ff 85 C.
+     - ``ring_error`` row at the three corners, listed in ``signoff/pending``, and ``tests/test_channel.sh``, which holds the ring error within 40% of 16 x 10 mV x f_u / 4 MHz at tt (82.2 mV against 108 mV)
    * - S2
      - The settled flag has no circuit, port, budget or bench, so the shifter benches pass with it stuck.
      - breaks an acceptance item
-     - Not built yet. A SETTLED port and a window comparator that latches when AZH falls must be added before the channel layout.
-     - listed in ``signoff/pending``, waits for the channel schematic
+     - The SETTLED port, a window comparator on SENSE against VREF with thresholds of about 10 mV at 27 C, and a latch that AZH opens and holds from its fall.
+     - ``settled_flag`` row (the ``settled`` bench reads settled at 7 mV and not at 13 mV of each sign at all eight corners and crossings, through a 50 mV echo), and the ``window_high_sigma`` and ``window_low_sigma`` rows over 40 samples, which miss the 1.5 mV budget and are listed
    * - S3
      - The up-shifter is never run at 1.08 V with a 1.8 V high side, where its pull-downs are weakest.
      - blocks a required transition
@@ -116,7 +116,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - The plan's auto-zero amplifier, a degenerated pair with a gm of 0.06 uS and a 0.25 uA tail, gives at most 36 nA for an input error of 0.6 V, because the pair only steers its whole tail at 4.2 V. Moving GN by 0.5 V on about 1 pF then takes 14 us or more, against the 10 us slot.
      - blocks the auto-zero row
      - Not needed yet. The present amplifier has 2 uS of gm at a 0.19 uA tail and settles a discharged GN within 5 us. A slew path is needed once S1 lowers the loop to about 0.1 MHz.
-     - ``az`` row in CI (1.34 mV at most), listed in ``signoff/pending`` with S1
+     - ``az`` row in CI (1.35 mV at most), listed in ``signoff/pending`` with S1
    * - C3
      - At ff 85 C only MPD (37 nA) pulls VREFP up. When the GP short closes while VCASN is still low, GP's charge pulls VREFP down, the core draws up to 226 uA and settles only after the slot ends, leaving OUT 518 mV from VREF with a fast auto-zero model.
      - blocks the start-up row at a crossing
@@ -125,13 +125,13 @@ Each row below gives a failing case found in the channel plan before or during d
    * - C4
      - VREFP runs from 0.56 V (ss -40 C) to 1.03 V (ff 85 C), not 0.84 V to 1.0 V as planned. At ss -40 C the PMOS short on GP has a VSG of 0.56 V against a threshold of 0.65 V, so a 1/0.35 switch is 1.4 MOhm and takes 7.7 us on GP.
      - costs margin
-     - The short is 5 um at L = 0.35 um with its well on VREFP. At ss -40 C GP reaches VREFP within 0.007 mV in the first slot.
+     - The short is 5 um at L = 0.35 um with its well on VREFP. At ss -40 C GP reaches VREFP within 0.04 mV in the first slot.
      - ``startup`` row in CI at ss -40 C
    * - C5
      - IBIAS 10% high puts the core current at 54.5 uA to 57.1 uA, over its 53 uA range, and the channel at 59.8 uA at ff 85 C against the 60 uA row.
      - costs margin
      - None. The specification gives IBIAS as 0.5 uA, and the core copies it. A tolerance on IBIAS must be budgeted in the channel's supply row.
-     - ``az`` bench: the channel draws 53.2 uA at ff 85 C with IBIAS at 0.5 uA, so 10% more IBIAS would take it near the 60 uA row
+     - ``az`` bench: the channel draws 54.2 uA at ff 85 C with IBIAS at 0.5 uA, so 10% more IBIAS would take it near the 60 uA row
    * - C6
      - The ``ota`` bench drove GP from VREFP through an ideal buffer, which closed a path from OUT through the cascode gates and the reference back to M1. ``cout_ff`` read about 30% high.
      - note, bench figure
@@ -158,7 +158,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - Fixed. The pseudo-resistor's well is on its middle node and the short's well on VREFP, so no junction on GP sees a voltage.
      - ``ac`` and ``az`` rows at ss -40 C
    * - E4
-     - The auto-zero loop has a phase margin of 46 to 52 degrees and overshoots a step by 25% to 37%, because the amplifier's mirror pole and the channel's bandwidth sit near its 2 MHz to 3 MHz unity-gain frequency.
+     - The auto-zero loop has a phase margin of 47 to 52 degrees with SENSE driven from the bench, and with the sense switch and the window comparator's inputs on SENSE a step overshoots by 33% to 52%, so the true margin is lower. The amplifier's mirror pole and the channel's bandwidth sit near the loop's 2 MHz to 3 MHz unity-gain frequency.
      - costs margin
      - None yet. Lowering the loop towards 0.1 MHz for S1 also moves it clear of both poles.
      - ``az_loop`` and ``az_step`` in ``make crossings`` (``doc/channel.rst``)

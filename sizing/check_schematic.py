@@ -19,6 +19,9 @@ PREFIXES = {
     "driver": ("XMIN", "XMIP"), "sense": ("XMSEN",), "hold": ("XMHIN", "XMHFB"), "reference": ("XMRN", "XMRP"),
     "amplifier_sink": ("XMAB",), "amplifier_diode": ("XMAD",), "amplifier_tail": ("XMAT",),
     "amplifier_pair": ("XMAP", "XMAM"), "amplifier_load": ("XMAL", "XMAO"),
+    "window_tail": ("XMWT",), "window_wide": ("XMHA", "XMLB"), "window_narrow": ("XMHB", "XMLA"),
+    "window_load": ("XMHL", "XMHO", "XMLL", "XMLO"), "window_gain": ("XMHG", "XMLG"), "window_source": ("XMHS", "XMLS"),
+    "window_logic": ("XMNP", "XMNN"), "latch": ("XMLTN", "XMLTP", "XMLIN", "XMLIP"),
 }
 
 # How the table holds each key, for every prefix on its own:
@@ -32,8 +35,9 @@ KINDS = {
     **dict.fromkeys(("mpa", "mpb", "mna"), "stack"),
     **dict.fromkeys(("decap", "refcap", "cip", "cfp", "cin", "cfn"), "units"),
     **dict.fromkeys(("pseudo", "short", "connect", "dummy", "amplifier_diode", "amplifier_tail", "amplifier_pair",
-                     "amplifier_load"), "count"),
-    **dict.fromkeys(("driver", "sense", "hold", "reference"), "single"),
+                     "amplifier_load", "window_tail", "window_wide", "window_narrow", "window_load", "window_gain",
+                     "window_logic", "latch"), "count"),
+    **dict.fromkeys(("driver", "sense", "hold", "reference", "window_source"), "single"),
 }
 FIELDS = {"total": ("w", "l", "nf"), "stack": ("w", "l", "stack"), "units": ("units",), "count": ("w", "l", "count"),
           "single": ("w", "l")}

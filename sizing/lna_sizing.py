@@ -146,6 +146,21 @@ LOAD_WIDTH = 1.0
 LOAD_LENGTH = 20.0
 LOAD_COUNT = 2
 
+# Window comparator for SETTLED. Each input pair balances where the weak-inversion currents of its wide and
+# narrow sides cross, n UT ln(wide / narrow) from VREF, with n UT of 40 mV read from a sweep of the schematic at
+# tt. The counts are a fixed choice, 27 and 21 for 10.1 mV, held to the offset limit.
+WINDOW_THRESHOLD = 10e-3
+WINDOW_SLOPE = 40e-3
+WINDOW_WIDE = 27
+WINDOW_NARROW = 21
+WINDOW_FINGER = 5.0
+WINDOW_LENGTH = 1.0
+WINDOW_TAIL_COUNT = 2
+WINDOW_LOAD_WIDTH = 1.0
+WINDOW_LOAD_LENGTH = 20.0
+WINDOW_OFFSET_MAX = 1.5e-3
+WINDOW_THRESHOLD_TOLERANCE = 0.5e-3
+
 # Threshold mismatch of one PMOS LVT instance in V um (sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt in the PDK's
 # continuous/models_global.spice). The kit draws one value per instance whatever its m, so the pair is split into
 # separate instances to average it.
@@ -687,12 +702,32 @@ def size_channel(devices, design, results):
         "amplifier_tail": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": MIRROR_COUNT},
         "amplifier_pair": {"w": AMPLIFIER_FINGER, "l": PAIR_LENGTH, "count": pair},
         "amplifier_load": {"w": LOAD_WIDTH, "l": LOAD_LENGTH, "count": LOAD_COUNT},
+        "window_tail": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": 2 * WINDOW_TAIL_COUNT},
+        "window_wide": {"w": WINDOW_FINGER, "l": WINDOW_LENGTH, "count": WINDOW_WIDE},
+        "window_narrow": {"w": WINDOW_FINGER, "l": WINDOW_LENGTH, "count": WINDOW_NARROW},
+        "window_load": {"w": WINDOW_LOAD_WIDTH, "l": WINDOW_LOAD_LENGTH, "count": LOAD_COUNT},
+        "window_gain": {"w": WINDOW_LOAD_WIDTH, "l": WINDOW_LOAD_LENGTH, "count": LOAD_COUNT},
+        "window_source": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH},
+        "window_logic": {**minimum, "count": 2},
+        "latch": {**minimum, "count": 2},
     }
     figures = {"pseudo_resistance": resistance, "pseudo_least_length": least_length, "short_vsg": vrefp,
                "short_capacitance": gate, "short_time_constant": time_constant, "short_settling": settling,
                "tail": tail, "amplifier_current": 2 * tail, "tail_saturation": saturation,
-               "pair_offset": pair_offset(pair)}
+               "pair_offset": pair_offset(pair), "window_threshold": window_threshold(WINDOW_WIDE, WINDOW_NARROW),
+               "window_offset": window_offset(WINDOW_WIDE, WINDOW_NARROW)}
     return sizes, figures
+
+
+def window_threshold(wide, narrow):
+    """Window half-width of the comparator at 27 C."""
+    return WINDOW_SLOPE * math.log(wide / narrow)
+
+
+def window_offset(wide, narrow):
+    """Offset sigma of a window comparator pair of wide and narrow instances."""
+    area = WINDOW_FINGER * WINDOW_LENGTH
+    return PMOS_MISMATCH * math.sqrt(1 / (wide * area) + 1 / (narrow * area))
 
 
 def channel_violations(figures):
@@ -710,6 +745,12 @@ def channel_violations(figures):
     if figures["tail_saturation"] > TAIL_SATURATION_MAX:
         found.append(f"amplifier tail saturation edge {figures['tail_saturation']:.3f} V at {TAIL_CORNER} is over "
                      f"{TAIL_SATURATION_MAX:g} V")
+    if abs(figures["window_threshold"] - WINDOW_THRESHOLD) > WINDOW_THRESHOLD_TOLERANCE:
+        found.append(f"window half-width {figures['window_threshold'] * 1e3:.2f} mV is more than "
+                     f"{WINDOW_THRESHOLD_TOLERANCE * 1e3:g} mV from {WINDOW_THRESHOLD * 1e3:g} mV")
+    if figures["window_offset"] > WINDOW_OFFSET_MAX:
+        found.append(f"window comparator offset sigma {figures['window_offset'] * 1e3:.3f} mV is over "
+                     f"{WINDOW_OFFSET_MAX * 1e3:g} mV")
     if figures["pair_offset"] > PAIR_OFFSET_MAX:
         found.append(f"amplifier pair offset sigma {figures['pair_offset'] * 1e3:.3f} mV is over "
                      f"{PAIR_OFFSET_MAX * 1e3:g} mV")
@@ -720,7 +761,11 @@ CHANNEL_FIELDS = {"pseudo": ("w", "l", "count"), "short": ("w", "l", "count"), "
                   "dummy": ("w", "l", "count"), "driver": ("w", "l"), "sense": ("w", "l"), "hold": ("w", "l"),
                   "reference": ("w", "l"), "amplifier_sink": ("w", "l", "nf"),
                   "amplifier_diode": ("w", "l", "count"), "amplifier_tail": ("w", "l", "count"),
-                  "amplifier_pair": ("w", "l", "count"), "amplifier_load": ("w", "l", "count")}
+                  "amplifier_pair": ("w", "l", "count"), "amplifier_load": ("w", "l", "count"),
+                  "window_tail": ("w", "l", "count"), "window_wide": ("w", "l", "count"),
+                  "window_narrow": ("w", "l", "count"), "window_load": ("w", "l", "count"),
+                  "window_gain": ("w", "l", "count"), "window_source": ("w", "l"),
+                  "window_logic": ("w", "l", "count"), "latch": ("w", "l", "count")}
 
 
 def write_sizes(design, channel, path):
@@ -860,6 +905,9 @@ def report_channel(sizes, figures):
           f"{figures['tail_saturation']:.3f} V at {TAIL_CORNER}")
     print(f"amplifier pair {sizes['amplifier_pair']['count']} x {size('amplifier_pair')} a side, offset sigma "
           f"{figures['pair_offset'] * 1e3:.3f} mV, load {sizes['amplifier_load']['count']} x {size('amplifier_load')} a side")
+    print(f"window comparator pairs of {sizes['window_wide']['count']} and {sizes['window_narrow']['count']} x "
+          f"{size('window_wide')}, half-width {figures['window_threshold'] * 1e3:.2f} mV at 27 C, offset sigma "
+          f"{figures['window_offset'] * 1e3:.3f} mV")
     for text in channel_violations(figures):
         print(f"limit missed: {text}")
 

@@ -40,7 +40,7 @@ def figures(corner="tt", **changes):
 def channel_figures(**changes):
     """Channel figures that meet every limit, with some changed."""
     return {"pseudo_resistance": 250e6, "short_settling": 7e-6, "amplifier_current": 0.4e-6, "tail_saturation": 0.09,
-            "pair_offset": 1.6e-3, **changes}
+            "pair_offset": 1.6e-3, "window_threshold": 10.05e-3, "window_offset": 1.42e-3, **changes}
 
 
 def said(text, found):
@@ -116,12 +116,23 @@ for name, inside, past, word, label in (("pseudo_resistance", 100.1e6, 99.9e6, "
                                         ("short_settling", 9.99e-6, 10.01e-6, "GP short", "GP short settling in 9.99 and 10.01 us"),
                                         ("amplifier_current", 0.499e-6, 0.501e-6, "amplifier current", "amplifier current of 0.499 and 0.501 uA"),
                                         ("tail_saturation", 0.099, 0.101, "tail saturation", "tail saturation edge of 0.099 and 0.101 V"),
-                                        ("pair_offset", 1.649e-3, 1.651e-3, "pair offset", "pair offset sigma of 1.649 and 1.651 mV")):
+                                        ("pair_offset", 1.649e-3, 1.651e-3, "pair offset", "pair offset sigma of 1.649 and 1.651 mV"),
+                                        ("window_offset", 1.499e-3, 1.501e-3, "window comparator offset", "window offset sigma of 1.499 and 1.501 mV"),
+                                        ("window_threshold", 10.499e-3, 10.501e-3, "window half-width", "window half-width of 10.499 and 10.501 mV"),
+                                        ("window_threshold", 9.501e-3, 9.499e-3, "window half-width", "window half-width of 9.501 and 9.499 mV")):
     case(f"{label} just inside and just past",
          not lna_sizing.channel_violations(channel_figures(**{name: inside}))
          and said(word, lna_sizing.channel_violations(channel_figures(**{name: past}))))
 both = lna_sizing.channel_violations(channel_figures(pair_offset=2e-3, short_settling=11e-6))
 case("two missed channel limits are both named", said("pair offset", both) and said("GP short", both))
+
+# Window comparator rules against hand figures
+threshold = lna_sizing.window_threshold(27, 21)
+case("window half-width of 27 and 21 fingers against 40 mV ln(27/21)", abs(threshold - 0.040 * 0.25131) < 1e-6,
+     f"{threshold * 1e3:.4f} mV")
+offset = lna_sizing.window_offset(27, 21)
+case("window offset of 27 and 21 fingers of 5 um2 against 10.89 mV sqrt(1/135 + 1/105)",
+     abs(offset - 10.89e-3 * 0.130120) < 1e-7, f"{offset * 1e3:.4f} mV")
 
 # Channel rules against hand figures
 print("== channel rules")
