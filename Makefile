@@ -39,10 +39,13 @@ crossings: layout
 		-e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' cells/lna_channel.spice > build/crossings/lna_channel_open_loop.spice
 	CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh az_loop cells/lna_ota.spice build/crossings/lna_channel_open_loop.spice
 
-# Monte Carlo of the channel schematic, 500 samples, with the yield and its bound
+# Monte Carlo of the channel schematic, 500 samples, with the yield and its bound. The yield runs even when
+# signoff sim reports a missed row, and either failure fails the target.
 mc:
-	signoff sim signoff/lna.toml mc --schematic --samples 500
-	$(PYTHON) checks/yield.py build/signoff/lna.sim.mc/spec/mc --min-yield 0.99 --max-sigma 3.5
+	@status=0; \
+	signoff sim signoff/lna.toml mc --schematic --samples 500 || status=1; \
+	$(PYTHON) checks/yield.py build/signoff/lna.sim.mc/spec/mc --min-yield 0.99 --max-sigma 3.5 || status=1; \
+	exit $$status
 
 # OTA bench at tt on the "c" and the "rc" extraction. Both use KLU, because the operating point of the "rc"
 # netlist under the default solver was still running after 25 minutes.

@@ -93,8 +93,9 @@ XMAL2 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMAO1 FEEDBACK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMAO2 FEEDBACK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 
-* Window comparator on SENSE, which is OUT during the slot, against VREF. Each input pair balances where the weak-inversion currents of its
-* 27 and 21 fingers cross, 10 mV from VREF at 27 C, so the window grows with absolute temperature.
+* Window comparator on SENSE, which is OUT during the slot, against VREF. Each input pair balances where the
+* weak-inversion currents of its 27 and 21 fingers cross, 10 mV from VREF at 27 C, so the window grows with
+* absolute temperature.
 XMWT1 HIGH_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMWT2 HIGH_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMWT3 LOW_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1

@@ -469,12 +469,12 @@ The ``settled`` bench holds OUT at VREF plus an error from the bench, so it test
      - -11.49
      - -8.95
 
-Over 40 mismatch samples the upper threshold has a sigma of 1.56 mV and the lower one 1.74 mV, against the budget's 1.5 mV. The input pairs alone give 1.42 mV by hand, and the NMOS mirror and the gain stage add the rest, so both rows are listed in ``signoff/pending``.
+Over 40 mismatch samples the upper threshold has a sigma of 1.56 mV and the lower one 1.74 mV, against the budget's 1.5 mV. The input pairs alone give 1.42 mV by hand, and the NMOS mirror and the gain stage add the rest, so both rows are listed in ``signoff/pending``. Over the 500 samples of ``make mc`` the two sigmas are 1.64 mV and 1.63 mV, and the thresholds range from 4.6 mV to 15.1 mV and from -15.1 mV to -6.0 mV.
 
 Monte Carlo
 -----------
 
-``make mc`` runs the ``mc`` bench on 500 mismatch samples at tt, 1.08 V and a 1.62 V gate rail, and ``checks/yield.py`` prints the yield with its 95% Wilson interval and the spread of the auto-zero error. Its run on this revision gave the following.
+``make mc`` runs the ``mc`` bench on 500 mismatch samples at tt, 1.08 V and a 1.62 V gate rail, and ``checks/yield.py`` prints the yield with its 95% Wilson interval and the spread of the auto-zero error. ``signoff sim`` prints the sigma of the window thresholds. Its run on this revision gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -500,6 +500,9 @@ Monte Carlo
    * - least gain
      - 23.13 dB (sample 137)
      - at least 23 dB
+   * - window thresholds, sigma
+     - 1.64 mV (upper), 1.63 mV (lower)
+     - at most 1.5 mV, missed
 
 The CI run holds the first 40 of these samples to the ``mc_yield`` row.
 
