@@ -207,7 +207,7 @@ The servo's output level is trimmed to an operating point taken at a servo gain 
 Results
 -------
 
-The table gives the run ``make crossings`` on the schematic of this revision. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
+The table gives runs of ``benches/crossings.sh`` with the crossing list of ``make crossings`` on the schematic of commit 4d4ed1d, which differs from this revision in one comment. They were not made through the make target itself. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -439,19 +439,19 @@ The amplifier is a PMOS pair on an NMOS mirror, with a 0.19 uA tail copied from 
      - 46.7
      - 50.1
 
-The table gives the ``az_loop`` run of ``make crossings``, with a phase margin of 47 to 52 degrees. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. Note that ``az_loop`` drives SENSE from the bench, so it leaves out the sense switch and the window comparator's inputs on SENSE. ``az_step`` keeps them and overshoots by 33% to 52%, against 25% to 37% before the comparator was added, so the true margin is lower than the table gives. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2).
+The table gives the ``az_loop`` runs of the same crossing list on the open-loop copy of the schematic of commit 4d4ed1d, with a phase margin of 47 to 52 degrees. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. Note that ``az_loop`` drives SENSE from the bench, so it leaves out the sense switch and the window comparator's inputs on SENSE. ``az_step`` keeps them and overshoots by 33% to 52%, against 25% to 37% before the comparator was added, so the true margin is lower than the table gives. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2).
 
 Ringing
 -------
 
-The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. Its run on this revision gave 82.2 mV at tt, 58.3 mV at ss_hot and 89.3 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 108 mV at tt from the loop's 2.71 MHz, and ``tests/test_channel.sh`` holds the two within 40%. The row stays listed in ``signoff/pending`` with the four attempts of ``doc/attempts/ring_1.rst`` to ``ring_4.rst``, the best of which gave 17.6 mV to 21.0 mV on a schematic that is not committed.
+The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. ``signoff run signoff/lna.toml`` on commit 4d4ed1d gave 82.2 mV at tt, 58.3 mV at ss_hot and 89.4 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 108 mV at tt from the loop's 2.71 MHz, and ``tests/test_channel.sh`` fails when the two differ by more than 40%. The row stays listed in ``signoff/pending`` with the four attempts of ``doc/attempts/ring_1.rst`` to ``ring_4.rst``, the best of which gave 17.6 mV to 21.0 mV on a schematic that is not committed.
 
 Settled flag
 ------------
 
 Two comparators watch SENSE, which is OUT during the slot, against VREF. Each has a PMOS input pair of 27 and 21 fingers, whose weak-inversion currents cross 10 mV from VREF at 27 C, and a second gain stage matched to its mirror. A NAND gate marks OUT outside the window, and a latch on the 1.2 V rail, opened by AZH and AZH_B, passes the result through the slot and holds it from the fall of AZH. In the receive the hold switch ties SENSE to VREF, so an echo at OUT never reaches the comparators. The window follows n UT, so it widens with temperature. The comparators and flag draw 0.2 uA to 1.0 uA.
 
-The ``settled`` bench holds OUT at VREF plus an error from the bench, so it tests the comparators and the latch alone. Its run on this revision read settled for 7 mV of each sign and not settled for 13 mV of each sign, through the 50 mV echo, at all ten corners and crossings of ``make crossings``. The ``mc`` bench finds both thresholds at DC for each sample. At the nominal process and 1.08 V they were as follows.
+The ``settled`` bench holds OUT at VREF plus an error from the bench, so it tests the comparators and the latch alone. Its runs through ``benches/crossings.sh`` on the schematic of commit 4d4ed1d read settled for 7 mV of each sign and not settled for 13 mV of each sign, through the 50 mV echo, at all ten corners and crossings of the ``make crossings`` list. The ``mc`` bench finds both thresholds at DC for each sample. At the nominal process and 1.08 V they were as follows.
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +469,7 @@ The ``settled`` bench holds OUT at VREF plus an error from the bench, so it test
      - -11.49
      - -8.95
 
-Over 40 mismatch samples the upper threshold has a sigma of 1.56 mV and the lower one 1.74 mV, against the budget's 1.5 mV. The input pairs alone give 1.42 mV by hand, and the NMOS mirror and the gain stage add the rest, so both rows are listed in ``signoff/pending``. Over the 500 samples of ``make mc`` the two sigmas are 1.64 mV and 1.63 mV, and the thresholds range from 4.6 mV to 15.1 mV and from -15.1 mV to -6.0 mV.
+Over 40 mismatch samples the upper threshold has a sigma of 1.56 mV and the lower one 1.74 mV, against the budget's 1.5 mV. The input pairs alone give 1.42 mV by the formula of ``sizing/lna_sizing.py`` (10.89 mV um over the root of each side's area), and the NMOS mirror and the gain stage add the rest, so both rows are listed in ``signoff/pending``. Over the 500 samples of ``make mc`` the two sigmas are 1.64 mV and 1.63 mV, and the thresholds range from 4.6 mV to 15.1 mV and from -15.1 mV to -6.0 mV.
 
 Monte Carlo
 -----------
@@ -509,7 +509,7 @@ The CI run holds the first 40 of these samples to the ``mc_yield`` row.
 Second simulations
 ------------------
 
-``tests/test_channel.sh`` compares each kind of figure with a second simulation or a hand estimate at tt. Each comparison is also fed a doubled, a halved and a sign-swapped value, which it must refuse. The ac gain is compared with a second servo gain and a burst by the ``ac_check`` bench above. The table gives the test's run on this revision.
+``tests/test_channel.sh`` compares each kind of figure with a second simulation or a hand estimate at tt. Each comparison is also fed a doubled, a halved and a sign-swapped value, which it must refuse. The ac gain is compared with a second servo gain and a burst by the ``ac_check`` bench above. The table gives the test's run on commit 97e334b.
 
 .. list-table::
    :header-rows: 1
@@ -527,21 +527,25 @@ Second simulations
      - -5 mV
      - 10%
    * - OUT step when AZH falls, dummy removed
-     - +15.62 mV
+     - +15.61 mV
      - +15.50 mV from half the channel charge and the overlap charge of the connect switch over CF_eff of 74.9 fF
      - 40%
    * - OUT step with the dummy
-     - +1.57 mV
+     - +1.56 mV
      - smaller than without it
      -
    * - supply current against the sum of the branches from VDD (``branches`` bench)
-     - 50.843 uA
-     - 50.843 uA
+     - 51.07 uA
+     - 51.07 uA
      - 1%
    * - noise at 4 MHz against the sizing estimate
      - 4.71 nV/rtHz
      - 4.54 nV/rtHz
      - 30%
+   * - ring error against 16 x 10 mV x f_u / 4 MHz, f_u from ``az_loop``
+     - 82.2 mV
+     - 108 mV
+     - 40%
 
 Note that electrons pushed onto GN turn M4 down, so OUT steps up when the connect switch opens.
 

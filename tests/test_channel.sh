@@ -340,7 +340,7 @@ elif ! ring=$(figure "$ring_log" error_mv); then
     fail "$name" "no error_mv in $ring_log"
 else
     hand=$(awk -v unity="$unity" 'BEGIN { printf "%.9g", 16 * 10 * unity / 4 }')
-    echo "    unity-gain frequency $unity MHz gives $hand mV by hand"
+    echo "    unity-gain frequency $unity MHz gives $hand mV from 16 x 10 mV x f_u / 4 MHz"
     compare "$name" "$ring" "$hand" 0.40 mV
 fi
 rejects "ring comparison refuses a doubled figure" "$(scaled "$ring" 2)" "$hand" 0.40
