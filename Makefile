@@ -1,12 +1,12 @@
 # Receive channel layout kit
 
 PYTHON ?= python3
-CONFIGS = lna
+CONFIGS = lna primitives
 export OMP_NUM_THREADS = 1
 
 .PHONY: all sizing crossings mc rc-check test signoff pending $(CONFIGS:%=signoff-%)
 
-all: build/design/lna_sizes.tcl layout
+all: build/design/lna_sizes.tcl layout primitives
 
 include sizing/tables.mk
 include layout/layout.mk
@@ -61,6 +61,8 @@ rc-check: layout
 test: all
 	@status=0; \
 	tests/run_tests.sh || status=1; \
+	echo "== layout check"; \
+	$(MAKE) --no-print-directory layout-check || status=1; \
 	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -94,7 +94,7 @@ XMAO1 FEEDBACK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMAO2 FEEDBACK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 
 * Window comparator on SENSE, which is OUT during the slot, against VREF. Each input pair balances where the
-* weak-inversion currents of its 27 and 21 fingers cross, 10 mV from VREF at 27 C, so the window grows with
+* weak-inversion currents of its 36 and 28 fingers cross, 10 mV from VREF at 27 C, so the window grows with
 * absolute temperature.
 XMWT1 HIGH_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMWT2 HIGH_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
@@ -129,6 +129,15 @@ XMHA24 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHA25 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHA26 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHA27 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA28 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA29 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA30 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA31 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA32 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA33 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA34 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA35 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA36 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB1 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB2 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB3 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
@@ -150,14 +159,27 @@ XMHB18 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB19 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB20 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB21 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB22 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB23 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB24 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB25 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB26 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB27 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB28 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHL1 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHL2 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHL3 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHL4 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHO1 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHO2 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHO3 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHO4 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 
 * high side gain stage, low when OUT is 10 mV or more above VREF
 XMHG1 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHG2 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHG3 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHG4 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHS NOT_ABOVE PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 
 * low side input stage
@@ -182,6 +204,13 @@ XMLA18 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLA19 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLA20 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLA21 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA22 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA23 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA24 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA25 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA26 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA27 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA28 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB1 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB2 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB3 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
@@ -209,14 +238,29 @@ XMLB24 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB25 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB26 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB27 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB28 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB29 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB30 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB31 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB32 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB33 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB34 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB35 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB36 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLL1 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLL2 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLL3 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLL4 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLO1 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLO2 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLO3 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLO4 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 
 * low side gain stage, low when OUT is 10 mV or more below VREF
 XMLG1 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLG2 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLG3 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLG4 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLS NOT_BELOW PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 
 * outside the window when either side is out

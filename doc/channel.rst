@@ -116,11 +116,11 @@ Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.
      - mirror into the amplifier output FEEDBACK
    * - window comparator inputs
      - XMHA, XMHB (high side), XMLA, XMLB (low side)
-     - PMOS 5/1 um, 27 and 21 instances a side
+     - PMOS 5/1 um, 36 and 28 instances a side
      - on SENSE and VREF, tails XMWT1 to 4 from PBIAS
    * - window comparator loads and gain stages
      - XMHL, XMHO, XMHG, XMLL, XMLO, XMLG, XMHS, XMLS
-     - NMOS 1/20 um, two instances each, PMOS 5/1 um sources
+     - NMOS 1/20 um, four instances each, PMOS 5/1 um sources
      - a second stage for each side, low when OUT is out of the window
    * - flag logic
      - XMNP, XMNN (NAND), XMLT, XMLI (latch)
@@ -207,7 +207,7 @@ The servo's output level is trimmed to an operating point taken at a servo gain 
 Results
 -------
 
-The table gives runs of ``benches/crossings.sh`` with the crossing list of ``make crossings`` on the schematic of commit 4d4ed1d, which differs from this revision in one comment. They were not made through the make target itself. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
+The table gives runs of ``benches/crossings.sh`` with the crossing list of ``make crossings`` on the schematic of commit 4d4ed1d. They were not made through the make target itself. This revision enlarges the window comparator, whose inputs sit on SENSE only during the slot, so the auto-zero, start-up and step overshoot rows were run again on its schematic, and the receive rows are those of 4d4ed1d. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -298,15 +298,15 @@ The table gives runs of ``benches/crossings.sh`` with the crossing list of ``mak
      - at most 10
    * - start-up error (mV)
      - 0.24
-     - 0.20
+     - 0.19
      - 0.74
-     - 1.36
+     - 1.35
      - 0.99
      - 0.31
      - 0.67
      - 1.32
      - 0.20
-     - 0.74
+     - 0.75
      - at most 10
    * - V(GP) - V(VREFP) after start-up (mV)
      - 0.000
@@ -381,16 +381,16 @@ The table gives runs of ``benches/crossings.sh`` with the crossing list of ``mak
      - 0.003
      - at most 0.05
    * - step overshoot (%)
-     - 43.4
-     - 43.1
-     - 44.0
-     - 32.9
-     - 45.1
-     - 41.0
-     - 45.6
-     - 42.3
-     - 52.4
-     - 36.9
+     - 47.1
+     - 46.6
+     - 47.6
+     - 35.6
+     - 48.9
+     - 44.1
+     - 49.8
+     - 46.0
+     - 56.8
+     - 39.6
      -
 
 The servo gain of 3 gave the same 4 MHz gain as 10 within 0.0003 dB at every corner.
@@ -439,19 +439,19 @@ The amplifier is a PMOS pair on an NMOS mirror, with a 0.19 uA tail copied from 
      - 46.7
      - 50.1
 
-The table gives the ``az_loop`` runs of the same crossing list on the open-loop copy of the schematic of commit 4d4ed1d, with a phase margin of 47 to 52 degrees. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. Note that ``az_loop`` drives SENSE from the bench, so it leaves out the sense switch and the window comparator's inputs on SENSE. ``az_step`` keeps them and overshoots by 33% to 52%, against 25% to 37% before the comparator was added, so the true margin is lower than the table gives. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2).
+The table gives the ``az_loop`` runs of the same crossing list on the open-loop copy of the schematic of commit 4d4ed1d, with a phase margin of 47 to 52 degrees. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. Note that ``az_loop`` drives SENSE from the bench, so it leaves out the sense switch and the window comparator's inputs on SENSE. ``az_step`` keeps them and overshoots by 36% to 57% with the comparator of this revision, against 33% to 52% with the smaller one of 4d4ed1d and 25% to 37% before any comparator was added, so the true margin is lower than the table gives. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2).
 
 Ringing
 -------
 
-The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. ``signoff run signoff/lna.toml`` on commit 4d4ed1d gave 82.2 mV at tt, 58.3 mV at ss_hot and 89.4 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 108 mV at tt from the loop's 2.71 MHz, and ``tests/test_channel.sh`` fails when the two differ by more than 40%. The row stays listed in ``signoff/pending`` with the four attempts of ``doc/attempts/ring_1.rst`` to ``ring_4.rst``, the best of which gave 17.6 mV to 21.0 mV on a schematic that is not committed.
+The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. ``signoff run signoff/lna.toml`` on commit 4d4ed1d gave 82.2 mV at tt, 58.3 mV at ss_hot and 89.4 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 108 mV at tt from the loop's 2.71 MHz, and ``tests/test_channel.sh`` fails when the two differ by more than 40%. The row stays listed in ``signoff/pending`` with the five attempts of ``doc/attempts/ring_1.rst`` to ``ring_5.rst``, on schematics that are not committed. The fourth gave 17.6 mV to 21.0 mV with its fine loop unstable at ff 85 C. The fifth, a filtered fine pair at 9 nA with a degenerated slew boost, gave 6.6 mV to 12.8 mV but could not bring a discharged GN back within the slot (140 mV of auto-zero error at tt). It also found that the weak-inversion pair rectifies because its tail node cannot follow the ringing at a few nA, and that a MOS filter resistor rectifies as well.
 
 Settled flag
 ------------
 
-Two comparators watch SENSE, which is OUT during the slot, against VREF. Each has a PMOS input pair of 27 and 21 fingers, whose weak-inversion currents cross 10 mV from VREF at 27 C, and a second gain stage matched to its mirror. A NAND gate marks OUT outside the window, and a latch on the 1.2 V rail, opened by AZH and AZH_B, passes the result through the slot and holds it from the fall of AZH. In the receive the hold switch ties SENSE to VREF, so an echo at OUT never reaches the comparators. The window follows n UT, so it widens with temperature. The comparators and flag draw 0.2 uA to 1.0 uA.
+Two comparators watch SENSE, which is OUT during the slot, against VREF. Each has a PMOS input pair of 36 and 28 fingers, whose weak-inversion currents cross 10 mV from VREF at 27 C, and a second gain stage matched to its mirror. A NAND gate marks OUT outside the window, and a latch on the 1.2 V rail, opened by AZH and AZH_B, passes the result through the slot and holds it from the fall of AZH. In the receive the hold switch ties SENSE to VREF, so an echo at OUT never reaches the comparators. The window follows n UT, so it widens with temperature. The comparators and flag draw 0.2 uA to 1.0 uA.
 
-The ``settled`` bench holds OUT at VREF plus an error from the bench, so it tests the comparators and the latch alone. Its runs through ``benches/crossings.sh`` on the schematic of commit 4d4ed1d read settled for 7 mV of each sign and not settled for 13 mV of each sign, through the 50 mV echo, at all ten corners and crossings of the ``make crossings`` list. The ``mc`` bench finds both thresholds at DC for each sample. At the nominal process and 1.08 V they were as follows.
+The ``settled`` bench holds OUT at VREF plus an error from the bench, so it tests the comparators and the latch alone. Its runs through ``benches/crossings.sh`` on the schematic of this revision read settled for 7 mV of each sign and not settled for 13 mV of each sign, through the 50 mV echo, at all ten corners and crossings of the ``make crossings`` list. The ``mc`` bench finds both thresholds at DC for each sample. Its runs through ``benches/crossings.sh`` with mismatch off, at 1.08 V and on this revision's schematic, gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -461,15 +461,15 @@ The ``settled`` bench holds OUT at VREF plus an error from the bench, so it test
      - ss_hot
      - ff_cold
    * - upper (mV)
-     - 10.49
-     - 11.83
-     - 9.37
+     - 10.27
+     - 11.65
+     - 9.08
    * - lower (mV)
-     - -10.10
-     - -11.49
-     - -8.95
+     - -9.88
+     - -11.31
+     - -8.66
 
-Over 40 mismatch samples the upper threshold has a sigma of 1.56 mV and the lower one 1.74 mV, against the budget's 1.5 mV. The input pairs alone give 1.42 mV by the formula of ``sizing/lna_sizing.py`` (10.89 mV um over the root of each side's area), and the NMOS mirror and the gain stage add the rest, so both rows are listed in ``signoff/pending``. Over the 500 samples of ``make mc`` the two sigmas are 1.64 mV and 1.63 mV, and the thresholds range from 4.6 mV to 15.1 mV and from -15.1 mV to -6.0 mV.
+Over the 40 mismatch samples of the CI run the upper threshold has a sigma of 1.31 mV and the lower one 1.34 mV, against the budget's 1.5 mV. The input pairs alone give 1.23 mV by the formula of ``sizing/lna_sizing.py`` (10.89 mV um over the root of each side's area), and the NMOS mirror and the gain stage add the rest. The first comparator, with pairs of 27 and 21 fingers and two-finger loads, gave 1.56 mV and 1.74 mV over 40 samples, which is why the pairs and loads were enlarged. Over the 500 samples of ``make mc`` on this revision the two sigmas are 1.33 mV and 1.42 mV, and the thresholds range from 5.9 mV to 14.6 mV and from -14.3 mV to -5.3 mV.
 
 Monte Carlo
 -----------
@@ -501,8 +501,8 @@ Monte Carlo
      - 23.13 dB (sample 137)
      - at least 23 dB
    * - window thresholds, sigma
-     - 1.64 mV (upper), 1.63 mV (lower)
-     - at most 1.5 mV, missed
+     - 1.33 mV (upper), 1.42 mV (lower)
+     - at most 1.5 mV
 
 The CI run holds the first 40 of these samples to the ``mc_yield`` row.
 

@@ -45,8 +45,8 @@ Each row below gives a failing case found in the channel plan before or during d
    * - R7
      - A deleted guard ring leaves no gap to find.
      - breaks a fault and an acceptance item
-     - Rings are declared apart from the builders.
-     - not yet run, waits for the primitive library
+     - Rings, pairs and dummies of every primitive cell and of ``lna_ota`` are declared in ``checks/structures.tcl``, apart from the builders, and ``checks/layout_check.tcl`` fails when a declared ring is absent, has a gap or misses its devices.
+     - ``guard_ring_deleted`` fault of ``signoff/primitives.toml`` (caught, "is missing"), and the deleted-ring, gap, missing and garbled declaration cases of ``tests/test_layout_check.sh``, ``doc/primitives.rst``. A shared tap strip removed under one ring declared over several rows is not caught and is listed
    * - R8
      - With VSD(M1) set by a diode, M1 sees 0.41 V at ss -40 C and M2 is squeezed, and at ff 85 C M1 is near triode.
      - blocks gain at a crossing
@@ -86,7 +86,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - The settled flag has no circuit, port, budget or bench, so the shifter benches pass with it stuck.
      - breaks an acceptance item
      - The SETTLED port, a window comparator on SENSE against VREF with thresholds of about 10 mV at 27 C, and a latch that AZH opens and holds from its fall.
-     - ``settled_flag`` row (the ``settled`` bench reads settled at 7 mV and not at 13 mV of each sign at all eight corners and crossings, through a 50 mV echo), and the ``window_high_sigma`` and ``window_low_sigma`` rows over 40 samples, which miss the 1.5 mV budget and are listed
+     - ``settled_flag`` row (the ``settled`` bench reads settled at 7 mV and not at 13 mV of each sign at all eight corners and crossings, through a 50 mV echo), and the ``window_high_sigma`` and ``window_low_sigma`` rows over 40 samples, 1.31 mV and 1.34 mV against 1.5 mV on the schematic (1.33 mV and 1.42 mV over the 500 samples of ``make mc``), ``doc/channel.rst``
    * - S3
      - The up-shifter is never run at 1.08 V with a 1.8 V high side, where its pull-downs are weakest.
      - blocks a required transition

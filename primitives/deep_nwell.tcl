@@ -1,9 +1,10 @@
 # Deep n-well enclosure
 
 # The rectangle is the isolated p-well. The n-tap runs -tapedge um in from
-# the outer n-well edge, centred in the ring by default.
+# the outer n-well edge, centred in the ring by default. A -body net gets a
+# p-tap ring just inside the isolated p-well.
 proc deep_nwell {x1 y1 x2 y2 args} {
-    set opt [dict merge {-tapwidth 0.41 -tapedge {} -dry 0} $args]
+    set opt [dict merge {-tapwidth 0.41 -tapedge {} -net NW -body {} -dry 0} $args]
     set inside 1.03
     set outside 0.4
     set ring [expr {$inside + $outside}]
@@ -38,10 +39,25 @@ proc deep_nwell {x1 y1 x2 y2 args} {
     # Tap the n-well ring
     set tap [guard_ring [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}] \
         -type n -width $tap_width -dry [dict get $opt -dry]]
+    set ports [dict create [dict get $opt -net] [dict get $tap ports TAP]]
+
+    # Tap the isolated p-well
+    set body [dict get $opt -body]
+    if {$body ne {}} {
+        set inset [expr {0.3 + 0.41}]
+        if {$x2 - $x1 < 2 * $inset + 0.5 || $y2 - $y1 < 2 * $inset + 0.5} {
+            error "deep_nwell: the p-well is too small for its tap ring"
+        }
+        set body_tap [guard_ring [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}] \
+            -type p -width 0.41 -dry [dict get $opt -dry]]
+        dict set ports $body [dict get $body_tap ports TAP]
+    }
     return [dict create \
         bbox [list $ox1 $oy1 $ox2 $oy2] \
         deep $deep \
         well [list $x1 $y1 $x2 $y2] \
         tap [dict get $tap outer] \
-        tap_inner [dict get $tap inner]]
+        tap_inner [dict get $tap inner] \
+        ports $ports \
+        devices {}]
 }

@@ -3,7 +3,7 @@
 # The ring lies just outside the given rectangle. With -well 1 an n-tap ring
 # also paints the n-well over itself and everything inside.
 proc guard_ring {x1 y1 x2 y2 args} {
-    set opt [dict merge {-type p -width 0.41 -well 0 -dry 0} $args]
+    set opt [dict merge {-type p -width 0.41 -well 0 -net TAP -dry 0} $args]
     set width [dict get $opt -width]
     if {[dict get $opt -type] eq "p"} {
         lassign {psubdiff psubdiffcont} tap_type contact_type
@@ -51,5 +51,7 @@ proc guard_ring {x1 y1 x2 y2 args} {
             paint_rect {*}$shape
         }
     }
-    return [dict create bbox $bbox outer [list $ox1 $oy1 $ox2 $oy2] inner [list $x1 $y1 $x2 $y2] width $width]
+    set port [list metal1 [expr {($ox1 + $ox2) / 2.0}] [expr {$oy1 + 0.05}]]
+    return [dict create bbox $bbox outer [list $ox1 $oy1 $ox2 $oy2] inner [list $x1 $y1 $x2 $y2] width $width \
+        ports [dict create [dict get $opt -net] $port] devices {}]
 }

@@ -148,16 +148,19 @@ LOAD_COUNT = 2
 
 # Window comparator for SETTLED. Each input pair balances where the weak-inversion currents of its wide and
 # narrow sides cross, n UT ln(wide / narrow) from VREF, with n UT of 40 mV read from a sweep of the schematic at
-# tt. The counts are a fixed choice, 27 and 21 for 10.1 mV, held to the offset limit.
+# tt. The counts are a fixed choice, 36 and 28 for 10.1 mV, held to the offset limit. The mirror loads and the
+# gain stage take four fingers each, because with two the 40-sample sigma of the comparator was 1.56 mV and
+# 1.74 mV against 1.5 mV with 1.42 mV from the pair alone.
 WINDOW_THRESHOLD = 10e-3
 WINDOW_SLOPE = 40e-3
-WINDOW_WIDE = 27
-WINDOW_NARROW = 21
+WINDOW_WIDE = 36
+WINDOW_NARROW = 28
 WINDOW_FINGER = 5.0
 WINDOW_LENGTH = 1.0
 WINDOW_TAIL_COUNT = 2
 WINDOW_LOAD_WIDTH = 1.0
 WINDOW_LOAD_LENGTH = 20.0
+WINDOW_LOAD_COUNT = 4
 WINDOW_OFFSET_MAX = 1.5e-3
 WINDOW_THRESHOLD_TOLERANCE = 0.5e-3
 
@@ -705,8 +708,8 @@ def size_channel(devices, design, results):
         "window_tail": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": 2 * WINDOW_TAIL_COUNT},
         "window_wide": {"w": WINDOW_FINGER, "l": WINDOW_LENGTH, "count": WINDOW_WIDE},
         "window_narrow": {"w": WINDOW_FINGER, "l": WINDOW_LENGTH, "count": WINDOW_NARROW},
-        "window_load": {"w": WINDOW_LOAD_WIDTH, "l": WINDOW_LOAD_LENGTH, "count": LOAD_COUNT},
-        "window_gain": {"w": WINDOW_LOAD_WIDTH, "l": WINDOW_LOAD_LENGTH, "count": LOAD_COUNT},
+        "window_load": {"w": WINDOW_LOAD_WIDTH, "l": WINDOW_LOAD_LENGTH, "count": WINDOW_LOAD_COUNT},
+        "window_gain": {"w": WINDOW_LOAD_WIDTH, "l": WINDOW_LOAD_LENGTH, "count": WINDOW_LOAD_COUNT},
         "window_source": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH},
         "window_logic": {**minimum, "count": 2},
         "latch": {**minimum, "count": 2},

@@ -2,7 +2,7 @@
 
 The kit builds one receive channel of a 2D PZT catheter probe in SKY130, drawn from matched layout primitives written as Magic Tcl procedures. The channel is a capacitive-feedback voltage LNA on a cascoded-inverter OTA, after section III of the paper "LNA array for piezoelectric ultrasound transducers", moved to a 1.2 V domain with LVT devices. Level shifters to the 1.8 V control and a Verilog auto-zero sequencer complete it.
 
-This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign-off, and the whole channel `lna_channel` as a schematic with every bench of the specification. The channel layout, the primitive library at three sizes and the shifters are listed in `signoff/pending` until they are built.
+This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign-off, the whole channel `lna_channel` as a schematic with every bench of the specification, and the primitive library at three sizes with its layout check. The channel layout and the shifters are listed in `signoff/pending` until they are built.
 
 ## Receive channel
 
@@ -58,6 +58,10 @@ The figures below come from `signoff run signoff/lna.toml` on the extracted layo
 
 The missed row stands in `signoff/pending` as out of reach after four recorded attempts, which `doc/ota_core.rst` gives with their figures. The loop gain at 4 MHz that the channel needs is 2.09 at ss_hot against 3.3 (design review finding D2), and the channel gain it implies is up to 0.5 dB under the 23 dB row at ss_hot, at ff 85 C and at fs (the `closed_loop` bench in `doc/ota_core.rst`). The core holds its current and headroom at every crossing (`doc/ota_crossings.rst`).
 
+## Primitive library
+
+Five primitives, each a Magic Tcl procedure under `primitives/`, draw the layout and write the matching subcircuit from one set of parameters: a common-centroid pair with dummies, an interdigitated mirror, a MIM unit-capacitor array with a dummy ring and ratio routing, a guard ring and a deep n-well enclosure. `make primitives` builds each at the three sizes of `design/primitive_sizes.tcl` into `build/primitives/`, and `signoff run signoff/primitives.toml` signs the fifteen cells off. `make layout-check` runs `checks/layout_check.tcl` on every cell and on `lna_ota`. It holds each cell to the rings, pairs and dummies that `checks/structures.tcl` declares for it. `doc/primitives.rst` gives the parameters, ports, sizes and results.
+
 ## Commands
 
 You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Python 3 and the sign-off command `signoff`, which is installed on the machine and is not part of this project. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. Before the first `make`, install the one Python package that the sizing code imports with `python3 -m pip install -r requirements.txt`.
@@ -65,7 +69,9 @@ You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Pytho
 | command | what it does |
 |---|---|
 | `make` | builds every layout, netlist and table from source into `build/` |
-| `make test` | runs the project's own tests, then `signoff run` on every configuration, then prints `signoff/pending` |
+| `make test` | runs the project's own tests and the layout check, then `signoff run` on every configuration, then prints `signoff/pending` |
+| `make primitives` | draws the fifteen cells of the primitive library into `build/primitives/` |
+| `make layout-check` | checks the declared rings, pairs and dummies of every primitive cell and of `lna_ota` |
 | `make sizing` | reruns the hand sizing and rewrites `design/lna_sizes.tcl` |
 | `make tables` | reruns the gm/ID sweeps into `sizing/tables/` |
 | `make crossings` | runs the `ota` bench on the extracted layout and the channel benches on the schematic at the crossings and the capacitor corners |
