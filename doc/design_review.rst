@@ -16,7 +16,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - An LVT NMOS connect switch with its gate at 1.08 V passes only 85 pA to 2.3 nA at ss and -40 C on GN near 0.6 V, so the auto-zero error is 85 mV to 480 mV.
      - blocks auto-zero and start-up
      - Connect and hold switches are NMOS devices with gates on the 1.8 V phases, with a half-size antiphase dummy on GN.
-     - ``az`` and ``startup`` rows in CI at ss -40 C and fs -40 C on the schematic: 1.35 mV and 1.32 mV (auto-zero), 1.36 mV and 1.32 mV (start-up), ``doc/channel.rst``
+     - ``az`` and ``startup`` rows in CI at ss -40 C and fs -40 C on the schematic: 1.36 mV and 1.32 mV (auto-zero), 1.36 mV and 1.32 mV (start-up), ``doc/channel.rst``
    * - R2
      - An NMOS pseudo-resistor short at GP (0.84 V to 1.0 V) has 3 to 8 GOhm, so GP stays far from VREFP after power-up.
      - blocks start-up
@@ -116,7 +116,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - The plan's auto-zero amplifier, a degenerated pair with a gm of 0.06 uS and a 0.25 uA tail, gives at most 36 nA for an input error of 0.6 V, because the pair only steers its whole tail at 4.2 V. Moving GN by 0.5 V on about 1 pF then takes 14 us or more, against the 10 us slot.
      - blocks the auto-zero row
      - Not needed yet. The present amplifier has 2 uS of gm at a 0.19 uA tail and settles a discharged GN within 5 us. A slew path is needed once S1 lowers the loop to about 0.1 MHz.
-     - ``az`` row in CI (1.35 mV at most), listed in ``signoff/pending`` with S1
+     - ``az`` row in CI (1.36 mV at most), listed in ``signoff/pending`` with S1
    * - C3
      - At ff 85 C only MPD (37 nA) pulls VREFP up. When the GP short closes while VCASN is still low, GP's charge pulls VREFP down, the core draws up to 226 uA and settles only after the slot ends, leaving OUT 518 mV from VREF with a fast auto-zero model.
      - blocks the start-up row at a crossing
