@@ -444,7 +444,7 @@ The table gives the ``az_loop`` runs of the same crossing list on the open-loop 
 Ringing
 -------
 
-The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. ``signoff run signoff/lna.toml`` on commit 4d4ed1d gave 82.2 mV at tt, 58.3 mV at ss_hot and 89.4 mV at ff_cold against the 10 mV row. The hand figure 16 x 10 mV x f_u / 4 MHz gives 108 mV at tt from the loop's 2.71 MHz, and ``tests/test_channel.sh`` fails when the two differ by more than 40%. The row stays listed in ``signoff/pending`` with the five attempts of ``doc/attempts/ring_1.rst`` to ``ring_5.rst``, on schematics that are not committed. The fourth gave 17.6 mV to 21.0 mV with its fine loop unstable at ff 85 C. The fifth, a filtered fine pair at 9 nA with a degenerated slew boost, gave 6.6 mV to 12.8 mV but could not bring a discharged GN back within the slot (140 mV of auto-zero error at tt). It also found that the weak-inversion pair rectifies because its tail node cannot follow the ringing at a few nA, and that a MOS filter resistor rectifies as well.
+The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. ``signoff run signoff/lna.toml`` on the schematic of commit 2aaeef2 gave 81.3 mV at tt, 54.8 mV at ss_hot and 89.2 mV at ff_cold against the 10 mV row (82.2 mV, 58.3 mV and 89.4 mV on commit 4d4ed1d, with the smaller window comparator). The hand figure 16 x 10 mV x f_u / 4 MHz gives 108 mV at tt from the loop's 2.71 MHz, and ``tests/test_channel.sh`` fails when the two differ by more than 40%. The row stays listed in ``signoff/pending`` with the five attempts of ``doc/attempts/ring_1.rst`` to ``ring_5.rst``, on schematics that are not committed. The fourth gave 17.6 mV to 21.0 mV with its fine loop unstable at ff 85 C. The fifth, a filtered fine pair at 9 nA with a degenerated slew boost, gave 6.6 mV to 12.8 mV but could not bring a discharged GN back within the slot (140 mV of auto-zero error at tt). Its diagnostic runs on copies of the schematic, with bench elements in place of the amplifier or its tail, point to the tail node of the weak-inversion pair, which cannot follow the ringing at a few nA, and show that a MOS filter resistor rectifies as well.
 
 Settled flag
 ------------

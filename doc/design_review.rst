@@ -80,7 +80,7 @@ Each row below gives a failing case found in the channel plan before or during d
    * - S1
      - The auto-zero loop tracks transducer ringing at 4 MHz and can hold up to 126 mV of it at OUT.
      - costs output range
-     - Not fixed yet. In ``signoff run`` on commit 4d4ed1d the ``ring`` bench gives 82.2 mV at tt, 58.3 mV at ss_hot and 89.4 mV at ff_cold with the loop at 2.0 MHz to 3.0 MHz. Four attempts (``doc/attempts/ring_1.rst`` to ``ring_4.rst``) lowered the loop to about 0.2 MHz with a timed coarse amplifier for the slew. That met the auto-zero row but left 36 mV to 55 mV, because the weak-inversion pair is driven past its linear range by the ringing and its mirror rectifies it. A low-pass filter ahead of the fine pair brought the error to 17.6 mV to 21.0 mV, but the fine loop is then unstable at ff 85 C.
+     - Not fixed yet. In ``signoff run`` on commit 2aaeef2 the ``ring`` bench gives 81.3 mV at tt, 54.8 mV at ss_hot and 89.2 mV at ff_cold with the loop at 2.0 MHz to 3.0 MHz. The first four attempts (``doc/attempts/ring_1.rst`` to ``ring_4.rst``) lowered the loop to about 0.2 MHz with a timed coarse amplifier for the slew. That met the auto-zero row but left 36 mV to 55 mV, because the weak-inversion pair is driven past its linear range by the ringing and its mirror rectifies it. A low-pass filter ahead of the fine pair brought the error to 17.6 mV to 21.0 mV, but the fine loop is then unstable at ff 85 C. The fifth (``ring_5.rst``), a filtered 9 nA fine pair with a degenerated slew boost, gave 6.6 mV to 12.8 mV but 140 mV of auto-zero error at tt from a discharged GN.
      - ``ring_error`` row at the three corners, listed in ``signoff/pending``, and ``tests/test_channel.sh``, which holds the ring error within 40% of 16 x 10 mV x f_u / 4 MHz at tt (82.2 mV against 108 mV)
    * - S2
      - The settled flag has no circuit, port, budget or bench, so the shifter benches pass with it stuck.

@@ -21,7 +21,7 @@ This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign
 | VDD | supply | 1.2 V, 1.08 V at the extreme corners |
 | VSS | supply | 0 V |
 
-The channel has no layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C. On the schematic every binding row is met at all eight: the gain is 23.28 dB to 23.57 dB, the noise at most 5.55 nV/rtHz, the supply current at most 54.2 uA and the auto-zero error at most 1.36 mV. The SETTLED flag reads settled for 7 mV of output error and not for 13 mV at every corner and crossing. `make mc` gives 500 of 500 passing samples with an auto-zero error sigma of 1.80 mV. Each row stays in `signoff/pending` until the layout is drawn. The `ring` bench shows that the auto-zero loop, at 2 MHz to 3 MHz, still holds 58 mV to 89 mV of transducer ringing against 10 mV (design review S1), which is listed there too.
+The channel has no layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C. On the schematic every binding row is met at all eight: the gain is 23.28 dB to 23.57 dB, the noise at most 5.55 nV/rtHz, the supply current at most 54.2 uA and the auto-zero error at most 1.36 mV. The SETTLED flag reads settled for 7 mV of output error and not for 13 mV at every corner and crossing. `make mc` gives 500 of 500 passing samples with an auto-zero error sigma of 1.80 mV. Each row stays in `signoff/pending` until the layout is drawn. The `ring` bench shows that the auto-zero loop, at 2 MHz to 3 MHz, still holds 55 mV to 89 mV of transducer ringing against 10 mV (design review S1), which is listed there too.
 
 ## OTA core
 
