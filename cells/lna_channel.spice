@@ -12,9 +12,12 @@ XCIN GN IN sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=16
 XCFN GN FEEDBACK_N sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=1
 
 * Second-pole resistors in series with each CF, triode NMOS whose gate rides on OUT through the diode
-* XMPOLED, so that their source-gate voltage is the diode's and follows its current, not the output level
+* XMPOLED, so that their source-gate voltage is the diode's and follows its current, not the output level.
+* The GN side is three GP-side devices in series for its third of the capacitance.
 XMPOLEP OUT RESISTOR_GATE FEEDBACK_P VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.8
-XMPOLEN OUT RESISTOR_GATE FEEDBACK_N VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2.55
+XMPOLEN1 OUT RESISTOR_GATE POLE_N1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.8
+XMPOLEN2 POLE_N1 RESISTOR_GATE POLE_N2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.8
+XMPOLEN3 POLE_N2 RESISTOR_GATE FEEDBACK_N VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.8
 XMPOLED RESISTOR_GATE RESISTOR_GATE OUT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8
 
 * resistor bias from IBIAS, sourced from VDDH because the gate sits above VDD
