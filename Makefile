@@ -20,8 +20,9 @@ sizing: build/design/lna_sizes.tcl
 	cp $< design/lna_sizes.tcl
 
 # OTA bench at the crossings on the extracted netlist, then the channel benches on the schematic at the
-# crossings and at both capacitor corners against both transistor corners
-CHANNEL_BENCHES = ac noise az startup drift op ac_check az_step
+# crossings and at both capacitor corners against both transistor corners, and the two auto-zero loop benches
+# on copies that open each loop
+CHANNEL_BENCHES = ac noise az startup drift op ac_check az_step settled ring
 CHANNEL_CROSSINGS = tt:tt:27:1.2 ss_hot:ss:85:1.08:high ff_cold:ff:-40:1.08:low ss_cold:ss:-40:1.08 \
 	ff_hot:ff:85:1.08 sf:sf:27:1.08 fs:fs:27:1.08 fs_cold:fs:-40:1.08 ss_low_cap:ss:85:1.08:low \
 	ff_high_cap:ff:-40:1.08:high
@@ -38,6 +39,10 @@ crossings: layout
 	sed -e 's/^\(\.subckt lna_channel .*\)$$/\1 SENSE/' -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' \
 		-e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' cells/lna_channel.spice > build/crossings/lna_channel_open_loop.spice
 	CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh az_loop cells/lna_ota.spice build/crossings/lna_channel_open_loop.spice
+	@echo "== fine_loop"
+	sed -e 's/^\(\.subckt lna_channel .*\)$$/\1 INJECTED/' -e 's/^\(XMFI2\) SENSE /\1 INJECTED /' \
+		cells/lna_channel.spice > build/crossings/lna_channel_injected.spice
+	CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh fine_loop cells/lna_ota.spice build/crossings/lna_channel_injected.spice
 
 # Monte Carlo of the channel schematic, 500 samples, with the yield and its bound. The yield runs even when
 # signoff sim reports a missed row, and either failure fails the target.

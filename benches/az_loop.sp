@@ -14,6 +14,8 @@ cload out 0 0.5p
 vazh azh 0 {vddh}
 vhold hold 0 0
 vazn azn 0 0
+vcoarse coarse 0 {vddh}
+vclock clock 0 0
 
 * SENSE follows OUT at DC through the inductor and takes the test signal through the capacitor
 lbreak out sense 1e9
@@ -21,7 +23,7 @@ cinject sense inject 1
 vinject inject 0 dc 0 ac 1
 
 * The netlist is the open-loop copy that make crossings writes, with SENSE as a tenth port.
-xdut in out ibias azh azn hold settled vddh vdd vss sense lna_channel
+xdut in out ibias azh azn hold coarse clock settled vddh vdd vss sense lna_channel
 
 .control
 op

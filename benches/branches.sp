@@ -14,13 +14,15 @@ cload out 0 0.5p
 vazh azh 0 {vddh}
 vhold hold 0 0
 vazn azn 0 0
+vcoarse coarse 0 {vddh}
+vclock clock 0 0
 
 * GN servo for the receive, where no DC path sets GN. It holds OUT at VREF through 1 TOhm and is off in the slot.
 vservo offset 0 0
 eservo servo offset out xdut.vref 0
 rservo servo xdut.gn 1e12
 
-xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
+xdut in out ibias azh azn hold coarse clock settled vddh vdd vss lna_channel
 
 .control
 * The device names below exist in the schematic only, so run this bench on cells/lna_channel.spice and
@@ -42,8 +44,8 @@ let reference_ua = 1e6*@m.xdut.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
 * amplifier tail diode
 let diode_ua = 1e6*(@m.xdut.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
 
-* amplifier tail
-let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id])
+* coarse and fine amplifier tails
+let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat8.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat12.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmft1.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * window comparator tails and gain-stage sources, flag logic
 let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -62,7 +64,7 @@ let idd_receive_ua = -i(vdd)*1e6
 let core_ua = 1e6*(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpd.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpa16.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpb16.msky130_fd_pr__pfet_01v8_lvt[id])
 let reference_ua = 1e6*@m.xdut.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
 let diode_ua = 1e6*(@m.xdut.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
-let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat8.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat12.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmft1.msky130_fd_pr__pfet_01v8_lvt[id])
 let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
 let branches_receive_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + bias_ua
 print core_ua reference_ua diode_ua tail_ua window_ua bias_ua

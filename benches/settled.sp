@@ -17,9 +17,11 @@ bout out 0 v = v(xdut.vref) + {error} + 50m*v(window)*sin(2*pi*4e6*time)
 * the slot is under way at the start and ends at 3 us
 vazh azh 0 pwl(0 {vddh} 3u {vddh} 3.002u 0)
 vhold hold 0 pwl(0 0 3.022u 0 3.024u {vddh})
-vazn azn 0 pwl(0 0 3u 0 3.002u {vdd})
+vazn azn 0 {vdd}
+vcoarse coarse 0 0
+vclock clock 0 pulse(0 {vddh} 0 1n 1n 24n 50n)
 
-xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
+xdut in out ibias azh azn hold coarse clock settled vddh vdd vss lna_channel
 
 .control
 * flag at the end of the receive for each error, 1 when it reads settled

@@ -13,9 +13,12 @@ cload out 0 0.5p
 * phases follow their rails: HOLD falls and the slot starts at 90% of the supply, and lasts 10 us
 vazh azh 0 pwl(0 0 9u 0 9.002u {0.9002*vddh} 10u {vddh} 19u {vddh} 19.002u 0)
 vhold hold 0 pwl(0 0 8.98u {0.898*vddh} 8.982u 0 19.022u 0 19.024u {vddh})
-vazn azn 0 pwl(0 0 9u {0.9*vdd} 9.002u 0 19u 0 19.002u {vdd})
+vazn azn 0 pwl(0 0 9u {0.9*vdd} 9.002u 0 14u 0 14.002u {vdd})
+vcoarse coarse 0 pwl(0 0 9u 0 9.002u {0.9002*vddh} 10u {vddh} 14u {vddh} 14.002u 0)
+vclock_unit clock_unit 0 pulse(0 1 0 1n 1n 24n 50n)
+bclock clock 0 v = v(vddh)*v(clock_unit)
 
-xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
+xdut in out ibias azh azn hold coarse clock settled vddh vdd vss lna_channel
 
 .control
 tran 5n 20u uic

@@ -24,7 +24,7 @@ simulate() {
     local name=$1 bench=$2
     shift 2
     echo "    $name: $bench on $*"
-    CROSSINGS=$crossing RUNS="$work/$name" timeout 300 benches/crossings.sh "$bench" "$@" > "$work/$name.txt" 2>&1
+    CROSSINGS=$crossing RUNS="$work/$name" timeout "${limit:-300}" benches/crossings.sh "$bench" "$@" > "$work/$name.txt" 2>&1
     local got=$?
     sed 's/^/    /' "$work/$name.txt"
     [ "$got" -eq 0 ]
@@ -108,8 +108,8 @@ echo "    auto-zero error with a planted offset"
 original_log=$work/original/az/tt/run.log
 simulate original az "$core" "$channel" || true
 original_offset=$(figure "$original_log" offset_mv) || original_offset=
-# The loop drives SENSE, the XMAP gates fed from OUT, to the XMAM gates, so OUT settles at VREF plus the
-# planted source measured from VREF to the XMAM gates, and offset_mv moves by exactly that voltage.
+# The fine loop drives its SENSE filter's output, on the XMFP gates, to the XMFM gates, so OUT settles at VREF
+# plus the planted source, less the share that the fine loop's DC gain of about 20 leaves.
 plus_move=
 for pair in plus:+5 minus:-5; do
     sign=${pair%%:*}
@@ -321,26 +321,36 @@ fi
 rejects "noise comparison refuses a doubled figure" "$(scaled "$simulated" 2)" "$estimate" 0.30
 rejects "noise comparison refuses a figure of the other sign" "$(scaled "$simulated" -1)" "$estimate" 0.30
 
-# Ring error against 16 x 10 mV x f_u / 4 MHz, with f_u from the loop broken at the amplifier input
-echo "    ring error against the loop's unity-gain frequency"
+# Ring error against the coarse path's held ringing over the fine loop's DC gain. The coarse loop, a single
+# pole at f_c, holds 16 x 10 mV x f_c / sqrt(f_c^2 + (4 MHz)^2) of the ringing on GN when it opens, and the
+# fine loop leaves that over 1 + its DC gain at the end of the slot.
+echo "    ring error against the hand-over error and the fine loop's DC gain"
 name="ring error against the hand figure"
 ring_log=$work/ring/ring/tt/run.log
 loop_log=$work/loop/az_loop/tt/run.log
+fine_log=$work/fine/fine_loop/tt/run.log
 hand=
 ring=
-mkdir -p "$work/loop"
+mkdir -p "$work/loop" "$work/fine"
 sed -e 's/^\(\.subckt lna_channel .*\)$/\1 SENSE/' -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' \
     -e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' "$channel" > "$work/loop/lna_channel_open_loop.spice"
-simulate ring ring "$core" "$channel" || echo "    the ring run failed, see $ring_log"
+sed -e 's/^\(\.subckt lna_channel .*\)$/\1 INJECTED/' -e 's/^\(XMFI2\) SENSE /\1 INJECTED /' \
+    "$channel" > "$work/fine/lna_channel_injected.spice"
+limit=1200 simulate ring ring "$core" "$channel" || echo "    the ring run failed, see $ring_log"
 simulate loop az_loop "$core" "$work/loop/lna_channel_open_loop.spice" || echo "    the loop run failed, see $loop_log"
-if ! unity=$(figure "$loop_log" unity_mhz); then
+limit=1200 simulate fine fine_loop "$core" "$work/fine/lna_channel_injected.spice" \
+    || echo "    the fine loop run failed, see $fine_log"
+if ! coarse=$(figure "$loop_log" unity_mhz); then
     fail "$name" "no unity_mhz in $loop_log"
+elif ! gain=$(figure "$fine_log" dc_gain); then
+    fail "$name" "no dc_gain in $fine_log"
 elif ! ring=$(figure "$ring_log" error_mv); then
     ring=
     fail "$name" "no error_mv in $ring_log"
 else
-    hand=$(awk -v unity="$unity" 'BEGIN { printf "%.9g", 16 * 10 * unity / 4 }')
-    echo "    unity-gain frequency $unity MHz gives $hand mV from 16 x 10 mV x f_u / 4 MHz"
+    held=$(awk -v coarse="$coarse" 'BEGIN { printf "%.9g", 16 * 10 * coarse / sqrt(coarse ^ 2 + 16) }')
+    hand=$(awk -v held="$held" -v gain="$gain" 'BEGIN { printf "%.9g", held / (1 + gain) }')
+    echo "    coarse loop at $coarse MHz holds $held mV, fine loop DC gain $gain leaves $hand mV"
     compare "$name" "$ring" "$hand" 0.40 mV
 fi
 rejects "ring comparison refuses a doubled figure" "$(scaled "$ring" 2)" "$hand" 0.40
