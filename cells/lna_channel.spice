@@ -37,10 +37,11 @@ XMPR2 VREFP PSEUDO PSEUDO PSEUDO sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8
 XMSH GP AZN SHORT_MIDDLE VREFP sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35
 XMSH2 SHORT_MIDDLE COARSE_B VREFP VREFP sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35
 
-* connect switch and its half-size dummy on GN
+* Connect switch and its dummy on GN. The dummy has about 0.8 of the switches' gate area rather than half, because
+* FEEDBACK now holds much less capacitance than GN, so more than half of their charge reaches GN.
 XMCON1 FEEDBACK AZH GN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMCON2 FEEDBACK AZH GN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMDUM GN AZH_B GN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMDUM GN AZH_B GN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.55
 
 * dummy gate in antiphase on the 1.8 V rail
 XMIN AZH_B AZH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
@@ -135,26 +136,27 @@ XMCBP COARSE_B COARSE VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 * error and pull VREF through the pair's overlap capacitance.
 XMCR COARSE_OUTPUT COARSE_B MIRROR VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 
-* Two non-overlapping filter phases from CLOCK, both held low while AZH is low. Each phase's inverse drives
-* the dummies of its switches.
+* Two non-overlapping filter phases from CLOCK, both held low while HOLD is high. HOLD rises 20 ns after AZH
+* falls, so no switch of the fine path moves while the connect switch opens. Each phase's inverse drives the
+* dummies of its switches.
 XMKBN CLOCK_B CLOCK VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMKBP CLOCK_B CLOCK VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 XMGAP1 PHASE_A_UPPER CLOCK VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 XMGAP2 PHASE_A_LOWER PHASE_B_DELAYED PHASE_A_UPPER VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMGAP3 PHASE_A AZH_B PHASE_A_LOWER VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMGAP3 PHASE_A HOLD PHASE_A_LOWER VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 XMGAN1 PHASE_A CLOCK VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMGAN2 PHASE_A PHASE_B_DELAYED VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMGAN3 PHASE_A AZH_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMGAN3 PHASE_A HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMIA1N PHASE_A_B PHASE_A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMIA1P PHASE_A_B PHASE_A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 XMIA2N PHASE_A_DELAYED PHASE_A_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMIA2P PHASE_A_DELAYED PHASE_A_B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 XMGBP1 PHASE_B_UPPER CLOCK_B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 XMGBP2 PHASE_B_LOWER PHASE_A_DELAYED PHASE_B_UPPER VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMGBP3 PHASE_B AZH_B PHASE_B_LOWER VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMGBP3 PHASE_B HOLD PHASE_B_LOWER VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 XMGBN1 PHASE_B CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMGBN2 PHASE_B PHASE_A_DELAYED VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMGBN3 PHASE_B AZH_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMGBN3 PHASE_B HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMIB1N PHASE_B_B PHASE_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
 XMIB1P PHASE_B_B PHASE_B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 XMIB2N PHASE_B_DELAYED PHASE_B_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
@@ -211,9 +213,9 @@ XCRS2 REFERENCE_STORE VSS sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=5
 XCRS3 REFERENCE_TRANSFER VSS sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=1
 XCRS4 REFERENCE_OUTPUT VSS sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=1
 
-* fine amplifier tail, off outside the slot
+* fine amplifier tail, off while HOLD is high
 XMFT1 FINE_SUPPLY PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=7.5 L=1
-XMFTS FINE_TAIL AZH_B FINE_SUPPLY VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMFTS FINE_TAIL HOLD FINE_SUPPLY VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 
 * fine amplifier pair
 XMFP1 FINE_MIRROR FILTER_OUTPUT FINE_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
