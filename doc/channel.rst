@@ -3,7 +3,7 @@ Receive channel schematic
 
 ``cells/lna_channel.spice`` is the whole receive channel as a schematic, written apart from any layout. It wraps the OTA core ``lna_ota`` with the split capacitors of the paper "LNA array for piezoelectric ultrasound transducers" (section III, equation 1), the bias of GP from VREFP, and the auto-zero loop that sets GN. The channel has no layout yet, so ``signoff run signoff/lna.toml`` holds the schematic to every row of the channel and lists each row in ``signoff/pending`` as waiting for the layout.
 
-In the receive phase IN drives GP and GN through CI, and OUT feeds back through CF on each gate, so the gain is CI/CF = 16 on both halves. GP sits at VREFP through a PMOS pseudo-resistor. GN keeps the charge that the auto-zero loop left on it. During the transmit slot the sense switch connects OUT to the amplifier, which compares it with VREF and drives GN through the connect switch until OUT sits at VREF. At the same time the PMOS short ties GP to VREFP. When the slot ends the connect and sense switches open, the dummy on GN takes back most of the injected charge, and the hold switches tie the amplifier's input and output to VREF, so the open connect switch sees only the small voltage between GN and VREF.
+In the receive phase IN drives GP and GN through CI, and OUT feeds back through CF on each gate, so the gain is CI/CF = 16 on both halves. GP sits at VREFP through a PMOS pseudo-resistor. GN keeps the charge that the auto-zero loop left on it. During the transmit slot the sense switch connects OUT to the auto-zero loop, which drives GN through the connect switch until OUT sits at VREF. The loop has two paths. In the coarse phase, the first 5 us of the slot, the coarse amplifier compares SENSE with VREF and drives GN through the coarse switch, and the PMOS short ties GP to VREFP. In the fine phase, the last 5 us, the coarse switch and the GP short are open, and a slow fine amplifier behind a switched-capacitor low-pass filter carries the loop to the end of the slot. When the slot ends the connect and sense switches open, the dummy on GN takes back most of the injected charge, and the hold switches tie SENSE and the loop's output to VREF, so the open connect switch sees only the small voltage between GN and VREF.
 
 Ports
 -----
@@ -30,15 +30,23 @@ Ports
    * - AZH
      - input
      - 1.8 V logic
-     - high closes the connect and sense switches
+     - high closes the connect and sense switches and lets CLOCK run the filters
    * - AZN
      - input
      - 1.2 V logic
-     - low shorts the pseudo-resistor
+     - low shorts the pseudo-resistor, in the coarse phase only
    * - HOLD
      - input
      - 1.8 V logic
-     - high ties the amplifier's input and output to VREF
+     - high ties SENSE and the loop's output to VREF
+   * - COARSE
+     - input
+     - 1.8 V logic
+     - high closes the coarse switch, in the first 5 us of the slot
+   * - CLOCK
+     - input
+     - 1.8 V logic
+     - 20 MHz filter clock, used only while AZH is high
    * - SETTLED
      - output
      - 1.2 V logic
@@ -46,7 +54,7 @@ Ports
    * - VDDH
      - supply
      - 1.8 V
-     - 1.62 V at the extreme corners, gate drive of the dummy only
+     - 1.62 V at the extreme corners, gate drive of the switches and the filter clock logic
    * - VDD
      - supply
      - 1.2 V
@@ -61,7 +69,7 @@ GN, GP, VREF and VREFP are internal nets, which the benches reach as ``xdut.gn``
 Devices
 -------
 
-Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.py`` writes.
+The sizes of the first table come from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.py`` writes. The second table lists the devices of the two-path auto-zero loop and the ones it changed. Their sizes are written into the schematic by hand for now, each with the rule that chose it, and move into the sizing code and its table later, so ``tests/test_schematic.sh`` does not pass on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +93,7 @@ Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.
    * - GP short
      - XMSH
      - PMOS 5/0.35 um, well on VREFP
-     - its well on VREFP keeps junction current off GP in the receive
+     - its well on VREFP keeps junction current off GP in the receive, XMSH2 in series (second table)
    * - connect switch
      - XMCON1, XMCON2
      - NMOS 0.42/0.35 um, two instances
@@ -98,22 +106,14 @@ Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.
      - XMSEN, XMHIN, XMHFB
      - NMOS 0.42/0.35 um
      - gates on AZH and HOLD
-   * - reference inverter
-     - XMRN, XMRP
-     - 1/20 um each, input tied to output
-     - VREF, 4 nA (ss -40 C) to 190 nA (ff 85 C)
    * - amplifier bias
-     - XMAB, XMAD1 to 4, XMAT1 to 4
-     - NMOS 5/2 um with m = 3 from IBIAS, PMOS 5/1 um diode and tail
-     - 0.19 uA tail
-   * - amplifier pair
+     - XMAB, XMAD1 to 4
+     - NMOS 5/2 um with m = 3 from IBIAS, PMOS 5/1 um diode
+     - PBIAS for the tails of both amplifiers and the window comparator
+   * - coarse amplifier pair
      - XMAP1 to 18, XMAM1 to 18
      - PMOS 5/1 um, 18 instances a side
-     - 90 um2 a side, inputs SENSE and VREF
-   * - amplifier load
-     - XMAL1, 2 and XMAO1, 2
-     - NMOS 1/20 um, two instances a side
-     - mirror into the amplifier output FEEDBACK
+     - inputs SENSE and VREF, output COARSE_OUTPUT
    * - window comparator inputs
      - XMHA, XMHB (high side), XMLA, XMLB (low side)
      - PMOS 5/1 um, 36 and 28 instances a side
@@ -127,7 +127,77 @@ Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.
      - 0.42/0.35 um
      - the latch is open while AZH is high and holds from its fall
 
-Note that the kit's mismatch model draws one value for each instance, whatever its ``m``. The amplifier pair is therefore written as separate instances, because its offset appears at OUT one for one. The kit's LVT PMOS has a threshold mismatch coefficient of 10.9 mV um, twice the NMOS's, so each half needs about 90 um2 for an offset sigma near 1.65 mV. Short fingers give the pair a low source-gate voltage, so that it covers VREF at ss -40 C, where VREF is only 0.445 V.
+Devices of the two-path loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - size
+     - rule that chose it
+   * - coarse tails
+     - XMAT1 to 6 (TAIL_SENSE), XMAT7 to 12 (TAIL_REFERENCE)
+     - PMOS 5/1 um from PBIAS, six a side, 0.56 uA in all
+     - slews a discharged GN (about 1.5 pF by 0.6 V) and settles within the 5 us coarse phase at ss -40 C
+   * - coarse degeneration
+     - XMCD1, XMCD2
+     - PMOS 0.42/15 um in series between the tails, gates on VSS
+     - coarse loop near 1 MHz (0.75 MHz to 2.0 MHz), so it holds at most about 70 mV of the 160 mV ringing at OUT when it opens
+   * - coarse load
+     - XMAL1, 2 and XMAO1, 2
+     - NMOS 1/10 um, two a side
+     - input margin at ff 85 C with 0.28 uA a side, the coarse offset no longer reaching OUT
+   * - coarse switch
+     - XMCS1, XMCS2, dummy XMCSD, driver XMCBN, XMCBP, rest switch XMCR
+     - NMOS 0.42/0.35 um, two in parallel, half-size dummy, minimum inverter on VDDH
+     - gate at the 1.8 V rail near mid-rail (review R1), and COARSE_OUTPUT rests on MIRROR when open
+   * - GP short in series
+     - XMSH2
+     - PMOS 5/0.35 um, gate on COARSE_B, well on VREFP
+     - off at the 1.8 V rail in the fine phase and the receive, where XMSH on AZN is only 50 mV from conducting at ff 85 C
+   * - filter clock
+     - XMKBN, XMKBP, XMGAP1 to 3, XMGAN1 to 3, XMGBP1 to 3, XMGBN1 to 3, XMIA1N to XMIB2P
+     - 0.42/0.35 um on VDDH
+     - two non-overlapping phases from CLOCK, gated by AZH_B, and their inverses for the dummies
+   * - filter inputs
+     - XMFI1, XMFI2, XMRI1, XMRI2
+     - NMOS 0.42/0.35 um
+     - the reference filter takes FILTER_OUTPUT in the coarse phase and VREF after it, the same switches on both filters
+   * - filter switches and dummies
+     - XMFSS11 to 42, XMFSD1 to 7, and XMRSS, XMRSD on the reference side
+     - NMOS 0.42/0.35 um, two per switch, one per dummy
+     - half-size dummies on every filter node (review L1)
+   * - filter capacitors
+     - XCFS1 to 4, XCRS1 to 4
+     - 3, 5, 1 and 1 MIM units of 4.9 um on each side
+     - at most 0.0625 of the 4 MHz ringing at the pair and at most 35 degrees of lag at 0.2 MHz, from the charge-sharing model
+   * - fine tail
+     - XMFT1, switch XMFTS
+     - PMOS 7.5/1 um from PBIAS (70 nA), PMOS 0.42/0.35 um on AZH_B
+     - fine loop near 0.15 MHz to 0.2 MHz, off outside the slot
+   * - fine pair
+     - XMFP1 to 18, XMFM1 to 18
+     - PMOS 5/1 um, 18 instances a side
+     - 90 um2 a side for 1.62 mV of offset sigma, and input margin with the filter outputs at VREF
+   * - fine load
+     - XMFL1, XMFO1
+     - NMOS 2/10 um
+     - 20 um2 a side for 1.73 mV of offset sigma, mirror pole near 0.65 MHz
+   * - fine integrator
+     - XCFI, XCFC, XCFR, XMFZA1 to XMFZD4
+     - 8 units to VSS, 1 unit to FEEDBACK, 1 unit switched at 20 MHz (0.96 MOhm)
+     - a ninth of the fine current reaches GN, and the switched capacitor puts the loop's zero near 0.4 MHz
+   * - fine rest switches
+     - XMFR1, XMFR2
+     - NMOS 0.42/0.35 um on COARSE
+     - fine output and integrator start each fine phase at the mirror's level
+   * - reference inverter
+     - XMRN, XMRP
+     - 1/20 um each with m = 8, input tied to output
+     - VREF recovers within the slot at ss -40 C (17.6 nA, was 2.2 nA)
+
+Note that the kit's mismatch model draws one value for each instance, whatever its ``m``. The fine pair is therefore written as separate instances, because its offset appears at OUT one for one. The kit's LVT PMOS has a threshold mismatch coefficient of 10.9 mV um, twice the NMOS's, so each half needs about 90 um2 for an offset sigma near 1.65 mV. Short fingers give the pair a low source-gate voltage, so that it covers VREF at ss -40 C, where VREF is only 0.445 V. The coarse pair keeps its old size, although its offset no longer reaches OUT.
 
 Phases
 ------
@@ -137,20 +207,36 @@ Phases
 
    * - phase
      - AZH
-     - HOLD
+     - COARSE
      - AZN
-   * - transmit slot, 10 us
+     - HOLD
+     - CLOCK
+   * - coarse phase, first 5 us of the slot
+     - high
      - high
      - low
      - low
+     - 20 MHz
+   * - fine phase, last 5 us of the slot
+     - high
+     - low
+     - high
+     - low
+     - 20 MHz
    * - gap, 20 ns
      - low
      - low
      - high
+     - low
+     - ignored
    * - receive
+     - low
      - low
      - high
      - high
+     - ignored
+
+COARSE rises with AZH and falls 100 cycles of the sequencer's 20 MHz clock later, so it opens 5 us before AZH falls. It must fall at least 4 us before AZH falls, and it is never high outside the slot. AZN rises with the fall of COARSE. CLOCK may run all the time, because the channel gates it with AZH, but the sequencer should stop it outside the slot to keep the receive quiet. The benches drive a free-running 20 MHz CLOCK with 1 ns edges, which is in phase with the slot edges.
 
 Benches
 -------
@@ -171,7 +257,7 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
      - ``vn_nv``
    * - ``az``
      - slot from GN at 0 V, OUT minus VREF 10 us after AZH rises, then the receive
-     - ``error_mv``, ``idd_ua``
+     - ``error_mv``, ``idd_ua``, ``iddh_slot_ua``, ``total_ua``
    * - ``startup``
      - supplies ramp over 10 us, first slot at 90% of the supply
      - ``error_mv``, ``gp_mv``
@@ -191,260 +277,100 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
      - 2 mV step on IN during the slot
      - ``overshoot_pct``
    * - ``az_loop``
-     - auto-zero loop broken at the amplifier input
+     - coarse loop broken at the coarse amplifier's input, in the coarse phase
      - ``unity_mhz``, ``margin_deg``
+   * - ``fine_loop``
+     - fine loop in the fine phase, eight tones of 1 mV (50 kHz to 500 kHz) and then a 10 mV step in series with the SENSE filter's input, each against a run without them
+     - ``unity_mhz``, ``margin_deg``, ``dc_gain``
    * - ``settled``
      - OUT held by the bench at VREF plus 7 mV and 13 mV of each sign, with a 50 mV echo at 4 MHz in the receive
      - ``pass``
    * - ``ring``
-     - 10 mV of 4 MHz ringing on IN from 2 us before to 1 us after the end of the slot, at eight phases, against a run without it
+     - 10 mV of 4 MHz ringing on IN from 1 us before the coarse phase ends to 1 us after the slot ends, at eight phases, against a run without it
      - ``error_mv``
 
 The servo's output level is trimmed to an operating point taken at a servo gain of 1e6, and then the gain is set back to 10. A servo referred to ground would hold OUT at VREF plus a tenth of V(GN), about 50 mV high, and at a gain of 3 about 170 mV high, which moved the 4 MHz gain by up to 1 dB between the two servo gains at ss_hot.
 
-``az_loop`` needs an open-loop copy of the schematic with SENSE as a tenth port, which ``make crossings`` writes into ``build/crossings``. ``az_step`` and ``az_loop`` run only in ``make crossings``.
+``az_loop`` needs an open-loop copy of the schematic with SENSE as a further port, and ``fine_loop`` a copy whose SENSE filter takes its fine-phase input from a further port INJECTED. ``make crossings`` writes both into ``build/crossings``. ``az_step``, ``az_loop`` and ``fine_loop`` run only in ``make crossings``. The ``op`` bench holds the two filter outputs at SENSE and VREF, because they float while the clock stands still.
 
 Results
 -------
 
-The table gives runs of ``benches/crossings.sh`` with the crossing list of ``make crossings`` on the schematic of commit 4d4ed1d. They were not made through the make target itself. This revision enlarges the window comparator, whose inputs sit on SENSE only during the slot, so the auto-zero, start-up and step overshoot rows were run again on its schematic, and the receive rows are those of 4d4ed1d. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
+The table gives runs of ``benches/crossings.sh`` on the schematic of commit COMMIT_ID, one crossing per run, in ``build/az/final2``. They were not made through ``make crossings``, and the capacitor corners against the other transistor corner were not run on this revision.
 
-.. list-table::
-   :header-rows: 1
+RESULTS_TABLE
 
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - ss -40 C
-     - ff 85 C
-     - sf
-     - fs
-     - fs -40 C
-     - ss, low C
-     - ff, high C
-     - limit
-   * - gain (dB)
-     - 23.54
-     - 23.36
-     - 23.51
-     - 23.57
-     - 23.28
-     - 23.42
-     - 23.36
-     - 23.54
-     - 23.25
-     - 23.59
-     - 23 to 25
-   * - ripple, 2 to 8 MHz (dB)
-     - 0.72
-     - 0.92
-     - 0.64
-     - 0.65
-     - 0.88
-     - 0.76
-     - 0.77
-     - 0.64
-     - 0.95
-     - 0.62
-     - at most 3
-   * - input impedance (kOhm)
-     - 12.65
-     - 11.09
-     - 14.73
-     - 12.63
-     - 12.82
-     - 12.73
-     - 12.76
-     - 12.64
-     - 14.97
-     - 10.91
-     - at least 10
-   * - noise (nV/rtHz)
-     - 4.71
-     - 5.36
-     - 3.96
-     - 3.79
-     - 5.55
-     - 4.71
-     - 4.74
-     - 3.80
-     - 5.83
-     - 3.64
-     - at most 8
-   * - supply current (uA)
-     - 51.08
-     - 51.88
-     - 48.52
-     - 47.43
-     - 54.19
-     - 50.44
-     - 51.41
-     - 48.32
-     - 51.88
-     - 48.52
-     - at most 60
-   * - auto-zero error (mV)
-     - 0.25
-     - 0.22
-     - 0.74
-     - 1.35
-     - 1.00
-     - 0.31
-     - 0.68
-     - 1.32
-     - 0.21
-     - 0.75
-     - at most 10
-   * - start-up error (mV)
-     - 0.24
-     - 0.19
-     - 0.74
-     - 1.35
-     - 0.99
-     - 0.31
-     - 0.67
-     - 1.32
-     - 0.20
-     - 0.75
-     - at most 10
-   * - V(GP) - V(VREFP) after start-up (mV)
-     - 0.000
-     - 0.000
-     - 0.000
-     - -0.036
-     - 0.002
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     -
-   * - held-bias drift, 200 us (mV)
-     - 7.2
-     - 2.4
-     - 8.3
-     - 8.2
-     - 18.3
-     - 10.7
-     - 8.4
-     - 3.2
-     - 4.5
-     - 5.5
-     - at most 10, stretch
-   * - amplifier input margin (mV)
-     - 219
-     - 118
-     - 159
-     - 59
-     - 41
-     - 131
-     - 60
-     - 148
-     - 118
-     - 159
-     - at least 0
-   * - VSD of M2 with OUT at VREF (V)
-     - 0.429
-     - 0.339
-     - 0.377
-     - 0.445
-     - 0.292
-     - 0.444
-     - 0.266
-     - 0.313
-     - 0.339
-     - 0.377
-     - at least 0.15
-   * - least stack device voltage (V)
-     - 0.247
-     - 0.200
-     - 0.195
-     - 0.189
-     - 0.250
-     - 0.181
-     - 0.246
-     - 0.216
-     - 0.200
-     - 0.195
-     - at least 0.15
-   * - burst against ac gain (dB)
-     - 0.006
-     - 0.016
-     - 0.004
-     - 0.012
-     - 0.045
-     - 0.008
-     - 0.012
-     - 0.000
-     - 0.018
-     - 0.003
-     - at most 0.05
-   * - step overshoot (%)
-     - 47.1
-     - 46.6
-     - 47.6
-     - 35.6
-     - 48.9
-     - 44.1
-     - 49.8
-     - 46.0
-     - 56.8
-     - 39.6
-     -
+The supply current row counts VDD only, as ``az.idd_ua`` does. The gate rail carries the filter clock and its logic, the gate drivers and the second-pole resistor bias, and both rails together stay under the 60 uA row at every corner and crossing. The start-up row at ff 85 C is the hardest, because the first slot begins while the core's bias still settles after the supply ramp (``doc/attempts/ring_8.rst``). V(GP) - V(VREFP) is taken at the end of the first slot, 5 us after the GP short opened, so at ff 85 C it shows VREFP rising by 22 mV after GP was left behind. GP then follows VREFP through the pseudo-resistor in the receive.
 
 The servo gain of 3 gave the same 4 MHz gain as 10 within 0.0003 dB at every corner.
 
-The gain row holds at every corner and crossing, but the design review's margin of 23.3 dB at ff 85 C (review R8) is missed by 0.02 dB. It is listed in ``signoff/pending``, because the loop gain at 4 MHz that sets it is out of reach on this core (review D2). Note that the extraction of the channel layout will add wiring on OUT and on the gate nodes, which review D2 puts at about 0.2 dB.
+The receive rows of this table come from the schematic with the second-pole resistors of commit 55eb6a9, which this revision does not touch. The auto-zero loop is disconnected from GN in the receive. Note that the extraction of the channel layout will add wiring on OUT and on the gate nodes, which review D2 puts at about 0.2 dB.
 
 Auto-zero loop
 --------------
 
-The amplifier is a PMOS pair on an NMOS mirror, with a 0.19 uA tail copied from IBIAS. Its input margin is the least source-drain voltage of its tail and pair above four thermal voltages, which is where a device in weak inversion leaves saturation. It is least at ff 85 C (41 mV), where the pair's drain sits high, and at ss -40 C (59 mV), where VREF is lowest. From a discharged GN the amplifier slews GN at its tail current and the loop settles within 5 us at every corner and crossing.
+The loop has a coarse path for the first 5 us of the slot and a fine path for the last 5 us, so that it can slew a discharged GN and still be slow against transducer ringing when the slot ends (review S1, L1 to L3).
+
+The coarse amplifier is the earlier PMOS pair on an NMOS mirror. Its tail is split into two halves of 0.28 uA, one on each input, with 0.42/30 um of PMOS between them. A large error steers the whole tail into GN, and a small one sees about a fifth of the pair's transconductance, so the coarse loop runs at 0.75 MHz to 2.0 MHz and holds less of the ringing when it opens. When COARSE falls, the coarse switch opens and the coarse output rests on its own mirror, because left free it would swing with the error and pull VREF through the pair's overlap capacitance.
+
+The fine path starts at SENSE with a two-stage switched-capacitor low-pass. In phase A the first sampling capacitor (3 units) takes SENSE while the storage capacitor (5 units) shares with the second sampling capacitor (1 unit). In phase B the first sampling capacitor shares with the storage capacitor, and the second with the output capacitor (1 unit, and the fine pair's gates add about 3 units). Charge sharing is linear in the signal, so no element ahead of the pair has a conductance that follows the ringing. An identical filter on the same phases feeds the pair's other input from VREF, so that the switches' charge reaches both inputs. In the coarse phase that reference filter takes the SENSE filter's output instead of VREF. It then holds the same state when the fine path takes over, and it never draws its charge from VREF after power-up. The clock phases are non-overlapping, held low while AZH is low, and every filter node carries a half-size dummy on the inverse phase.
+
+The fine amplifier's output charges an integrating capacitor of 8 units, and a coupling capacitor of 1 unit joins it to FEEDBACK, so a ninth of its current reaches GN. It can therefore run at 70 nA, which puts its mirror pole near 0.65 MHz, while the fine loop runs at 0.11 MHz to 0.20 MHz. A weak-inversion pair at a few nA would have its mirror pole below the loop's unity-gain frequency (attempt 6). A capacitor of 1 unit switched at 20 MHz between the fine output and the integrating capacitor acts as 0.96 MOhm in series with it and gives the loop a zero near 0.4 MHz, so the loop settles from the hand-over without ringing. Capacitors carry no offset, so the fine pair and its mirror set the loop's offset as in a plain amplifier, unlike the mirror-scaled pair of review L3. The fine output rests at its mirror's level in the coarse phase, and the fine tail is off outside the slot. The loop's DC gain is the fine amplifier's gain of about 35 times the coupling ratio of 52 fF to CF_eff, about 20.
+
+AZN rises with COARSE, so the GP short opens while the fine loop still runs and the fine loop removes whatever it leaves. Releasing the GP short at the end of the slot with ringing on IN turned 2.7 mV of the ringing into held error at tt (attempt 7). XMSH2, in series with the short and gated by COARSE_B at the 1.8 V rail, keeps GP from following VREFP in the fine phase, because XMSH with AZN at VDD is only 50 mV from conducting at ff 85 C.
+
+Hand figures
+~~~~~~~~~~~~
+
+The figures below come from a charge-sharing model of the ladder in Python, with the fine amplifier as measured alone in ngspice (0.72 uS, a gain of 35, a pole near 1 MHz), worked before the schematic's final capacitor counts were chosen. The plan's ladder, two stages of charge ratio 1/5, loads its first stage with its second, so its poles are not two at 0.7 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - ss -40 C
-     - ff 85 C
-     - sf
-     - fs
-     - fs -40 C
-     - ss, low C
-     - ff, high C
-   * - unity-gain frequency (MHz)
-     - 2.71
-     - 2.03
-     - 2.98
-     - 2.05
-     - 2.81
-     - 2.23
-     - 2.83
-     - 2.68
-     - 2.59
-     - 2.34
-   * - phase margin (degrees)
-     - 48.9
-     - 48.5
-     - 48.8
-     - 51.7
-     - 49.1
-     - 48.5
-     - 49.7
-     - 49.7
-     - 46.7
-     - 50.1
+     - plan (1, 4, 1, 4 units, fine loop at 0.25 MHz)
+     - this design (3, 5, 1, 1 units and the pair's gates)
+   * - ladder poles
+     - 0.24 MHz and 1.9 MHz
+     - 0.40 MHz and 2.4 MHz
+   * - 4 MHz ringing at the pair, of 160 mV at OUT
+     - 0.029, 4.6 mV
+     - 0.059, 9.4 mV (k / (2 sin(pi f / fs)) per stage gives 0.319 x 0.170 = 0.054)
+   * - lag of the ladder at 0.2 MHz
+     - 50 degrees
+     - 35 degrees
+   * - fine loop phase margin
+     - 31 degrees
+     - 69 degrees at 0.17 MHz, with the zero
+   * - ringing held by the coarse loop when it opens
+     - 55 mV to 89 mV (the plan's figure)
+     - 16 x 10 mV x f_c / sqrt(f_c^2 + (4 MHz)^2), 29 mV to 71 mV for f_c of 0.75 MHz to 2.0 MHz
+   * - linear settling left of it after 4 us
+     - 10% to 12%
+     - under 0.2% for the fine loop's transconductance within 0.6 to 1.5 times its value
+   * - left by the fine loop's DC gain
+     - not worked
+     - 1 / (1 + 24), so 1.2 mV to 2.8 mV
+   * - ringing tracked by the fine loop
+     - 16 x 10 mV x 0.029 x 0.25 / 4 = 0.29 mV
+     - 160 mV x 0.004 = 0.66 mV, the zero lifting the loop at 4 MHz
+   * - offset sigma
+     - 1.62 mV (pair)
+     - 2.37 mV, 1.62 mV from the pair and 1.73 mV from the NMOS 2/10 um mirror
 
-The table gives the ``az_loop`` runs of the same crossing list on the open-loop copy of the schematic of commit 4d4ed1d, with a phase margin of 47 to 52 degrees. The phase is lost to the mirror pole of the amplifier and to the channel's own bandwidth, both near the loop's unity-gain frequency. Note that ``az_loop`` drives SENSE from the bench, so it leaves out the sense switch and the window comparator's inputs on SENSE. ``az_step`` keeps them and overshoots by 36% to 57% with the comparator of this revision, against 33% to 52% with the smaller one of 4d4ed1d and 25% to 37% before any comparator was added, so the true margin is lower than the table gives. The loop is much faster than the 0.1 MHz that design review row S1 asks for against transducer ringing, and the amplifier would need a separate slew path at that speed (review C2).
+So the ring error of this design is set by the hand-over over the fine loop's DC gain, and ``tests/test_channel.sh`` compares the ring error at tt with 16 x 10 mV x f_c / sqrt(f_c^2 + (4 MHz)^2) / (1 + G), with f_c from ``az_loop`` and G from ``fine_loop``, within 40%.
+
+Loop figures
+~~~~~~~~~~~~
+
+LOOP_TABLE
+
+The table gives runs of ``benches/crossings.sh`` on the schematic of commit COMMIT_ID in ``build/az/final``, with ``az_loop`` and ``fine_loop`` on the copies that the Makefile's sed lines write. The coarse loop's phase margin is 75 to 87 degrees, against 47 to 52 degrees for the single amplifier at 2 MHz to 3 MHz. ``az_step`` now steps IN in the fine phase.
 
 Ringing
 -------
 
-The transducer still rings when the slot ends, and the loop tracks the ringing. The ``ring`` bench drives 10 mV of 4 MHz ringing on IN across the end of the slot at eight phases and prints the largest change of the held output against a run without ringing. ``signoff run signoff/lna.toml`` on the schematic of commit 2aaeef2 gave 81.3 mV at tt, 54.8 mV at ss_hot and 89.2 mV at ff_cold against the 10 mV row (82.2 mV, 58.3 mV and 89.4 mV on commit 4d4ed1d, with the smaller window comparator). The hand figure 16 x 10 mV x f_u / 4 MHz gives 108 mV at tt from the loop's 2.71 MHz, and ``tests/test_channel.sh`` fails when the two differ by more than 40%. The row stays listed in ``signoff/pending`` with the five attempts of ``doc/attempts/ring_1.rst`` to ``ring_5.rst``, on schematics that are not committed. The fourth gave 17.6 mV to 21.0 mV with its fine loop unstable at ff 85 C. The fifth, a filtered fine pair at 9 nA with a degenerated slew boost, gave 6.6 mV to 12.8 mV but could not bring a discharged GN back within the slot (140 mV of auto-zero error at tt). Its diagnostic runs on copies of the schematic, with bench elements in place of the amplifier or its tail, point to the tail node of the weak-inversion pair, which cannot follow the ringing at a few nA, and show that a MOS filter resistor rectifies as well.
+The ``ring`` bench rings 10 mV of 4 MHz on IN from 1 us before the coarse switch opens to 1 us after the slot ends, at eight phases, and prints the largest change of the held output against a run without ringing (review L2). The row now holds at every corner and crossing, with 0.60 mV to 4.40 mV against 10 mV, where the single amplifier held 54.8 mV to 89.2 mV. The hand figure of the table above is within 40% at tt, ff_cold and ss_hot, but it misses by up to a factor of 4 at ss -40 C and by up to 1.7 at fs and ff 85 C, so the tracked ringing and the GP half's share of it, which the hand figure leaves out, are of the same size there. Attempts 6 to 8 are recorded in ``doc/attempts/ring_6.rst`` to ``ring_8.rst``, and the earlier five in ``ring_1.rst`` to ``ring_5.rst``.
 
 Settled flag
 ------------
