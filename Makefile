@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS = lna primitives
 export OMP_NUM_THREADS = 1
 
-.PHONY: all sizing crossings mc rc-check test signoff pending $(CONFIGS:%=signoff-%)
+.PHONY: all sizing crossings extracted-core mc rc-check test signoff pending $(CONFIGS:%=signoff-%)
 
 all: build/design/lna_sizes.tcl layout primitives
 
@@ -38,6 +38,19 @@ crossings: layout
 	sed -e 's/^\(\.subckt lna_channel .*\)$$/\1 SENSE/' -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' \
 		-e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' cells/lna_channel.spice > build/crossings/lna_channel_open_loop.spice
 	CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh az_loop cells/lna_ota.spice build/crossings/lna_channel_open_loop.spice
+
+# Channel benches with the extracted core in place of its schematic, at the corners, the crossings and both
+# capacitor corners against both transistor corners
+EXTRACTED_CORE_BENCHES = ac noise pole
+EXTRACTED_CORE_POINTS = $(CHANNEL_CROSSINGS) ss_cold_low_cap:ss:-40:1.08:low ff_hot_high_cap:ff:85:1.08:high
+
+extracted-core: layout
+	signoff extract signoff/lna.toml lna_ota --out build/extracted_core/extract_log
+	@for bench in $(EXTRACTED_CORE_BENCHES); do \
+		echo "== $$bench"; \
+		CROSSINGS="$(EXTRACTED_CORE_POINTS)" RUNS=build/extracted_core benches/crossings.sh $$bench \
+			build/extracted/lna_ota.spice cells/lna_channel.spice || exit 1; \
+	done
 
 # Monte Carlo of the channel schematic, 500 samples, with the yield and its bound. The yield runs even when
 # signoff sim reports a missed row, and either failure fails the target.

@@ -50,6 +50,11 @@ ac lin 61 2meg 8meg
 let deviation = abs(vdb(out) - $gain_4)
 let ripple_db = vecmax(deviation)
 print ripple_db
+
+* peaking above the 4 MHz gain
+ac dec 100 1meg 40meg
+let peaking_db = vecmax(vdb(out)) - $gain_4
+print peaking_db
 .endc
 
 .end

@@ -28,6 +28,11 @@ let offset_mv = (out_end - vref_end)*1e3
 let error_mv = abs(offset_mv)
 meas tran idd_slot avg i(vdd) from=9.5u to=10.5u
 meas tran idd_receive avg i(vdd) from=12.5u to=13.5u
+* both supplies
+meas tran iddh_slot avg i(vddh) from=9.5u to=10.5u
+meas tran iddh_receive avg i(vddh) from=12.5u to=13.5u
+let idd_slot = idd_slot + iddh_slot
+let idd_receive = idd_receive + iddh_receive
 let idd_ua = -1e6*min(idd_slot, idd_receive)
 meas tran gn_end find v(xdut.gn) at=10.5u
 meas tran out_receive find v(out) at=13.5u

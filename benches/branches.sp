@@ -31,7 +31,7 @@ let low_side = @vdd[dc]
 let bias_ua = @ibias[dc]*1e6
 
 op
-let idd_slot_ua = -i(vdd)*1e6
+let idd_slot_ua = -(i(vdd) + i(vddh))*1e6
 
 * OTA core: input pair, mirror reference and its diode, tops of the VCASP and VCASN stacks
 let core_ua = 1e6*(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpd.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpa16.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpb16.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -48,8 +48,11 @@ let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat
 * window comparator tails and gain-stage sources, flag logic
 let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
 
-let branches_slot_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + bias_ua
-print core_ua reference_ua diode_ua tail_ua window_ua bias_ua
+* second-pole resistor bias from VDDH
+let pole_ua = 1e6*(@m.xdut.xmpolem.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmpoles1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmpoles2.msky130_fd_pr__pfet_01v8_lvt[id])
+
+let branches_slot_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + pole_ua + bias_ua
+print core_ua reference_ua diode_ua tail_ua window_ua pole_ua bias_ua
 print idd_slot_ua branches_slot_ua
 
 * Switch to the receive and close the GN servo
@@ -58,14 +61,15 @@ alter vhold dc = $&high_side
 alter vazn dc = $&low_side
 alter eservo gain = 1e6
 op
-let idd_receive_ua = -i(vdd)*1e6
+let idd_receive_ua = -(i(vdd) + i(vddh))*1e6
 let core_ua = 1e6*(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpd.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpa16.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpb16.msky130_fd_pr__pfet_01v8_lvt[id])
 let reference_ua = 1e6*@m.xdut.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
 let diode_ua = 1e6*(@m.xdut.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
 let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id])
 let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
-let branches_receive_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + bias_ua
-print core_ua reference_ua diode_ua tail_ua window_ua bias_ua
+let pole_ua = 1e6*(@m.xdut.xmpolem.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmpoles1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmpoles2.msky130_fd_pr__pfet_01v8_lvt[id])
+let branches_receive_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + pole_ua + bias_ua
+print core_ua reference_ua diode_ua tail_ua window_ua pole_ua bias_ua
 let out_receive_mv = (v(out) - v(xdut.vref))*1e3
 print idd_receive_ua branches_receive_ua out_receive_mv
 
