@@ -169,6 +169,25 @@ WINDOW_THRESHOLD_TOLERANCE = 0.5e-3
 # separate instances to average it.
 PMOS_MISMATCH = 10.89e-3
 
+# Second-pole resistors, triode NMOS in series with each CF whose gate sits on the diode XMPOLED, so that each
+# has the diode's VGS. The GN side repeats the GP device once per CF unit ratio, for the same R CF.
+POLE_WIDTH = MINIMUM_WIDTH
+POLE_LENGTHS = tuple(round(0.35 + 0.05 * step, 2) for step in range(54))
+POLE_DIODE_WIDTH = MINIMUM_WIDTH
+POLE_DIODE_LENGTH = 8.0
+POLE_DIODE_DRAIN = 0.6
+POLE_SINK_COUNT = 2
+POLE_MIRROR_WIDTH = 1.0
+POLE_MIRROR_LENGTH = 4.0
+POLE_SOURCE_COUNT = 2
+POLE_Q_RANGE = (0.6, 0.8)
+POLE_CORNER = "ss_hot"
+
+# Design margin under the 0.8 bound, because the cascode pole at XP adds peaking that the two-pole model leaves
+# out. At this Q the schematic channel peaks 1.08 dB over its 4 MHz gain at ss_hot in an ac sweep from 1 MHz to
+# 40 MHz, and the ac bench gives 0.69 dB of ripple from 2 MHz to 8 MHz.
+POLE_Q_SS_HOT = 0.73
+
 
 class TableError(Exception):
     pass
@@ -446,7 +465,9 @@ def evaluate(devices, design, corner):
             "bandwidth": loop_gain * SIGNAL_FREQUENCY, "open_loop_db": 20 * math.log10(open_loop),
             "noise": noise, "headroom": headroom, "saturation": saturation, "leakage": leakage(devices, design, "l4", corner),
             "input_impedance": input_impedance(design, corner),
-            "vcasp": vdd - vcasp_drop, "vcasn": vcasn, "gate_p": gate_p, "gate_n": gate_n}
+            "vcasp": vdd - vcasp_drop, "vcasn": vcasn, "gate_p": gate_p, "gate_n": gate_n,
+            "forward_p": gm1 * caps["input_p"] / total_p, "forward_n": gm4 * caps["input_n"] / total_n,
+            "forward": forward, "beta": beta, "output_resistance": resistance, "output_capacitance": output}
 
 
 def leakage_shares(figures):
@@ -660,6 +681,120 @@ def sink_fingers():
     return max(round(AMPLIFIER_TAIL * SINK_DIODE_FINGERS / IBIAS), 1)
 
 
+def pole_current():
+    """Diode current of the resistor bias, copied from IBIAS by the sinks and scaled up by the sources."""
+    return IBIAS * POLE_SINK_COUNT / SINK_DIODE_FINGERS * POLE_SOURCE_COUNT
+
+
+def pole_count(design):
+    """GN-side resistor devices in series, so that both halves have the same R CF."""
+    if design["cf_p"] % design["cf_n"]:
+        raise DesignError(f"CF of {design['cf_p']} units on GP is not a whole multiple of the {design['cf_n']} on GN, "
+                          f"so no series count of GP-side devices matches R CF")
+    return design["cf_p"] // design["cf_n"]
+
+
+def pole_resistance(devices, corner, length):
+    """Resistance at VDS = 0 of one resistor device of a length, its VGS that of the diode.
+
+    The diode has the inversion level of the table's L = 1 um device at its current times its length in um. By
+    the EKV model the triode conductance at VDS = 0 is n gm of a saturated device at the same VGS, scaled from the
+    diode by the ratio of W/L."""
+    diode = devices["nfet_narrow", corner, STACK_LENGTH]
+    if not any(math.isclose(drain, POLE_DIODE_DRAIN) for drain in diode.drains):
+        raise TableError(f"{diode.name}: no curve at VDS = {POLE_DIODE_DRAIN:g} for the pole diode")
+    current = pole_current()
+    gm_id = diode.bias(current * POLE_DIODE_LENGTH / STACK_LENGTH / POLE_DIODE_WIDTH, POLE_DIODE_DRAIN)["gm_id"]
+    peak = float(diode.curves[diode.drains[-1]][:, 4].max())
+    if not peak > 0:
+        raise TableError(f"{diode.name}: no positive gm/ID at VDS = {diode.drains[-1]:g} for the slope factor")
+    slope = 1 / (diode.thermal * peak)
+    ratio = (POLE_WIDTH / length) / (POLE_DIODE_WIDTH / POLE_DIODE_LENGTH)
+    return 1 / (ratio * slope * gm_id * current)
+
+
+def closed_loop_db(figures, pole, frequency):
+    """Closed-loop gain with the second pole and the zero of the series resistor (review L4).
+
+    The loop keeps the finite DC gain of the output resistance, so that with no resistor this is the single-pole
+    estimate of evaluate."""
+    s = 2j * math.pi * frequency
+    zero = 1 + s / (2 * math.pi * pole)
+    loop = figures["beta"] / (1 / figures["output_resistance"] + s * figures["output_capacitance"])
+    return 20 * math.log10(abs(figures["forward"] / figures["beta"] * zero / (1 + zero / loop)))
+
+
+def second_pole(design, figures, resistance):
+    """Second-pole figures at one corner for a GP-side resistance."""
+    corner = figures["corner"]
+    count = pole_count(design)
+    pole = 1 / (2 * math.pi * resistance * capacitors(design, corner)["feedback_p"])
+    unity = figures["bandwidth"]
+
+    # Each resistor reaches the input of its own half through CI/CF, weighted by that half's forward share
+    forward = figures["forward_p"] + figures["forward_n"]
+    share_p, share_n = figures["forward_p"] / forward, figures["forward_n"] / forward
+    thermal = 4 * BOLTZMANN * (CORNERS[corner][1] + 273.15) * resistance
+    added = math.sqrt(thermal * (share_p ** 2 + count * share_n ** 2)) / GAIN_RATIO
+    return {"corner": corner, "resistance": resistance, "resistance_n": count * resistance, "pole": pole,
+            "unity": unity, "quality": math.sqrt(unity / pole),
+            "gain_4": closed_loop_db(figures, pole, SIGNAL_FREQUENCY),
+            "gain_8": closed_loop_db(figures, pole, 2 * SIGNAL_FREQUENCY),
+            "added_noise": added, "noise": math.sqrt(figures["noise"] ** 2 + added ** 2)}
+
+
+def pole_figures(devices, design, results, length):
+    """Second-pole figures at every corner for a resistor length, a corner out of the tables kept as its error."""
+    found = {}
+    for corner, figures in results.items():
+        if "error" in figures:
+            found[corner] = {"corner": corner, "error": figures["error"]}
+            continue
+        found[corner] = second_pole(design, figures, pole_resistance(devices, corner, length))
+    return found
+
+
+def pole_length(devices, design, results, limit=POLE_Q_SS_HOT):
+    """Longest resistor length whose Q at POLE_CORNER is at most the limit."""
+    figures = results[POLE_CORNER]
+    if "error" in figures:
+        raise DesignError(f"no loop at {POLE_CORNER} to place the second pole: {figures['error']}")
+    chosen = None
+    for length in POLE_LENGTHS:
+        if second_pole(design, figures, pole_resistance(devices, POLE_CORNER, length))["quality"] <= limit:
+            chosen = length
+    if chosen is None:
+        raise DesignError(f"no resistor from L = {POLE_LENGTHS[0]:g} um keeps Q at {POLE_CORNER} at {limit:g} or less")
+    return chosen
+
+
+def quality_extremes(pole):
+    """Corners of least and greatest Q with their values, leaving out corners out of the tables."""
+    placed = {corner: figures for corner, figures in pole.items() if "error" not in figures}
+    if not placed:
+        raise DesignError("no corner places the second pole")
+    pick = lambda figures: figures["quality"]
+    return worst(placed, pick), worst(placed, pick, max)
+
+
+def pole_violations(pole):
+    """Each second-pole limit broken at a corner, as a sentence."""
+    found = []
+    low, high = POLE_Q_RANGE
+    for corner, figures in pole.items():
+        if "error" in figures:
+            found.append(f"the tables cannot place the second pole at {corner}: {figures['error']}")
+            continue
+        if figures["quality"] < low:
+            found.append(f"second-pole Q {figures['quality']:.3f} at {corner} is under {low:g}")
+        if figures["quality"] > high:
+            found.append(f"second-pole Q {figures['quality']:.3f} at {corner} is over {high:g}")
+        if figures["pole"] <= figures["unity"]:
+            found.append(f"second pole {figures['pole'] / 1e6:.2f} MHz at {corner} is not above the loop's "
+                         f"unity-gain frequency {figures['unity'] / 1e6:.2f} MHz")
+    return found
+
+
 def size_channel(devices, design, results):
     """Sizes of the channel's switches, reference and auto-zero amplifier, with the figures their rules use."""
     # Pseudo-resistor at ff 85 C
@@ -690,6 +825,11 @@ def size_channel(devices, design, results):
     # Amplifier pair
     pair = pair_count()
 
+    # Second-pole resistors at every corner
+    length = pole_length(devices, design, results)
+    count = pole_count(design)
+    pole = pole_figures(devices, design, results, length)
+
     minimum = {"w": MINIMUM_WIDTH, "l": MINIMUM_LENGTH}
     sizes = {
         "pseudo": {"w": MINIMUM_WIDTH, "l": PSEUDO_LENGTH, "count": PSEUDO_COUNT},
@@ -713,12 +853,19 @@ def size_channel(devices, design, results):
         "window_source": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH},
         "window_logic": {**minimum, "count": 2},
         "latch": {**minimum, "count": 2},
+        "pole_p": {"w": POLE_WIDTH, "l": length},
+        "pole_n": {"w": POLE_WIDTH, "l": length, "count": count},
+        "pole_diode": {"w": POLE_DIODE_WIDTH, "l": POLE_DIODE_LENGTH},
+        "pole_sink": {"w": FINGER["sink"], "l": SINK_LENGTH, "count": POLE_SINK_COUNT},
+        "pole_mirror": {"w": POLE_MIRROR_WIDTH, "l": POLE_MIRROR_LENGTH},
+        "pole_source": {"w": POLE_MIRROR_WIDTH, "l": POLE_MIRROR_LENGTH, "count": POLE_SOURCE_COUNT},
     }
     figures = {"pseudo_resistance": resistance, "pseudo_least_length": least_length, "short_vsg": vrefp,
                "short_capacitance": gate, "short_time_constant": time_constant, "short_settling": settling,
                "tail": tail, "amplifier_current": 2 * tail, "tail_saturation": saturation,
                "pair_offset": pair_offset(pair), "window_threshold": window_threshold(WINDOW_WIDE, WINDOW_NARROW),
-               "window_offset": window_offset(WINDOW_WIDE, WINDOW_NARROW)}
+               "window_offset": window_offset(WINDOW_WIDE, WINDOW_NARROW), "pole": pole,
+               "pole_current": pole_current()}
     return sizes, figures
 
 
@@ -768,7 +915,9 @@ CHANNEL_FIELDS = {"pseudo": ("w", "l", "count"), "short": ("w", "l", "count"), "
                   "window_tail": ("w", "l", "count"), "window_wide": ("w", "l", "count"),
                   "window_narrow": ("w", "l", "count"), "window_load": ("w", "l", "count"),
                   "window_gain": ("w", "l", "count"), "window_source": ("w", "l"),
-                  "window_logic": ("w", "l", "count"), "latch": ("w", "l", "count")}
+                  "window_logic": ("w", "l", "count"), "latch": ("w", "l", "count"), "pole_p": ("w", "l"),
+                  "pole_n": ("w", "l", "count"), "pole_diode": ("w", "l"), "pole_sink": ("w", "l", "count"),
+                  "pole_mirror": ("w", "l"), "pole_source": ("w", "l", "count")}
 
 
 def write_sizes(design, channel, path):
@@ -912,6 +1061,31 @@ def report_channel(sizes, figures):
           f"{size('window_wide')}, half-width {figures['window_threshold'] * 1e3:.2f} mV at 27 C, offset sigma "
           f"{figures['window_offset'] * 1e3:.3f} mV")
     for text in channel_violations(figures):
+        print(f"limit missed: {text}")
+    report_pole(sizes, figures)
+
+
+def report_pole(sizes, figures):
+    size = lambda name: f"{sizes[name]['w']:g}/{sizes[name]['l']:g}"
+    current = figures["pole_current"]
+    print("second pole")
+    print(f"resistors {size('pole_p')} on GP and {sizes['pole_n']['count']} x {size('pole_n')} in series on GN, the "
+          f"longest whose Q at {POLE_CORNER} is at most {POLE_Q_SS_HOT:g}")
+    print(f"diode {size('pole_diode')} at {current * 1e6:.3f} uA from {sizes['pole_sink']['count']} sinks of "
+          f"{size('pole_sink')}, mirror {size('pole_mirror')} and {sizes['pole_source']['count']} sources of "
+          f"{size('pole_source')}, {current * (1 + 1 / POLE_SOURCE_COUNT) * 1e6:.3f} uA from VDDH")
+    header = ("corner", "R_P kOhm", "f2 MHz", "f_u MHz", "Q", "G4 dB", "G8 dB", "vn_R nV", "vn nV")
+    print(" ".join(f"{name:>9}" for name in header))
+    for corner, pole in figures["pole"].items():
+        if "error" in pole:
+            print(f"{corner:>9} out of the tables: {pole['error']}")
+            continue
+        row = [pole["resistance"] / 1e3, pole["pole"] / 1e6, pole["unity"] / 1e6, pole["quality"], pole["gain_4"],
+               pole["gain_8"], pole["added_noise"] * 1e9, pole["noise"] * 1e9]
+        print(f"{corner:>9} " + " ".join(f"{value:9.3f}" for value in row))
+    (least_corner, least), (greatest_corner, greatest) = quality_extremes(figures["pole"])
+    print(f"least Q {least:.3f} at {least_corner}, greatest Q {greatest:.3f} at {greatest_corner}")
+    for text in pole_violations(figures["pole"]):
         print(f"limit missed: {text}")
 
 
