@@ -22,6 +22,8 @@ PREFIXES = {
     "window_tail": ("XMWT",), "window_wide": ("XMHA", "XMLB"), "window_narrow": ("XMHB", "XMLA"),
     "window_load": ("XMHL", "XMHO", "XMLL", "XMLO"), "window_gain": ("XMHG", "XMLG"), "window_source": ("XMHS", "XMLS"),
     "window_logic": ("XMNP", "XMNN"), "latch": ("XMLTN", "XMLTP", "XMLIN", "XMLIP"),
+    "pole_p": ("XMPOLEP",), "pole_n": ("XMPOLEN",), "pole_diode": ("XMPOLED",), "pole_sink": ("XMPOLEB",),
+    "pole_mirror": ("XMPOLEM",), "pole_source": ("XMPOLES",),
 }
 
 # How the table holds each key, for every prefix on its own:
@@ -36,8 +38,9 @@ KINDS = {
     **dict.fromkeys(("decap", "refcap", "cip", "cfp", "cin", "cfn"), "units"),
     **dict.fromkeys(("pseudo", "short", "connect", "dummy", "amplifier_diode", "amplifier_tail", "amplifier_pair",
                      "amplifier_load", "window_tail", "window_wide", "window_narrow", "window_load", "window_gain",
-                     "window_logic", "latch"), "count"),
-    **dict.fromkeys(("driver", "sense", "hold", "reference", "window_source"), "single"),
+                     "window_logic", "latch", "pole_n", "pole_sink", "pole_source"), "count"),
+    **dict.fromkeys(("driver", "sense", "hold", "reference", "window_source", "pole_p", "pole_diode", "pole_mirror"),
+                    "single"),
 }
 FIELDS = {"total": ("w", "l", "nf"), "stack": ("w", "l", "stack"), "units": ("units",), "count": ("w", "l", "count"),
           "single": ("w", "l")}
