@@ -45,6 +45,11 @@ if ! [[ "$pair" =~ ^[0-9]+$ && "$pair_length" =~ ^[0-9.]+$ ]]; then
     echo "FAIL pair size: no whole amplifier_pair count and length in $sizes"
     exit 1
 fi
+pole_length=$(sed -n 's/^set size(pole_n,l) //p' "$sizes")
+if ! [[ "$pole_length" =~ ^[0-9.]+$ ]]; then
+    echo "FAIL pole size: no pole_n length in $sizes"
+    exit 1
+fi
 
 edit "$channel" extra_pair.spice -e "s/^XMAP$pair \\(.*\\)\$/XMAP$pair \\1\\nXMAP$((pair + 1)) \\1/"
 edit "$channel" pair_missing.spice -e '/^XMAP5 /d'
@@ -54,6 +59,7 @@ edit "$channel" garbled.spice -e "s/^\\(XMAP3 .*\\) L=$pair_length\$/\\1 L=${pai
 edit "$channel" continued.spice -e "s/^\\(XMAP1 .*_lvt\\) \\(W=5 L=$pair_length\\)\$/\\1\\n* pair device split over two lines\\n+ \\2 \$ width and length/"
 edit "$channel" named_twice.spice -e '/^XMAP5 /d' -e 's/^\(XMAP3 .*\)$/\1\n\1/'
 edit "$channel" stray_device.spice -e 's/^\(XMAL2 \(.*\)\)$/\1\nXMX1 \2/'
+edit "$channel" pole_long.spice -e "s/^\\(XMPOLEN2 .*\\) L=$pole_length\$/\\1 L=1.5/"
 edit "$core" input_off.spice -e 's/^\(XM1 .*\) m=600$/\1 m=599/'
 edit "$core" stack_short.spice -e '/^XMNA11 /d' -e 's/^XMNA10 NA9 VCASN NA10 /XMNA10 NA9 VCASN VSS /'
 edit "$core" decap_missing.spice -e '/^XCP4 /d'
@@ -71,6 +77,7 @@ expect "device of no key" fail "FAIL unlisted: XMX1" --schematic "$work/stray_de
 expect "input capacitor one unit short" fail "FAIL cip: XCIP holds 47 units against 48" --schematic "$work/unit_short.spice"
 expect "garbled schematic line" fail "XMAP3 (amplifier_pair) l is not a number" --schematic "$work/garbled.spice"
 expect "continuation and comments" pass "PASS amplifier_pair: schematic XMAP $pair x W 5 L $pair_length" --schematic "$work/continued.spice"
+expect "second GN-side pole resistor longer than the table" fail "FAIL pole_n: XMPOLEN2 L 1.5 against $pole_length" --schematic "$work/pole_long.spice"
 expect "M1 one finger short" fail "FAIL m1: XM1 W x m 2995 against 3000" --core "$work/input_off.spice"
 expect "VCASN stack one short" fail "FAIL mna: XMNA has 10 instances against 11" --core "$work/stack_short.spice"
 expect "VCASP decap one unit short" fail "FAIL decap: XCP holds 3 units against 4" --core "$work/decap_missing.spice"
