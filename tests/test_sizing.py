@@ -4,17 +4,25 @@
 import contextlib
 import io
 import math
+import os
 import shutil
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
+import compare_bench  # noqa: E402
 import lna_sizing  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "sizing"
 failures = 0
+
+# Band of the hand-against-simulation test. At tt the ac bench on the schematic of commit 55eb6a9 gives 23.93 dB,
+# and the hand gain is 23.91 dB with the sized resistor, 23.68 dB with it halved and 24.51 dB with it doubled, so
+# 0.12 dB holds the first and refuses the other two by 0.13 dB or more.
+POLE_GAIN_TOLERANCE = 0.12
 
 
 def case(name, condition, detail=""):
@@ -41,6 +49,19 @@ def channel_figures(**changes):
     """Channel figures that meet every limit, with some changed."""
     return {"pseudo_resistance": 250e6, "short_settling": 7e-6, "amplifier_current": 0.4e-6, "tail_saturation": 0.09,
             "pair_offset": 1.6e-3, "window_threshold": 10.05e-3, "window_offset": 1.42e-3, **changes}
+
+
+def pole_entry(corner="tt", quality=0.7, unity=11e6):
+    """Second-pole figures of one corner at a Q, f2 following from f_u."""
+    return {"corner": corner, "resistance": 40e3, "pole": unity / quality ** 2, "unity": unity, "quality": quality}
+
+
+def weak_inversion_diode(drains=(0.3, 0.6), slope=1.3, temperature=27):
+    """Narrow NMOS at L = 1 um in pure weak inversion, gm/ID 1 / (n UT) at every current."""
+    thermal = lna_sizing.BOLTZMANN * (temperature + 273.15) / lna_sizing.CHARGE
+    rows = [[1.0, drain, step / 100, 1e-12 * math.exp(step / 100 / (slope * thermal)), 1 / (slope * thermal), 0.5, 1e-15]
+            for drain in drains for step in range(101)]
+    return lna_sizing.Device(lna_sizing.np.array(rows), 1.0, "synthetic nfet_narrow", temperature), thermal
 
 
 def said(text, found):
@@ -165,6 +186,75 @@ case("pair count is 17 with the limit at 17 instances' offset", lna_sizing.pair_
 case("amplifier sink of 3 fingers for a 0.1875 uA tail",
      lna_sizing.sink_fingers() == 3 and abs(lna_sizing.IBIAS * 3 / lna_sizing.SINK_DIODE_FINGERS - 0.1875e-6) < 1e-15)
 
+# Second-pole limits just inside and just past
+print("== second-pole limits")
+for corner in lna_sizing.CORNERS:
+    inside = [lna_sizing.pole_violations({corner: pole_entry(corner, quality)}) for quality in (0.601, 0.799)]
+    past = [lna_sizing.pole_violations({corner: pole_entry(corner, quality)}) for quality in (0.599, 0.801)]
+    case(f"second-pole Q at {corner} of 0.601 and 0.799 passes, of 0.599 and 0.801 fails",
+         not any(inside) and said("under 0.6", past[0]) and said("over 0.8", past[1]), "; ".join(sum(past, [])))
+above = lna_sizing.pole_violations({"tt": pole_entry(quality=math.sqrt(1 / 1.001))})
+below = lna_sizing.pole_violations({"tt": pole_entry(quality=math.sqrt(1 / 0.999))})
+case("f2 at 1.001 f_u is above f_u and at 0.999 f_u is not", not said("not above", above) and said("not above", below),
+     "; ".join(above + below))
+both = lna_sizing.pole_violations({"tt": pole_entry("tt", 0.55), "ff_cold": pole_entry("ff_cold", 0.85)})
+case("Q missed at two corners names both", said("0.550 at tt", both) and said("0.850 at ff_cold", both), "; ".join(both))
+case("a corner out of the tables is a second-pole violation",
+     said("cannot place the second pole at ff_hot", lna_sizing.pole_violations({"ff_hot": {"corner": "ff_hot", "error": "outside"}})))
+
+# Least and greatest Q in both orders
+print("== second-pole worst corner")
+first = {"tt": pole_entry("tt", 0.62), "ss_hot": pole_entry("ss_hot", 0.72)}
+second = {"tt": pole_entry("tt", 0.72), "ss_hot": pole_entry("ss_hot", 0.62)}
+least, greatest = lna_sizing.quality_extremes(first)
+case("least Q found in the first corner and greatest in the second", least == ("tt", 0.62) and greatest == ("ss_hot", 0.72))
+least, greatest = lna_sizing.quality_extremes(second)
+case("least Q found in the second corner and greatest in the first", least == ("ss_hot", 0.62) and greatest == ("tt", 0.72))
+least, greatest = lna_sizing.quality_extremes({**first, "ff_hot": {"corner": "ff_hot", "error": "outside"}})
+case("least and greatest Q leave out a corner out of the tables", least == ("tt", 0.62) and greatest == ("ss_hot", 0.72))
+try:
+    lna_sizing.quality_extremes({"ff_hot": {"corner": "ff_hot", "error": "outside"}})
+    case("least and greatest Q with no corner placed fail", False, "picked a corner")
+except lna_sizing.DesignError as error:
+    case("least and greatest Q with no corner placed fail", "no corner" in str(error), str(error))
+
+# Second-pole rules against hand figures
+print("== second-pole rules")
+case("pole bias of 2 sinks on the 8-finger diode and 2 sources is 0.25 uA", abs(lna_sizing.pole_current() - 0.25e-6) < 1e-15)
+case("GN side of 3 and 2 GP-side devices for CF of 3 and 2 units over 1",
+     lna_sizing.pole_count({"cf_p": 3, "cf_n": 1}) == 3 and lna_sizing.pole_count({"cf_p": 2, "cf_n": 1}) == 2)
+try:
+    lna_sizing.pole_count({"cf_p": 3, "cf_n": 2})
+    case("CF of 3 units over 2 fails the series count", False, "gave a count")
+except lna_sizing.DesignError as error:
+    case("CF of 3 units over 2 fails the series count", "whole multiple" in str(error), str(error))
+diode, thermal = weak_inversion_diode()
+synthetic = {("nfet_narrow", "tt", lna_sizing.STACK_LENGTH): diode}
+resistance = lna_sizing.pole_resistance(synthetic, "tt", 0.8)
+case("resistor 0.42/0.8 on a weak-inversion 0.42/8 diode is UT / (10 I), 10.35 kOhm at 27 C",
+     abs(resistance - thermal / (10 * 0.25e-6)) < 1e-6 and abs(resistance - 10.35e3) < 5, f"{resistance / 1e3:.4f} kOhm")
+case("resistor of twice the length has twice the resistance",
+     math.isclose(lna_sizing.pole_resistance(synthetic, "tt", 1.6), 2 * resistance, rel_tol=1e-12))
+diode, _ = weak_inversion_diode(drains=(0.15, 0.3))
+try:
+    lna_sizing.pole_resistance({("nfet_narrow", "tt", lna_sizing.STACK_LENGTH): diode}, "tt", 0.8)
+    case("pole diode without its VDS = 0.6 V curve fails", False, "gave a resistance")
+except lna_sizing.TableError as error:
+    case("pole diode without its VDS = 0.6 V curve fails", "no curve at VDS = 0.6" in str(error), str(error))
+
+# Closed-loop gain against the two-pole formula, with no DC gain limit
+loop = {"beta": 1e-3, "forward": 16e-3, "output_resistance": math.inf, "output_capacitance": 1e-3 / (2 * math.pi * 10e6)}
+for frequency in (4e6, 8e6):
+    s = 2j * math.pi * frequency
+    unity, pole = 2 * math.pi * 10e6, 2 * math.pi * 20e6
+    expected = 20 * math.log10(abs(16 * (1 + s / pole) / (1 + s / unity + s * s / (unity * pole))))
+    gain = lna_sizing.closed_loop_db(loop, 20e6, frequency)
+    case(f"closed-loop gain at {frequency / 1e6:g} MHz with f_u 10 MHz and f2 20 MHz is {expected:.4f} dB",
+         abs(gain - expected) < 1e-9, f"{gain:.6f} dB")
+gain = lna_sizing.closed_loop_db(loop, math.inf, 4e6)
+case("closed-loop gain with no resistor is the single pole's", abs(gain - 20 * math.log10(16 / abs(1 + 0.4j))) < 1e-9,
+     f"{gain:.6f} dB")
+
 # Missing and garbled tables
 print("== tables")
 with tempfile.TemporaryDirectory() as folder:
@@ -181,6 +271,22 @@ with tempfile.TemporaryDirectory() as folder:
     (missing / "nfet_ss_85.csv").unlink()
     ok, text = sizing_fails(missing, "table missing")
     case("missing table fails with a clear message", ok, text)
+
+    # Narrow NMOS table of the pole diode without its L = 1 um rows, then with one of them garbled
+    narrow = Path(folder) / "narrow_nmos"
+    shutil.copytree(ROOT / "sizing" / "tables", narrow)
+    table = narrow / "nfet_narrow_ss_85.csv"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(line for line in lines if line.split(",")[0] != "1") + "\n")
+    ok, text = sizing_fails(narrow, "no rows at L = 1.0 um")
+    case("narrow NMOS table without its L = 1 um rows fails with a clear message", ok, text)
+    rows = [index for index, line in enumerate(lines) if line.split(",")[:2] == ["1", "0.6"]]
+    fields = lines[rows[len(rows) // 2]].split(",")
+    fields[4] = "9.1.2"
+    lines[rows[len(rows) // 2]] = ",".join(fields)
+    table.write_text("\n".join(lines) + "\n")
+    ok, text = sizing_fails(narrow, "not a number")
+    case("garbled row of the pole diode's narrow NMOS table fails with a clear message", ok, text)
 
     # Leakage point of the input length missing, then garbled
     leaky = Path(folder) / "leakage"
@@ -234,6 +340,68 @@ with tempfile.TemporaryDirectory() as folder:
         case("missing pseudo-resistor leakage point fails", False, "sized with no leakage point")
     except lna_sizing.TableError as error:
         case("missing pseudo-resistor leakage point fails", "no leakage point" in str(error), str(error))
+
+# Sized second pole against its limits
+print("== sized second pole")
+pole = channel_found["pole"]
+missed = lna_sizing.pole_violations(pole)
+found = [text for text in missed if "Q" in text]
+case("sized design keeps Q between 0.6 and 0.8 at every corner", not found, "; ".join(found))
+found = [text for text in missed if "not above" in text]
+case("sized design keeps f2 above f_u at every corner", not found, "; ".join(found))
+case("GN-side resistor is three GP-side devices in series",
+     channel["pole_n"]["count"] == 3 and channel["pole_n"]["l"] == channel["pole_p"]["l"])
+case("both halves have the same R CF at tt", math.isclose(
+    pole["tt"]["resistance"] * lna_sizing.capacitors(design)["feedback_p"],
+    pole["tt"]["resistance_n"] * lna_sizing.capacitors(design)["feedback_n"], rel_tol=1e-12))
+case("closed-loop gain with no resistor at tt is the single-pole estimate",
+     abs(lna_sizing.closed_loop_db(results["tt"], math.inf, 4e6) - results["tt"]["gain_db"]) < 1e-9)
+
+# Longest resistor either side of the Q limit at ss_hot
+quality = lambda length: lna_sizing.second_pole(design, results["ss_hot"],
+                                                lna_sizing.pole_resistance(devices, "ss_hot", length))["quality"]
+case("resistor of 0.8 um with the limit at its own Q", lna_sizing.pole_length(devices, design, results, quality(0.8)) == 0.8)
+case("resistor of 0.75 um with the limit just under the Q of 0.8 um",
+     lna_sizing.pole_length(devices, design, results, 0.999 * quality(0.8)) == 0.75)
+case("resistor of 0.85 um with the limit at its own Q", lna_sizing.pole_length(devices, design, results, quality(0.85)) == 0.85)
+try:
+    lna_sizing.pole_length(devices, design, results, 0.999 * quality(0.35))
+    case("no resistor when even 0.35 um is over the limit", False, "picked a length")
+except lna_sizing.DesignError as error:
+    case("no resistor when even 0.35 um is over the limit", "no resistor" in str(error), str(error))
+
+# Hand gain against the ac bench on the schematic at tt, with the sized, doubled and halved resistor
+print("== hand against simulation")
+runs = ROOT / "build" / "tests" / "pole"
+print("run the ac bench at tt on the channel schematic")
+bench = subprocess.run(["benches/crossings.sh", "ac", "cells/lna_ota.spice", "cells/lna_channel.spice"], cwd=ROOT,
+                       env={**os.environ, "CROSSINGS": "tt:tt:27:1.2", "RUNS": str(runs), "OMP_NUM_THREADS": "1"},
+                       capture_output=True, text=True)
+print("\n".join(f"    {line}" for line in (bench.stdout + bench.stderr).splitlines()))
+simulated, problem = None, None
+try:
+    if bench.returncode != 0:
+        raise compare_bench.BenchError(f"benches/crossings.sh exited with status {bench.returncode}")
+    log = runs / "ac" / "tt" / "run.log"
+    if not log.is_file():
+        raise compare_bench.BenchError(f"no run log {log}")
+    simulated = compare_bench.parse(log.read_text()).get("gain_db")
+    if simulated is None:
+        raise compare_bench.BenchError(f"{log} holds no gain_db")
+except compare_bench.BenchError as error:
+    problem = str(error)
+case("ac bench at tt gives the gain at 4 MHz", problem is None, problem or f"{simulated:.3f} dB")
+sized = pole["tt"]["resistance"]
+for label, scale, agrees in (("the sized resistor", 1.0, True), ("the resistor doubled", 2.0, False),
+                             ("the resistor halved", 0.5, False)):
+    hand = lna_sizing.second_pole(design, results["tt"], scale * sized)["gain_4"]
+    verdict = "within" if agrees else "outside"
+    if simulated is None:
+        case(f"hand gain at 4 MHz with {label} {verdict} {POLE_GAIN_TOLERANCE:g} dB of the ac bench at tt", False,
+             f"hand {hand:.3f} dB, no bench figure")
+        continue
+    case(f"hand gain at 4 MHz with {label} {verdict} {POLE_GAIN_TOLERANCE:g} dB of the ac bench at tt",
+         (abs(hand - simulated) <= POLE_GAIN_TOLERANCE) == agrees, f"hand {hand:.3f} dB, bench {simulated:.3f} dB")
 
 # Channel sizes read back, and the core read from a table without them
 print("== size table")
