@@ -184,8 +184,9 @@ POLE_Q_RANGE = (0.6, 0.8)
 POLE_CORNER = "ss_hot"
 
 # Design margin under the 0.8 bound, because the cascode pole at XP adds peaking that the two-pole model leaves
-# out. At this Q the schematic channel peaks 1.08 dB over its 4 MHz gain at ss_hot in an ac sweep from 1 MHz to
-# 40 MHz, and the ac bench gives 0.69 dB of ripple from 2 MHz to 8 MHz.
+# out. At this Q the schematic channel of commit 55eb6a9 peaks 1.08 dB over its 4 MHz gain at ss_hot in an ac
+# sweep from 1 MHz to 40 MHz, where the model gives 0.23 dB, and the ac bench gives 0.69 dB of ripple from 2 MHz
+# to 8 MHz.
 POLE_Q_SS_HOT = 0.73
 
 
