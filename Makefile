@@ -41,7 +41,7 @@ crossings: layout
 
 # Channel benches with the extracted core in place of its schematic, at the corners, the crossings and both
 # capacitor corners against both transistor corners
-EXTRACTED_CORE_BENCHES = ac noise pole
+EXTRACTED_CORE_BENCHES = ac noise pole loop_unity
 EXTRACTED_CORE_POINTS = $(CHANNEL_CROSSINGS) ss_cold_low_cap:ss:-40:1.08:low ff_hot_high_cap:ff:85:1.08:high
 
 extracted-core: layout
@@ -50,6 +50,16 @@ extracted-core: layout
 		echo "== $$bench"; \
 		CROSSINGS="$(EXTRACTED_CORE_POINTS)" RUNS=build/extracted_core benches/crossings.sh $$bench \
 			build/extracted/lna_ota.spice cells/lna_channel.spice || exit 1; \
+	done
+	@echo "== Q = sqrt(f_u / f2) of each half"
+	@for point in $(EXTRACTED_CORE_POINTS); do \
+		name=$${point%%:*}; \
+		awk -v name=$$name '$$1 ~ /^(f2_p_mhz|f2_n_mhz|fu_mhz)$$/ && $$2 == "=" { value[$$1] = $$3 } \
+			END { if (!("f2_p_mhz" in value) || !("f2_n_mhz" in value) || !("fu_mhz" in value)) { \
+				print name ": missing figure"; exit 1 } \
+			printf "%s: q_p=%.3f q_n=%.3f\n", name, sqrt(value["fu_mhz"] / value["f2_p_mhz"]), \
+				sqrt(value["fu_mhz"] / value["f2_n_mhz"]) }' \
+			build/extracted_core/pole/$$name/run.log build/extracted_core/loop_unity/$$name/run.log || exit 1; \
 	done
 
 # Monte Carlo of the channel schematic, 500 samples, with the yield and its bound. The yield runs even when

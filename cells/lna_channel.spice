@@ -14,10 +14,10 @@ XCFN GN FEEDBACK_N sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=1
 * Second-pole resistors in series with each CF, triode NMOS whose gate rides on OUT through the diode
 * XMPOLED, so that their source-gate voltage is the diode's and follows its current, not the output level.
 * The GN side is three GP-side devices in series for its third of the capacitance.
-XMPOLEP OUT RESISTOR_GATE FEEDBACK_P VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.8
-XMPOLEN1 OUT RESISTOR_GATE POLE_N1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.8
-XMPOLEN2 POLE_N1 RESISTOR_GATE POLE_N2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.8
-XMPOLEN3 POLE_N2 RESISTOR_GATE FEEDBACK_N VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.8
+XMPOLEP OUT RESISTOR_GATE FEEDBACK_P VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75
+XMPOLEN1 OUT RESISTOR_GATE POLE_N1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75
+XMPOLEN2 POLE_N1 RESISTOR_GATE POLE_N2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75
+XMPOLEN3 POLE_N2 RESISTOR_GATE FEEDBACK_N VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75
 XMPOLED RESISTOR_GATE RESISTOR_GATE OUT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8
 
 * resistor bias from IBIAS, sourced from VDDH because the gate sits above VDD
@@ -110,7 +110,7 @@ XMAO1 FEEDBACK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMAO2 FEEDBACK MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 
 * Window comparator on SENSE, which is OUT during the slot, against VREF. Each input pair balances where the
-* weak-inversion currents of its 36 and 28 fingers cross, 10 mV from VREF at 27 C, so the window grows with
+* weak-inversion currents of its 54 and 42 fingers cross, 10 mV from VREF at 27 C, so the window grows with
 * absolute temperature.
 XMWT1 HIGH_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMWT2 HIGH_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
@@ -154,6 +154,24 @@ XMHA33 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHA34 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHA35 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHA36 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA37 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA38 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA39 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA40 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA41 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA42 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA43 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA44 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA45 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA46 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA47 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA48 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA49 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA50 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA51 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA52 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA53 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHA54 HIGH_MIRROR SENSE HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB1 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB2 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB3 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
@@ -182,20 +200,40 @@ XMHB25 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB26 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB27 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHB28 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB29 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB30 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB31 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB32 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB33 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB34 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB35 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB36 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB37 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB38 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB39 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB40 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB41 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMHB42 HIGH_STAGE VREF HIGH_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMHL1 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHL2 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHL3 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHL4 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHL5 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHL6 HIGH_MIRROR HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHO1 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHO2 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHO3 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHO4 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHO5 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHO6 HIGH_STAGE HIGH_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 
 * high side gain stage, low when OUT is 10 mV or more above VREF
 XMHG1 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHG2 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHG3 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHG4 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHG5 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMHG6 NOT_ABOVE HIGH_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMHS NOT_ABOVE PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 
 * low side input stage
@@ -227,6 +265,20 @@ XMLA25 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLA26 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLA27 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLA28 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA29 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA30 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA31 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA32 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA33 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA34 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA35 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA36 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA37 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA38 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA39 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA40 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA41 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLA42 LOW_STAGE SENSE LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB1 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB2 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB3 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
@@ -263,20 +315,44 @@ XMLB33 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB34 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB35 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLB36 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB37 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB38 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB39 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB40 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB41 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB42 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB43 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB44 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB45 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB46 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB47 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB48 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB49 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB50 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB51 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB52 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB53 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XMLB54 LOW_MIRROR VREF LOW_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 XMLL1 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLL2 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLL3 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLL4 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLL5 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLL6 LOW_MIRROR LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLO1 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLO2 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLO3 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLO4 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLO5 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLO6 LOW_STAGE LOW_MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 
 * low side gain stage, low when OUT is 10 mV or more below VREF
 XMLG1 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLG2 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLG3 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLG4 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLG5 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
+XMLG6 NOT_BELOW LOW_STAGE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=20
 XMLS NOT_BELOW PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1
 
 * outside the window when either side is out

@@ -46,7 +46,7 @@ Ports
    * - VDDH
      - supply
      - 1.8 V
-     - 1.62 V at the extreme corners, gate drive of the dummy only
+     - 1.62 V at the extreme corners, gate drive of the dummy and 0.38 uA for the second-pole bias
    * - VDD
      - supply
      - 1.2 V
@@ -78,6 +78,14 @@ Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.
      - XCFP on GP, XCFN on GN
      - 3 units and 1 unit
      - CI/CF = 16 on each half
+   * - second-pole resistors
+     - XMPOLEP on GP, XMPOLEN1 to 3 on GN
+     - NMOS 0.42/0.75 um, one on GP and three in series on GN
+     - in series with CF on the OUT side, about 41 kOhm and 124 kOhm at tt by simulation
+   * - second-pole bias
+     - XMPOLED, XMPOLEB1 and 2, XMPOLEM, XMPOLES1 and 2
+     - NMOS diode 0.42/8 um from OUT, NMOS 5/2 um sinks on IBIAS, PMOS 1/4 um mirror on VDDH
+     - 0.25 uA through the diode, the resistor gate about 0.7 V above OUT
    * - pseudo-resistor
      - XMPR1, XMPR2
      - PMOS 0.42/8 um, gate, source and well on the middle node
@@ -116,11 +124,11 @@ Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.
      - mirror into the amplifier output FEEDBACK
    * - window comparator inputs
      - XMHA, XMHB (high side), XMLA, XMLB (low side)
-     - PMOS 5/1 um, 36 and 28 instances a side
+     - PMOS 5/1 um, 54 and 42 instances a side
      - on SENSE and VREF, tails XMWT1 to 4 from PBIAS
    * - window comparator loads and gain stages
      - XMHL, XMHO, XMHG, XMLL, XMLO, XMLG, XMHS, XMLS
-     - NMOS 1/20 um, four instances each, PMOS 5/1 um sources
+     - NMOS 1/20 um, six instances each, PMOS 5/1 um sources
      - a second stage for each side, low when OUT is out of the window
    * - flag logic
      - XMNP, XMNN (NAND), XMLT, XMLI (latch)
@@ -128,6 +136,194 @@ Every size below comes from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.
      - the latch is open while AZH is high and holds from its fall
 
 Note that the kit's mismatch model draws one value for each instance, whatever its ``m``. The amplifier pair is therefore written as separate instances, because its offset appears at OUT one for one. The kit's LVT PMOS has a threshold mismatch coefficient of 10.9 mV um, twice the NMOS's, so each half needs about 90 um2 for an offset sigma near 1.65 mV. Short fingers give the pair a low source-gate voltage, so that it covers VREF at ss -40 C, where VREF is only 0.445 V.
+
+Second pole
+-----------
+
+A triode NMOS in series with each CF gives the feedback a zero and the loop a second pole at f2 = 1 / (2 pi R CF), so the closed-loop gain is 16 (1 + s/w2) / (1 + s/w_u + s^2/(w_u w2)) with Q = sqrt(f_u / f2). This lifts the gain at 4 MHz by the 0.5 dB to 0.9 dB that the loop gain of about 2 to 3 takes from a single-pole response (review D2). The GN side is three GP-side devices in series for its third of the capacitance, so both halves have the same f2. All resistors share the gate RESISTOR_GATE, which the diode XMPOLED holds one diode drop above OUT. The resistors therefore keep the diode's gate-source voltage when OUT swings, and the body effect of diode and resistors cancels. The diode current comes from IBIAS, so R follows one over the root of mobility and current, which tracks the loop's unity-gain frequency over process and temperature. Its 0.25 uA flows into OUT and the OTA takes it, so the auto-zero loop trims it out with the rest of the offset.
+
+The resistor length comes from ``sizing/lna_sizing.py``, which picks the longest resistor whose hand Q at ss_hot stays at 0.71 or less. The limit sits under the review's 0.8 because the cascode pole at XP adds peaking that the two-pole model leaves out. With 0.8 um the schematic core peaked 1.08 dB over its 4 MHz gain at ss_hot, against the ``peaking_db`` row of 1.0 dB.
+
+The table gives Q by hand from the sizing code and by simulation from ``make extracted-core`` on this revision, where the ``pole`` bench finds f2 of each half from the node voltages at 1 MHz and the ``loop_unity`` bench finds f_u of the core with the channel's capacitor units and the 0.5 pF load. The simulated f2 of the two halves agree within 0.5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - R of the GP side by hand (kOhm)
+     - f2 by hand (MHz)
+     - f2 simulated (MHz)
+     - f_u by hand (MHz)
+     - f_u simulated (MHz)
+     - Q by hand
+     - Q simulated
+   * - tt
+     - 33.2
+     - 31.3
+     - 25.1
+     - 11.9
+     - 11.3
+     - 0.617
+     - 0.670
+   * - ss_hot
+     - 40.9
+     - 22.0
+     - 17.6
+     - 10.9
+     - 9.3
+     - 0.704
+     - 0.728
+   * - ff_cold
+     - 25.8
+     - 47.1
+     - 34.8
+     - 12.9
+     - 12.2
+     - 0.523
+     - 0.593
+   * - ss -40 C
+     - 29.9
+     - 34.8
+     - 24.4
+     - 12.9
+     - 12.3
+     - 0.610
+     - 0.710
+   * - ff 85 C
+     - 34.6
+     - 30.0
+     - 24.3
+     - 10.9
+     - 8.8
+     - 0.604
+     - 0.602
+   * - sf
+     - 33.1
+     - 31.4
+     - 25.5
+     - 11.9
+     - 11.1
+     - 0.616
+     - 0.658
+   * - fs
+     - 33.4
+     - 31.1
+     - 22.8
+     - 11.9
+     - 10.2
+     - 0.619
+     - 0.669
+
+Q lies between 0.6 and 0.8 at every point of the extracted-core table but ff_cold, where it is 0.593 by simulation and 0.523 by hand. The MIM corners alone move Q by about 8% either way, because no MOS resistor follows the MIM capacitance, and the peaking row caps Q at ss_hot. Three recorded attempts in ``doc/attempts/second_pole_1.rst`` to ``second_pole_3.rst`` show the spread, and the sizing test that holds the hand Q is listed in ``signoff/pending``.
+
+The resistors add thermal noise, which reaches the input of each half through CF over CI. On the schematic at tt the ``noise`` bench gives 5.09 nV/rtHz with the resistors and 4.73 nV/rtHz with both CF halves tied to OUT, so they add 1.88 nV/rtHz in power, against 1.80 nV/rtHz by hand. At ss_hot they add 2.20 nV/rtHz (5.80 against 5.37), against 2.13 nV/rtHz by hand. The bias adds 0.47 uA from VDDH at tt, which the ``az`` bench now counts in ``idd_ua``.
+
+Extracted core
+~~~~~~~~~~~~~~
+
+``make extracted-core`` runs the ``ac``, ``noise``, ``pole`` and ``loop_unity`` benches with the extracted ``lna_ota`` in place of its schematic, at the three corners, the five crossings and the four capacitor corners against the slow and fast transistor corners. The table below is its run on this revision. The channel's capacitor array, resistors and wiring are still schematic, so their parasitics are not in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss -40 C
+     - ff 85 C
+     - sf
+     - fs
+     - fs -40 C
+     - ss 85 C, low C
+     - ff -40 C, high C
+     - ss -40 C, low C
+     - ff 85 C, high C
+     - bound
+   * - gain at 4 MHz (dB)
+     - 23.85
+     - 23.92
+     - 23.66
+     - 23.87
+     - 23.57
+     - 23.71
+     - 23.68
+     - 23.81
+     - 23.58
+     - 23.86
+     - 23.75
+     - 23.71
+     - 23.3 to 24.7
+   * - ripple, 2 to 8 MHz (dB)
+     - 0.13
+     - 0.44
+     - 0.14
+     - 0.22
+     - 0.09
+     - 0.05
+     - 0.13
+     - 0.19
+     - 0.11
+     - 0.17
+     - 0.03
+     - 0.13
+     - under 3
+   * - peaking over the 4 MHz gain (dB)
+     - 0.13
+     - 0.48
+     - 0.06
+     - 0.29
+     - 0.00
+     - 0.05
+     - 0.14
+     - 0.24
+     - 0.01
+     - 0.22
+     - 0.03
+     - 0.13
+     - at most 1.0
+   * - input impedance (kOhm)
+     - 12.52
+     - 10.89
+     - 14.65
+     - 12.50
+     - 12.70
+     - 12.60
+     - 12.62
+     - 12.52
+     - 14.83
+     - 10.80
+     - 14.62
+     - 10.94
+     - at least 10
+   * - noise (nV/rtHz)
+     - 5.24
+     - 5.97
+     - 4.40
+     - 4.28
+     - 6.11
+     - 5.22
+     - 5.30
+     - 4.28
+     - 6.48
+     - 4.06
+     - 4.46
+     - 5.88
+     - at most 8
+   * - Q of each half
+     - 0.670
+     - 0.728
+     - 0.593
+     - 0.710
+     - 0.602
+     - 0.658
+     - 0.669
+     - 0.696
+     - 0.616
+     - 0.698
+     - 0.652
+     - 0.653
+     - 0.6 to 0.8
 
 Phases
 ------
@@ -449,7 +645,7 @@ The transducer still rings when the slot ends, and the loop tracks the ringing. 
 Settled flag
 ------------
 
-Two comparators watch SENSE, which is OUT during the slot, against VREF. Each has a PMOS input pair of 36 and 28 fingers, whose weak-inversion currents cross 10 mV from VREF at 27 C, and a second gain stage matched to its mirror. A NAND gate marks OUT outside the window, and a latch on the 1.2 V rail, opened by AZH and AZH_B, passes the result through the slot and holds it from the fall of AZH. In the receive the hold switch ties SENSE to VREF, so an echo at OUT never reaches the comparators. The window follows n UT, so it widens with temperature. The comparators and flag draw 0.2 uA to 1.0 uA.
+Two comparators watch SENSE, which is OUT during the slot, against VREF. Each has a PMOS input pair of 54 and 42 fingers, whose weak-inversion currents cross 10 mV from VREF at 27 C, and a second gain stage matched to its mirror. A NAND gate marks OUT outside the window, and a latch on the 1.2 V rail, opened by AZH and AZH_B, passes the result through the slot and holds it from the fall of AZH. In the receive the hold switch ties SENSE to VREF, so an echo at OUT never reaches the comparators. The window follows n UT, so it widens with temperature. The comparators and flag draw 0.2 uA to 1.0 uA.
 
 The ``settled`` bench holds OUT at VREF plus an error from the bench, so it tests the comparators and the latch alone. Its runs through ``benches/crossings.sh`` on the schematic of this revision read settled for 7 mV of each sign and not settled for 13 mV of each sign, through the 50 mV echo, at all ten corners and crossings of the ``make crossings`` list. The ``mc`` bench finds both thresholds at DC for each sample. Its runs through ``benches/crossings.sh`` with mismatch off, at 1.08 V and on this revision's schematic, gave the following.
 
@@ -469,7 +665,7 @@ The ``settled`` bench holds OUT at VREF plus an error from the bench, so it test
      - -11.31
      - -8.66
 
-Over the 40 mismatch samples of the CI run the upper threshold has a sigma of 1.31 mV and the lower one 1.34 mV, against the budget's 1.5 mV. The input pairs alone give 1.23 mV by the formula of ``sizing/lna_sizing.py`` (10.89 mV um over the root of each side's area), and the NMOS mirror and the gain stage add the rest. The first comparator, with pairs of 27 and 21 fingers and two-finger loads, gave 1.56 mV and 1.74 mV over 40 samples, which is why the pairs and loads were enlarged. Over the 500 samples of ``make mc`` on this revision the two sigmas are 1.33 mV and 1.42 mV, and the thresholds range from 5.9 mV to 14.6 mV and from -14.3 mV to -5.3 mV.
+Over the 40 mismatch samples of ``signoff sim signoff/lna.toml mc --schematic --samples 40`` on this revision the upper threshold has a sigma of 1.31 mV and the lower one 1.32 mV, against the budget's 1.5 mV. The input pairs alone give 1.00 mV by the formula of ``sizing/lna_sizing.py`` (10.89 mV um over the root of each side's area), and the NMOS mirror (5.46 mV um over the root of 120 um2, about 0.7 mV) and the gain stage add the rest. The first comparator, with pairs of 27 and 21 fingers and two-finger loads, gave 1.56 mV and 1.74 mV over 40 samples. Pairs of 36 and 28 fingers with four-finger loads gave 1.33 mV and 1.42 mV over the 500 samples of ``make mc`` at commit 2bdcc11, and 1.52 mV on the upper threshold over 40 samples once the second-pole devices changed the order of the kit's mismatch draws. The pairs and loads were therefore grown by half, and the thresholds of this revision range from 7.3 mV to 13.4 mV and from -12.1 mV to -7.1 mV over the 40 samples.
 
 Monte Carlo
 -----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows E1 to E5 came up while the channel schematic was simulated. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics in its own decks. Those decks are not part of the repository, so each C row names the project's bench that covers it.
+Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows E1 to E5 came up while the channel schematic was simulated, and row L4 comes from a review of the second-pole change. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics in its own decks. Those decks are not part of the repository, so each C row names the project's bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ Each row below gives a failing case found in the channel plan before or during d
    * - R9
      - Loop gain at 4 MHz is only about 3, giving 22.99 dB at ss_hot with extracted loads.
      - blocks gain
-     - The sizing code requires loop gain of 3.3 or more at 4 MHz at ss_hot, counting 80 fF on OUT, 20 fF on each gate node and the extracted output capacitance. It is not met, see D2.
-     - sizing tests (limit just inside and just past, and the sized design, a listed miss), and the ``loop_gain`` bench, which ``sizing/compare_bench.py`` holds to the sizing at tt.
+     - The sizing code still requires a loop gain of 3.3 at 4 MHz at ss_hot, which is not met (see D2). The second pole recovers the gain the low loop gain costs, so the ac gain no longer rests on it.
+     - sizing tests (limit just inside and just past, and the sized design, a listed miss), ``compare_bench.py`` at tt, and the ac gain on the extracted core of 23.92 dB at ss_hot (``make extracted-core``)
    * - R10
      - Small amplifier devices give an offset sigma of 7.4 mV, so only 81% of samples meet 10 mV.
      - blocks Monte Carlo yield
@@ -86,7 +86,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - The settled flag has no circuit, port, budget or bench, so the shifter benches pass with it stuck.
      - breaks an acceptance item
      - The SETTLED port, a window comparator on SENSE against VREF with thresholds of about 10 mV at 27 C, and a latch that AZH opens and holds from its fall.
-     - ``settled_flag`` row (the ``settled`` bench reads settled at 7 mV and not at 13 mV of each sign at all eight corners and crossings, through a 50 mV echo), and the ``window_high_sigma`` and ``window_low_sigma`` rows over 40 samples, 1.31 mV and 1.34 mV against 1.5 mV on the schematic (1.33 mV and 1.42 mV over the 500 samples of ``make mc``), ``doc/channel.rst``
+     - ``settled_flag`` row (the ``settled`` bench reads settled at 7 mV and not at 13 mV of each sign at all eight corners and crossings, through a 50 mV echo), and the ``window_high_sigma`` and ``window_low_sigma`` rows over 40 samples, 1.31 mV and 1.32 mV against 1.5 mV on the schematic with pairs of 54 and 42 fingers (the earlier 36 and 28 gave 1.33 mV and 1.42 mV over the 500 samples of ``make mc``), ``doc/channel.rst``
    * - S3
      - The up-shifter is never run at 1.08 V with a 1.8 V high side, where its pull-downs are weakest.
      - blocks a required transition
@@ -105,13 +105,13 @@ Each row below gives a failing case found in the channel plan before or during d
    * - D2
      - gm/ID of 20 on the PMOS input puts about 3.4 pF on GP at L = 0.5 um, so the feedback factor on GP is only 0.025. The extracted core gives a loop gain at 4 MHz of 2.09 at ss_hot against 3.3, and the channel gain that the ``closed_loop`` bench gives with ideal capacitors on the extracted core is 22.81 dB at ss_hot, 22.50 dB at ff 85 C and 22.86 dB at fs, under the 23 dB row.
      - blocks the gain row at ss_hot and at a crossing
-     - Not met after four recorded attempts (``doc/ota_core.rst``): equal halves, unequal halves, CI raised to the input impedance limit, and a replica bias for the PMOS cascode. The levers the plan allows are spent. What remains is outside them: a capacitor ratio above 16 that centres the closed-loop gain, or a lower gm/ID on M1.
-     - ``loop_gain`` and ``closed_loop`` benches outside CI (``doc/ota_core.rst``), the ``ota_ugf`` row listed in ``signoff/pending``, and the channel's ac bench once it exists.
+     - Fixed by a second pole in the feedback (see L4). A triode NMOS in series with each CF, biased by a diode that rides on OUT and carries a current from IBIAS, makes the response second order with Q near 0.6 to 0.73, which lifts the gain at 4 MHz by 0.5 dB to 0.9 dB. The four recorded attempts on the core itself stand, and the ``ota_ugf`` row keeps its limit and stays listed.
+     - ``make extracted-core`` on the extracted core at twelve corners and crossings: gain 23.57 dB to 23.92 dB, peaking 0.48 dB at most (``doc/channel.rst``). ``gain_crossing`` row in CI on the schematic at ff 85 C and fs, and the ``peaking_db`` row at the three corners.
    * - C1
      - Adding 0.2 pF at OUT and 1.5 pF at the M1 drain to the schematic takes the gain at 4 MHz at ss_hot from 23.17 dB to 22.95 dB.
      - blocks the gain row at ss_hot
-     - The same fault as D2, found independently. The replica bias of R8 was added after it and raised the extracted estimate at ss_hot by 0.2 dB, which is not enough.
-     - as D2
+     - As D2, fixed by the second pole. With the extracted core the gain at ss_hot is 23.92 dB. The capacitor array's own wiring is not extracted yet.
+     - as D2, and the channel rows on the extracted channel once it is laid out
    * - C2
      - The plan's auto-zero amplifier, a degenerated pair with a gm of 0.06 uS and a 0.25 uA tail, gives at most 36 nA for an input error of 0.6 V, because the pair only steers its whole tail at 4.2 V. Moving GN by 0.5 V on about 1 pF then takes 14 us or more, against the 10 us slot.
      - blocks the auto-zero row
@@ -142,6 +142,11 @@ Each row below gives a failing case found in the channel plan before or during d
      - note
      - Partly fixed. The replica stack of R8 puts VCASP at 0.11 V at ss -40 C and 0.13 V at sf, where MS still works near the edge of saturation.
      - ``make crossings`` (``vcasp_v``)
+   * - L4
+     - The plan's closed-loop formula left out the resistor's zero. At a Q of 1 the gain at 4 MHz reaches 25.2 dB to 26.0 dB with a 3.3 dB peak, a plain NMOS resistor spreads 2:1 over the corners, and both resistors add about 2.2 nV/rtHz at 27 C.
+     - blocks the gain row if Q reaches 1
+     - The sizing code keeps the zero, 16 (1 + s/w2) / (1 + s/w_u + s^2/(w_u w2)) with the finite loop gain, and sizes the resistor for a hand Q of 0.71 at ss_hot. The resistor gate rides on OUT through a diode fed from IBIAS, so R follows the loop over process and temperature. Q lies between 0.6 and 0.73 on the extracted core except at ff_cold (0.593), where the low MIM corner sets it (three attempts in ``doc/attempts/second_pole_1.rst`` to ``second_pole_3.rst``). Both resistors add 1.88 nV/rtHz at tt and 2.20 nV/rtHz at ss_hot.
+     - ``peaking_db`` row in CI (at most 1.0 dB), ``make extracted-core`` (Q, gain and peaking at twelve points), ``tests/test_sizing.py`` (Q bounds just inside and past, the hand gain at 4 MHz against the ``ac`` bench at tt within 0.12 dB, refusing R doubled and halved), and the Q miss of the sized design listed in ``signoff/pending``
    * - E1
      - The ac bench's servo, an ideal gain of 10 referred to ground, holds OUT at VREF plus a tenth of V(GN), about 50 mV high, and at a gain of 3 about 170 mV high. The 4 MHz gain then moved by up to 1 dB between the two servo gains at ss_hot.
      - breaks the R3 comparison

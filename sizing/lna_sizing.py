@@ -148,19 +148,19 @@ LOAD_COUNT = 2
 
 # Window comparator for SETTLED. Each input pair balances where the weak-inversion currents of its wide and
 # narrow sides cross, n UT ln(wide / narrow) from VREF, with n UT of 40 mV read from a sweep of the schematic at
-# tt. The counts are a fixed choice, 36 and 28 for 10.1 mV, held to the offset limit. The mirror loads and the
-# gain stage take four fingers each, because with two the 40-sample sigma of the comparator was 1.56 mV and
-# 1.74 mV against 1.5 mV with 1.42 mV from the pair alone.
+# tt. The counts are a fixed choice, 54 and 42 for 10.1 mV, held to the offset limit. With 36 and 28 and four
+# load fingers the sigma over 500 samples was 1.33 mV and 1.42 mV, so a 40-sample figure crossed 1.5 mV on one
+# draw (1.52 mV), and the pairs and loads were grown by half. The mirror loads and the gain stage take six fingers.
 WINDOW_THRESHOLD = 10e-3
 WINDOW_SLOPE = 40e-3
-WINDOW_WIDE = 36
-WINDOW_NARROW = 28
+WINDOW_WIDE = 54
+WINDOW_NARROW = 42
 WINDOW_FINGER = 5.0
 WINDOW_LENGTH = 1.0
 WINDOW_TAIL_COUNT = 2
 WINDOW_LOAD_WIDTH = 1.0
 WINDOW_LOAD_LENGTH = 20.0
-WINDOW_LOAD_COUNT = 4
+WINDOW_LOAD_COUNT = 6
 WINDOW_OFFSET_MAX = 1.5e-3
 WINDOW_THRESHOLD_TOLERANCE = 0.5e-3
 
@@ -184,10 +184,9 @@ POLE_Q_RANGE = (0.6, 0.8)
 POLE_CORNER = "ss_hot"
 
 # Design margin under the 0.8 bound, because the cascode pole at XP adds peaking that the two-pole model leaves
-# out. At this Q the schematic channel of commit 55eb6a9 peaks 1.08 dB over its 4 MHz gain at ss_hot in an ac
-# sweep from 1 MHz to 40 MHz, where the model gives 0.23 dB, and the ac bench gives 0.69 dB of ripple from 2 MHz
-# to 8 MHz.
-POLE_Q_SS_HOT = 0.73
+# out. On the schematic channel at ss_hot the ac sweep from 1 MHz to 40 MHz peaks 1.08 dB over the 4 MHz gain
+# with 0.8 um (hand Q 0.727) and 0.90 dB with 0.75 um (hand Q 0.704), against the 1.0 dB peaking row.
+POLE_Q_SS_HOT = 0.71
 
 
 class TableError(Exception):
