@@ -361,7 +361,7 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
      - figures
    * - ``ac``
      - receive phase, servo of gain 10 through 1 TOhm on GN
-     - ``gain_db``, ``ripple_db``, ``zin_kohm``
+     - ``gain_db``, ``ripple_db``, ``zin_kohm``, ``peaking_db``
    * - ``noise``
      - ``.noise`` at 4 MHz with the same servo
      - ``vn_nv``
@@ -383,6 +383,12 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
    * - ``ac_check``
      - ac gain at a servo gain of 3, and the gain of a 1 mV 4 MHz burst in the receive after a real slot
      - ``servo_delta_db``, ``burst_delta_db``
+   * - ``pole``
+     - receive phase as in ``ac``, R CF of each half from the node voltages at 1 MHz
+     - ``f2_p_mhz``, ``f2_n_mhz``
+   * - ``loop_unity``
+     - the core alone with the channel's capacitor units, loop broken at the far plates of CF
+     - ``fu_mhz``
    * - ``az_step``
      - 2 mV step on IN during the slot
      - ``overshoot_pct``
@@ -398,12 +404,12 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
 
 The servo's output level is trimmed to an operating point taken at a servo gain of 1e6, and then the gain is set back to 10. A servo referred to ground would hold OUT at VREF plus a tenth of V(GN), about 50 mV high, and at a gain of 3 about 170 mV high, which moved the 4 MHz gain by up to 1 dB between the two servo gains at ss_hot.
 
-``az_loop`` needs an open-loop copy of the schematic with SENSE as a tenth port, which ``make crossings`` writes into ``build/crossings``. ``az_step`` and ``az_loop`` run only in ``make crossings``.
+``az_loop`` needs an open-loop copy of the schematic with SENSE as a tenth port, which ``make crossings`` writes into ``build/crossings``. ``az_step`` and ``az_loop`` run only in ``make crossings``, and ``pole`` and ``loop_unity`` only in ``make extracted-core``.
 
 Results
 -------
 
-The table gives runs of ``benches/crossings.sh`` with the crossing list of ``make crossings`` on the schematic of commit 4d4ed1d. They were not made through the make target itself. This revision enlarges the window comparator, whose inputs sit on SENSE only during the slot, so the auto-zero, start-up and step overshoot rows were run again on its schematic, and the receive rows are those of 4d4ed1d. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
+The table gives runs of ``benches/crossings.sh`` with the crossing list of ``make crossings`` on the schematic of this revision, with the schematic core. They were not made through the make target itself. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -421,115 +427,127 @@ The table gives runs of ``benches/crossings.sh`` with the crossing list of ``mak
      - ff, high C
      - limit
    * - gain (dB)
-     - 23.54
-     - 23.36
-     - 23.51
-     - 23.57
-     - 23.28
-     - 23.42
-     - 23.36
-     - 23.54
-     - 23.25
-     - 23.59
+     - 23.91
+     - 23.98
+     - 23.74
+     - 23.93
+     - 23.68
+     - 23.78
+     - 23.77
+     - 23.88
+     - 23.68
+     - 23.91
      - 23 to 25
    * - ripple, 2 to 8 MHz (dB)
-     - 0.72
-     - 0.92
-     - 0.64
-     - 0.65
-     - 0.88
-     - 0.76
-     - 0.77
-     - 0.64
-     - 0.95
-     - 0.62
+     - 0.22
+     - 0.59
+     - 0.03
+     - 0.29
+     - 0.10
+     - 0.15
+     - 0.29
+     - 0.28
+     - 0.10
+     - 0.23
      - at most 3
+   * - peaking, 1 to 40 MHz (dB)
+     - 0.34
+     - 0.90
+     - 0.04
+     - 0.57
+     - 0.11
+     - 0.19
+     - 0.45
+     - 0.54
+     - 0.11
+     - 0.45
+     - at most 1.0 at the three corners
    * - input impedance (kOhm)
-     - 12.65
-     - 11.09
-     - 14.73
+     - 12.47
+     - 10.83
+     - 14.60
+     - 12.45
      - 12.63
-     - 12.82
-     - 12.73
-     - 12.76
-     - 12.64
-     - 14.97
-     - 10.91
+     - 12.55
+     - 12.57
+     - 12.47
+     - 14.74
+     - 10.77
      - at least 10
    * - noise (nV/rtHz)
-     - 4.71
-     - 5.36
+     - 5.09
+     - 5.80
+     - 4.27
+     - 4.16
+     - 5.94
+     - 5.07
+     - 5.15
+     - 4.17
+     - 6.28
      - 3.96
-     - 3.79
-     - 5.55
-     - 4.71
-     - 4.74
-     - 3.80
-     - 5.83
-     - 3.64
      - at most 8
-   * - supply current (uA)
-     - 51.08
-     - 51.88
-     - 48.52
-     - 47.43
-     - 54.19
-     - 50.44
-     - 51.41
-     - 48.32
-     - 51.88
-     - 48.52
+   * - supply current, VDD and VDDH (uA)
+     - 51.62
+     - 52.39
+     - 49.18
+     - 47.86
+     - 55.05
+     - 50.91
+     - 51.86
+     - 48.83
+     - 52.37
+     - 49.04
      - at most 60
    * - auto-zero error (mV)
-     - 0.25
-     - 0.22
-     - 0.74
-     - 1.35
-     - 1.00
-     - 0.31
-     - 0.68
-     - 1.32
-     - 0.21
+     - 0.26
+     - 0.23
      - 0.75
+     - 1.36
+     - 0.98
+     - 0.32
+     - 0.70
+     - 1.33
+     - 0.22
+     - 0.76
      - at most 10
    * - start-up error (mV)
-     - 0.24
-     - 0.19
-     - 0.74
-     - 1.35
-     - 0.99
-     - 0.31
-     - 0.67
-     - 1.32
-     - 0.20
+     - 0.25
+     - 0.22
+     - 0.75
+     - 1.36
+     - 0.96
+     - 0.33
+     - 0.70
+     - 1.33
+     - 0.22
      - 0.75
      - at most 10
    * - V(GP) - V(VREFP) after start-up (mV)
      - 0.000
      - 0.000
      - 0.000
-     - -0.036
+     - -0.049
      - 0.002
+     - -0.002
      - 0.000
      - 0.000
      - 0.000
-     - 0.000
-     - 0.000
+     - -0.000
      -
    * - held-bias drift, 200 us (mV)
      - 7.2
      - 2.4
-     - 8.3
-     - 8.2
-     - 18.3
-     - 10.7
      - 8.4
-     - 3.2
+     - 8.2
+     - 18.2
+     - 10.8
+     - 8.4
+     - 3.3
      - 4.5
      - 5.5
      - at most 10, stretch
    * - amplifier input margin (mV)
-     - 219
+     - 218
      - 118
      - 159
      - 59
@@ -560,38 +578,38 @@ The table gives runs of ``benches/crossings.sh`` with the crossing list of ``mak
      - 0.250
      - 0.181
      - 0.246
-     - 0.216
+     - 0.215
      - 0.200
      - 0.195
      - at least 0.15
    * - burst against ac gain (dB)
-     - 0.006
-     - 0.016
      - 0.004
-     - 0.012
-     - 0.045
-     - 0.008
-     - 0.012
-     - 0.000
-     - 0.018
+     - 0.014
      - 0.003
+     - 0.008
+     - 0.046
+     - 0.007
+     - 0.014
+     - 0.002
+     - 0.016
+     - 0.002
      - at most 0.05
    * - step overshoot (%)
-     - 47.1
-     - 46.6
-     - 47.6
-     - 35.6
-     - 48.9
-     - 44.1
-     - 49.8
-     - 46.0
-     - 56.8
-     - 39.6
+     - 45.8
+     - 44.2
+     - 48.4
+     - 35.0
+     - 48.3
+     - 43.4
+     - 48.7
+     - 44.9
+     - 57.4
+     - 37.8
      -
 
 The servo gain of 3 gave the same 4 MHz gain as 10 within 0.0003 dB at every corner.
 
-The gain row holds at every corner and crossing, but the design review's margin of 23.3 dB at ff 85 C (review R8) is missed by 0.02 dB. It is listed in ``signoff/pending``, because the loop gain at 4 MHz that sets it is out of reach on this core (review D2). Note that the extraction of the channel layout will add wiring on OUT and on the gate nodes, which review D2 puts at about 0.2 dB.
+The gain row and the design review's margin of 23.3 dB at ff 85 C and fs (review R8, the ``gain_crossing`` row) hold at every corner and crossing with the second pole in place. The extraction of the channel layout will add wiring on OUT and on the gate nodes, which lowers f_u and with it both the gain at 4 MHz and the peaking. The table under Extracted core shows the same benches with the extracted core.
 
 Auto-zero loop
 --------------

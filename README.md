@@ -6,7 +6,7 @@ This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign
 
 ## Receive channel
 
-`cells/lna_channel.spice` wraps the OTA core with the split MIM capacitors (CI/CF = 16 on each gate), a PMOS pseudo-resistor from VREFP to GP with a PMOS short for the transmit slot, and the auto-zero loop that holds GN. During the slot a PMOS-pair amplifier compares OUT with VREF, which a long-channel inverter makes, and drives GN through an NMOS connect switch with its gate on the 1.8 V phase AZH. A half-size dummy driven in antiphase takes back most of the switch charge when the slot ends. `doc/channel.rst` gives the devices, the benches and the results at every corner and crossing.
+`cells/lna_channel.spice` wraps the OTA core with the split MIM capacitors (CI/CF = 16 on each gate), a triode NMOS in series with each CF whose gate rides on OUT through a diode fed from IBIAS (the second pole of review D2), a PMOS pseudo-resistor from VREFP to GP with a PMOS short for the transmit slot, and the auto-zero loop that holds GN. During the slot a PMOS-pair amplifier compares OUT with VREF, which a long-channel inverter makes, and drives GN through an NMOS connect switch with its gate on the 1.8 V phase AZH. A half-size dummy driven in antiphase takes back most of the switch charge when the slot ends. `doc/channel.rst` gives the devices, the benches and the results at every corner and crossing.
 
 | port | direction | use |
 |---|---|---|
@@ -17,11 +17,11 @@ This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign
 | AZN | input | 1.2 V logic, low shorts the pseudo-resistor |
 | HOLD | input | 1.8 V logic, high ties the amplifier's input and output to VREF |
 | SETTLED | output | 1.2 V logic, high when OUT was within about 10 mV of VREF as AZH fell, held through the receive |
-| VDDH | supply | 1.8 V, 1.62 V at the extreme corners |
+| VDDH | supply | 1.8 V, 1.62 V at the extreme corners, switch gates and the second-pole bias |
 | VDD | supply | 1.2 V, 1.08 V at the extreme corners |
 | VSS | supply | 0 V |
 
-The channel has no layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C. On the schematic every binding row is met at all eight: the gain is 23.28 dB to 23.57 dB, the noise at most 5.55 nV/rtHz, the supply current at most 54.2 uA and the auto-zero error at most 1.36 mV. The SETTLED flag reads settled for 7 mV of output error and not for 13 mV at every corner and crossing. `make mc` gives 500 of 500 passing samples with an auto-zero error sigma of 1.80 mV. Each row stays in `signoff/pending` until the layout is drawn. The `ring` bench shows that the auto-zero loop, at 2 MHz to 3 MHz, still holds 55 mV to 89 mV of transducer ringing against 10 mV (design review S1), which is listed there too.
+The channel has no layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C. On the schematic every binding row is met at all eight: the gain is 23.68 dB to 23.98 dB with at most 0.90 dB of peaking, the noise at most 5.94 nV/rtHz, the supply current at most 55.0 uA with VDDH counted and the auto-zero error at most 1.37 mV. The SETTLED flag reads settled for 7 mV of output error and not for 13 mV at every corner and crossing, and its comparator's threshold sigma is 1.31 mV and 1.32 mV over 40 samples. `make mc` gave 500 of 500 passing samples with an auto-zero error sigma of 1.80 mV at commit 2bdcc11, before the second pole and the larger comparator, and was not run again on this revision. Each row stays in `signoff/pending` until the layout is drawn. With the extracted core in place of its schematic, `make extracted-core` gives 23.57 dB to 23.92 dB at twelve corners and crossings, with at most 0.48 dB of peaking and a Q of 0.593 to 0.729 (0.593 at ff_cold, under the 0.6 that review L4 asks, see `doc/attempts/second_pole_1.rst` to `second_pole_3.rst`). The `ring` bench shows that the auto-zero loop, at 2 MHz to 3 MHz, still holds 56 mV to 89 mV of transducer ringing against 10 mV (design review S1), which is listed there too.
 
 ## OTA core
 
@@ -56,7 +56,7 @@ The figures below come from `signoff run signoff/lna.toml` on the extracted layo
 | VDS of M4 (V) | 0.260 | 0.284 | 0.196 | at least 0.15 |
 | VSD of MP1 (V) | 0.248 | 0.259 | 0.218 | at least 0.15 |
 
-The missed row stands in `signoff/pending` as out of reach after four recorded attempts, which `doc/ota_core.rst` gives with their figures. The loop gain at 4 MHz that the channel needs is 2.09 at ss_hot against 3.3 (design review finding D2), and the channel gain it implies is up to 0.5 dB under the 23 dB row at ss_hot, at ff 85 C and at fs (the `closed_loop` bench in `doc/ota_core.rst`). The core holds its current and headroom at every crossing (`doc/ota_crossings.rst`).
+The missed row stands in `signoff/pending` as out of reach after four recorded attempts, which `doc/ota_core.rst` gives with their figures. The loop gain at 4 MHz is 2.09 at ss_hot against 3.3 (design review finding D2), which left the single-pole channel up to 0.5 dB under the 23 dB row. The channel's second pole recovers that gain, so the channel rows no longer rest on this one. The core holds its current and headroom at every crossing (`doc/ota_crossings.rst`).
 
 ## Primitive library
 
@@ -74,6 +74,7 @@ You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Pytho
 | `make layout-check` | checks the declared rings, pairs and dummies of every primitive cell and of `lna_ota` |
 | `make sizing` | reruns the hand sizing and rewrites `design/lna_sizes.tcl` |
 | `make tables` | reruns the gm/ID sweeps into `sizing/tables/` |
+| `make extracted-core` | runs the channel's `ac`, `noise`, `pole` and `loop_unity` benches with the extracted core at twelve corners and crossings, and prints Q of each half |
 | `make crossings` | runs the `ota` bench on the extracted layout and the channel benches on the schematic at the crossings and the capacitor corners |
 | `make mc` | runs 500 Monte Carlo samples of the channel and prints the yield with its 95% Wilson interval (`checks/yield.py`) |
 | `make rc-check` | runs the `ota` bench at tt on the "c" and the "rc" extraction, which takes many minutes |
@@ -96,5 +97,6 @@ The sizing holds these limits, and its tests fail when a sized design misses one
 | open-loop gain at least 60 dB | tt |
 | input impedance of CI at 4 MHz at least 10 kOhm | every corner, the high capacitor corner at ss_hot |
 | loop gain at 4 MHz at least 3.3 | ss_hot, listed as missed |
+| Q of the second pole between 0.6 and 0.8 | every corner, listed as missed at ff_cold |
 
 `sizing/weak_inversion.py` runs the channel schematic at tt in the receive phase and fails when M1 or M4 has gm/ID under 20. Its run on this revision gives 20.19 for M1 and 21.82 for M4. `sizing/compare_bench.py` runs the `ota` and `loop_gain` benches at tt on the extracted layout and holds the OTA current, transconductance, output capacitance, headroom and loop gain of the sizing model to them.
