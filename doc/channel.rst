@@ -144,7 +144,7 @@ A triode NMOS in series with each CF gives the feedback a zero and the loop a se
 
 The resistor length comes from ``sizing/lna_sizing.py``, which picks the longest resistor whose hand Q at ss_hot stays at 0.71 or less. The limit sits under the review's 0.8 because the cascode pole at XP adds peaking that the two-pole model leaves out. With 0.8 um the schematic core peaked 1.08 dB over its 4 MHz gain at ss_hot, against the ``peaking_db`` row of 1.0 dB.
 
-The table gives Q by hand from the sizing code and by simulation from ``make extracted-core`` on this revision, where the ``pole`` bench finds f2 of each half from the node voltages at 1 MHz and the ``loop_unity`` bench finds f_u of the core with the channel's capacitor units and the 0.5 pF load. The simulated f2 of the two halves agree within 0.5%.
+The table gives Q by hand from the sizing code and by simulation from ``make extracted-core`` on commit 59b42ac, where the ``pole`` bench finds f2 of each half from the node voltages at 1 MHz and the ``loop_unity`` bench finds f_u of the core with the channel's capacitor units and the 0.5 pF load. The simulated f2 of the two halves agree within 0.5%.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ The resistors add thermal noise, which reaches the input of each half through CF
 Extracted core
 ~~~~~~~~~~~~~~
 
-``make extracted-core`` runs the ``ac``, ``noise``, ``pole`` and ``loop_unity`` benches with the extracted ``lna_ota`` in place of its schematic, at the three corners, the five crossings and the four capacitor corners against the slow and fast transistor corners. The table below is its run on this revision. The channel's capacitor array, resistors and wiring are still schematic, so their parasitics are not in it.
+``make extracted-core`` runs the ``ac``, ``noise``, ``pole`` and ``loop_unity`` benches with the extracted ``lna_ota`` in place of its schematic, at the three corners, the five crossings and the four capacitor corners against the slow and fast transistor corners. The table below is its run on commit 59b42ac. The channel's capacitor array, resistors and wiring are still schematic, so their parasitics are not in it.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +272,7 @@ Extracted core
      - 0.13
      - 0.48
      - 0.06
-     - 0.29
+     - 0.28
      - 0.00
      - 0.05
      - 0.14
@@ -293,7 +293,7 @@ Extracted core
      - 12.52
      - 14.83
      - 10.80
-     - 14.62
+     - 14.63
      - 10.94
      - at least 10
    * - noise (nV/rtHz)
