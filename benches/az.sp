@@ -30,18 +30,18 @@ let offset_mv = (out_end - vref_end)*1e3
 let error_mv = abs(offset_mv)
 meas tran idd_slot avg i(vdd) from=9.5u to=10.5u
 meas tran idd_receive avg i(vdd) from=12.5u to=13.5u
-let idd_ua = -1e6*min(idd_slot, idd_receive)
-
-* gate rail current, with the filter clock in the slot, and the channel's total on both rails
+* both supplies, and the gate rail alone with the filter clock in the slot
 meas tran iddh_slot avg i(vddh) from=9.5u to=10.5u
 meas tran iddh_receive avg i(vddh) from=12.5u to=13.5u
 let iddh_slot_ua = -1e6*iddh_slot
 let iddh_receive_ua = -1e6*iddh_receive
-let total_ua = -1e6*min(idd_slot + iddh_slot, idd_receive + iddh_receive)
+let idd_slot = idd_slot + iddh_slot
+let idd_receive = idd_receive + iddh_receive
+let idd_ua = -1e6*min(idd_slot, idd_receive)
 meas tran gn_end find v(xdut.gn) at=10.5u
 meas tran out_receive find v(out) at=13.5u
 print error_mv offset_mv idd_ua
-print iddh_slot_ua iddh_receive_ua total_ua
+print iddh_slot_ua iddh_receive_ua
 print gn_end out_receive
 .endc
 
