@@ -23,9 +23,9 @@ rservo servo xdut.gn 1e12
 xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
 
 .control
-* The device names below exist in the schematic only, so run this bench on cells/lna_channel.spice and
-* cells/lna_ota.spice, never on an extracted netlist. The kit's PMOS report [id] as a positive current from
-* source to drain, so the branches are summed without a sign change.
+* The device names below exist in the schematic only, so run this bench on cells/lna_channel.spice,
+* cells/lna_capacitors.spice and cells/lna_ota.spice, never on an extracted netlist. The kit's PMOS report
+* [id] as a positive current from source to drain, so the branches are summed without a sign change.
 let high_side = @vddh[dc]
 let low_side = @vdd[dc]
 let bias_ua = @ibias[dc]*1e6
@@ -49,7 +49,7 @@ let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat
 let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * second-pole resistor bias from VDDH
-let pole_ua = 1e6*(@m.xdut.xmpolem.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmpoles1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmpoles2.msky130_fd_pr__pfet_01v8_lvt[id])
+let pole_ua = 1e6*(@m.xdut.xcapacitors.xmpolem.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcapacitors.xmpoles1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcapacitors.xmpoles2.msky130_fd_pr__pfet_01v8_lvt[id])
 
 let branches_slot_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + pole_ua + bias_ua
 print core_ua reference_ua diode_ua tail_ua window_ua pole_ua bias_ua
@@ -67,7 +67,7 @@ let reference_ua = 1e6*@m.xdut.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
 let diode_ua = 1e6*(@m.xdut.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
 let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id])
 let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
-let pole_ua = 1e6*(@m.xdut.xmpolem.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmpoles1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmpoles2.msky130_fd_pr__pfet_01v8_lvt[id])
+let pole_ua = 1e6*(@m.xdut.xcapacitors.xmpolem.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcapacitors.xmpoles1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcapacitors.xmpoles2.msky130_fd_pr__pfet_01v8_lvt[id])
 let branches_receive_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + pole_ua + bias_ua
 print core_ua reference_ua diode_ua tail_ua window_ua pole_ua bias_ua
 let out_receive_mv = (v(out) - v(xdut.vref))*1e3

@@ -34,8 +34,8 @@ op
 * Time constant of each resistor and its CF from the node voltages at 1 MHz. The branch current is
 * (V(bottom) - V(gate)) s CF and the resistor's drop V(OUT) - V(bottom), so their ratio over s is R CF.
 ac lin 1 1meg 1meg
-let tau_p = (v(out) - v(xdut.feedback_p))/((v(xdut.feedback_p) - v(xdut.gp))*j(2*pi*frequency))
-let tau_n = (v(out) - v(xdut.feedback_n))/((v(xdut.feedback_n) - v(xdut.gn))*j(2*pi*frequency))
+let tau_p = (v(out) - v(xdut.xcapacitors.feedback_p))/((v(xdut.xcapacitors.feedback_p) - v(xdut.gp))*j(2*pi*frequency))
+let tau_n = (v(out) - v(xdut.xcapacitors.feedback_n))/((v(xdut.xcapacitors.feedback_n) - v(xdut.gn))*j(2*pi*frequency))
 let f2_p_mhz = 1e-6/(2*pi*real(tau_p))
 let f2_n_mhz = 1e-6/(2*pi*real(tau_n))
 print f2_p_mhz f2_n_mhz

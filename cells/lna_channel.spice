@@ -5,27 +5,8 @@
 * OTA core
 XCORE VDD VSS IBIAS GP GN OUT VREFP VCASP VCASN lna_ota
 
-* split input and feedback capacitors, top plate on the gate node
-XCIP GP IN sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=48
-XCFP GP FEEDBACK_P sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=3
-XCIN GN IN sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=16
-XCFN GN FEEDBACK_N sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=1
-
-* Second-pole resistors in series with each CF, triode NMOS whose gate rides on OUT through the diode
-* XMPOLED, so that their source-gate voltage is the diode's and follows its current, not the output level.
-* The GN side is three GP-side devices in series for its third of the capacitance.
-XMPOLEP OUT RESISTOR_GATE FEEDBACK_P VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75
-XMPOLEN1 OUT RESISTOR_GATE POLE_N1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75
-XMPOLEN2 POLE_N1 RESISTOR_GATE POLE_N2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75
-XMPOLEN3 POLE_N2 RESISTOR_GATE FEEDBACK_N VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75
-XMPOLED RESISTOR_GATE RESISTOR_GATE OUT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8
-
-* resistor bias from IBIAS, sourced from VDDH because the gate sits above VDD
-XMPOLEB1 RESISTOR_BIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2
-XMPOLEB2 RESISTOR_BIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2
-XMPOLEM RESISTOR_BIAS RESISTOR_BIAS VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=1 L=4
-XMPOLES1 RESISTOR_GATE RESISTOR_BIAS VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=1 L=4
-XMPOLES2 RESISTOR_GATE RESISTOR_BIAS VDDH VDDH sky130_fd_pr__pfet_01v8_lvt W=1 L=4
+* split capacitors, second-pole resistors and their bias
+XCAPACITORS GP GN IN OUT IBIAS VDDH VSS lna_capacitors
 
 * GP pseudo-resistor from VREFP, wells on its middle node
 XMPR1 GP PSEUDO PSEUDO PSEUDO sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8

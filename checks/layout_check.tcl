@@ -1018,7 +1018,24 @@ proc layout_check::check_dummies {structure devices} {
         if {[llength $open]} {
             problem "dummies $name: [plural [llength $open] "active unit"] of [llength $units] can be reached from\
                 outside the $ring dummy units, the first the [describe [lindex $devices [lindex $open 0]]]"
-        } else {
+        }
+
+        # Every place on the edge of the grid must hold a dummy unit. A corner
+        # left out is reached only diagonally, and where the unit inside it is
+        # a dummy too the fill above stops there.
+        set bare {}
+        for {set j 0} {$j < $height} {incr j} {
+            for {set i 0} {$i < $width} {incr i} {
+                if {($i == 0 || $j == 0 || $i == $width - 1 || $j == $height - 1) && ![info exists wall($i,$j)]} {
+                    lappend bare [point [lindex $columns $i] [lindex $rows $j]]
+                }
+            }
+        }
+        if {[llength $bare]} {
+            problem "dummies $name: [plural [llength $bare] place] on the edge of the $width by $height grid\
+                [expr {[llength $bare] == 1 ? "holds" : "hold"}] no dummy unit, the first at [lindex $bare 0]"
+        }
+        if {![llength $open] && ![llength $bare]} {
             say "dummies $name: $ring dummy units on a $width by $height grid surround [plural [llength $units] "active unit"]"
         }
     }

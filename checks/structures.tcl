@@ -101,3 +101,18 @@ cell lna_ota {
     mirror sink_output {gate IBIAS drain IBIAS} {gate IBIAS drain VCASP}
     dummies rows -devices {{model *fet*}}
 }
+
+# Channel capacitor cell. The substrate ring holds the array, the resistor
+# row and the sinks, and the PMOS mirror has its own n-tap ring on VDDH. CF
+# is told from CI by a bottom plate other than IN, since the feedback plates
+# carry no label.
+cell lna_capacitors {
+    ring substrate -layer psubdiff -net VSS -encloses {{model *fet*} {model *cap_mim*}}
+    ring mirror -layer nsubdiff -net VDDH -encloses {{model *pfet*}} -excludes {{model *nfet*}} -inside substrate -well nwell
+    pair positive {top GP bottom IN} {top GP !bottom IN}
+    pair negative {top GN bottom IN} {top GN !bottom IN}
+    pair inputs {top GP bottom IN} {top GN bottom IN}
+    pair feedback {top GP !bottom IN} {top GN !bottom IN}
+    dummies ring -net VSS -devices {{top GP} {top GN}}
+    dummies rows -devices {{model *fet*}}
+}

@@ -93,6 +93,8 @@ MIM unit-capacitor array
 
 ``mim_array`` places cap_mim_m3_1 units in a grid so that the centroid of every group falls on the centre of the array, and surrounds them with a closed ring of dummy units. Grid places left over inside the ring hold dummies too. The top plates of each group join on metal4 lines in the gaps between columns and face the high-impedance node. Each unit carries its bottom plate down to metal2 through a metal3 tab on its south side, and short stubs join per-row metal1 tracks that meet on metal2 collectors under the ring columns, so every unit of every group sees the same tab and stub. Both plates of every dummy are tied to VSS. The first bottom net leaves on the west side and the second on the east side. Top nets are labelled on metal4, the others on metal2.
 
+A side can hold two bottom nets, which ``lna_capacitors`` uses to give each CF group its own net behind its resistor. The first net of a side has the outer collector and the second the inner one, 0.7 um further in. The inner collector cannot cross the outer one at mid-height, so it must leave through the south edge, where its collector runs down through the bottom ring row. Each row then holds one metal1 track for every bottom net and one for the dummies, 1.2 um apart. A top net's metal4 line can leave through a side ring column in place of the exit through the bottom or top ring row.
+
 The default gap between units is 1.8 um. The tab reaches 0.44 um below its unit, and Magic's capm.11 keeps other metal3 1.34 um from a capacitor, so the tab sets the gap rather than the 0.84 um of capm.2a. The KLayout deck's capm.2b needs 1.2 um between bottom plates of different nets.
 
 .. list-table::
@@ -116,8 +118,17 @@ The default gap between units is 1.8 um. The tab reaches 0.44 um below its unit,
    * - ``-dummy``
      - net of the dummy units
      - VSS
+   * - ``-sides``
+     - a side, ``west`` or ``east``, for each bottom net, in place of the default
+     -
+   * - ``-south``
+     - bottom nets whose collector leaves through the south edge instead of a strap at mid-height
+     -
+   * - ``-exits``
+     - a side, ``west`` or ``east``, for each top net whose line leaves through a side ring column
+     -
 
-The ports are the top nets, then the bottom nets, then VSS: TOP, BOTA, BOTB and VSS for the 4:1 and 16:1 arrays, and GP, GN, IN, OUT and VSS for the channel array.
+The ports are the top nets, then the bottom nets, then VSS: TOP, BOTA, BOTB and VSS for the 4:1 and 16:1 arrays, and GP, GN, IN, OUT and VSS for the channel array. The result also gives the rectangle of each bottom collector and of each top net's metal4 line, so that a cell can route to them. The three library cells use none of the new options and are drawn exactly as before.
 
 Guard ring and deep n-well enclosure
 ------------------------------------
@@ -229,7 +240,7 @@ Layout check
    * - ``dummies rows -devices DEVICES``
      - every diffusion island that holds the devices ends in a dummy of the size of its neighbouring finger at both ends
    * - ``dummies ring -net NET -devices DEVICES``
-     - a closed ring of dummy capacitor units on NET, corners included, surrounds the active units
+     - a closed ring of dummy capacitor units on NET, corners included, surrounds the active units, and every place on the edge of the grid of unit centres holds a dummy unit
    * - every cell
      - the labels are exactly the ports of the cell's subcircuit, each on a net of its own
 

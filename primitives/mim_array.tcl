@@ -3,9 +3,12 @@
 # Each unit carries its bottom plate down to metal2 through a metal3 tab on its
 # south side. The tab reaches 0.44 um below the capm, and capm.11 keeps other
 # metal3 1.34 um from a capm, so the default gap of 1.8 um is set by the tab
-# rather than by capm.2a. Rows and columns use the same gap.
+# rather than by capm.2a. Rows and columns use the same gap. Bottom nets
+# collect on metal2 under a ring column, the first on the west and the
+# second on the east unless -sides says otherwise. The second net of one
+# side has the inner collector and must leave through the south edge.
 proc mim_array {args} {
-    set opt [dict merge {-w 4.9 -l 4.9 -groups {} -space 1.8 -rows {} -dummy VSS} $args]
+    set opt [dict merge {-w 4.9 -l 4.9 -groups {} -space 1.8 -rows {} -dummy VSS -sides {} -south {} -exits {}} $args]
     set w [dict get $opt -w]
     set l [dict get $opt -l]
     set space [dict get $opt -space]
@@ -58,8 +61,47 @@ proc mim_array {args} {
     if {[llength $tops] > 2} {
         error "mim_array: metal4 alone can join at most two top nets"
     }
-    if {[llength $bottoms] > 2} {
-        error "mim_array: at most two bottom nets, one from each side"
+
+    # Give each bottom net its side and collector, the outer one first
+    set sides [dict get $opt -sides]
+    set south [dict get $opt -south]
+    set exits [dict get $opt -exits]
+    dict for {net side} $sides {
+        if {$net ni $bottoms || $side ni {west east}} {
+            error "mim_array: -sides gives '$net $side', not a bottom net and west or east"
+        }
+    }
+    foreach net $south {
+        if {$net ni $bottoms} {
+            error "mim_array: -south names $net, which is no bottom net"
+        }
+    }
+    dict for {net side} $exits {
+        if {$net ni $tops || $side ni {west east}} {
+            error "mim_array: -exits gives '$net $side', not a top net and west or east"
+        }
+    }
+    set on_side {west {} east {}}
+    foreach net $bottoms default {west east} {
+        if {$net eq {}} {
+            continue
+        }
+        if {[dict exists $sides $net]} {
+            set side [dict get $sides $net]
+        } elseif {$default ne {}} {
+            set side $default
+        } else {
+            error "mim_array: $net needs a side in -sides"
+        }
+        dict lappend on_side $side $net
+    }
+    dict for {side nets} $on_side {
+        if {[llength $nets] > 2} {
+            error "mim_array: at most two bottom nets on the $side side"
+        }
+        if {[llength $nets] == 2 && [lindex $nets 1] ni $south} {
+            error "mim_array: [lindex $nets 1] has the inner $side collector, so it must leave through -south"
+        }
     }
     if {[llength $odd] > 3} {
         error "mim_array: more than three groups of odd size cannot share one centroid"
@@ -277,7 +319,7 @@ proc mim_array {args} {
         set lane [dict create]
         set index 0
         foreach net [list {*}$bottoms $dummy] {
-            dict set lane $net [expr {$y + 0.9 + 1.2 * ($net eq $dummy ? 2 : $index)}]
+            dict set lane $net [expr {$y + 0.9 + 1.2 * $index}]
             incr index
         }
         lappend track_y $lane
@@ -329,14 +371,21 @@ proc mim_array {args} {
 
     # Lay the bottom tracks on metal1, from each net's own side to its farthest unit
     set last_unit_x [expr {$x0 + $last_x * $pitch_x}]
-    set west_collector [list [expr {$x0 + 0.3}] [expr {$x0 + 0.7}]]
-    set east_collector [list [expr {$last_unit_x + $w - 0.7}] [expr {$last_unit_x + $w - 0.3}]]
     set dummy_west [list [expr {$x0 + $w / 2.0 - 0.56}] [expr {$x0 + $w / 2.0 - 0.14}]]
     set dummy_east [list [expr {$last_unit_x + $w / 2.0 - 0.56}] [expr {$last_unit_x + $w / 2.0 - 0.14}]]
     set collector [dict create]
-    foreach net $bottoms side {west east} {
-        if {$net ne {}} {
-            dict set collector $net [set ${side}_collector]
+    set side_of [dict create]
+    dict for {side nets} $on_side {
+        foreach net $nets inset {0.3 1.0} {
+            if {$net eq {}} {
+                continue
+            }
+            if {$side eq "west"} {
+                dict set collector $net [list [expr {$x0 + $inset}] [expr {$x0 + $inset + 0.4}]]
+            } else {
+                dict set collector $net [list [expr {$last_unit_x + $w - $inset - 0.4}] [expr {$last_unit_x + $w - $inset}]]
+            }
+            dict set side_of $net $side
         }
     }
     set spans [dict create]
@@ -352,7 +401,7 @@ proc mim_array {args} {
             }
         } else {
             set edge [dict get $collector $net]
-            if {$net eq [lindex $bottoms 0]} {
+            if {[dict get $side_of $net] eq "west"} {
                 set from [lindex $edge 0]
                 set to [lindex $reach 1]
             } else {
@@ -370,17 +419,26 @@ proc mim_array {args} {
     set ports [dict create]
     set middle_y $centre_y
     set bottom_ports [dict create]
-    foreach net $bottoms side {west east} {
-        if {$net eq {}} {
-            continue
-        }
+    set collectors [dict create]
+    set exit_low [expr {$y0 - 0.8}]
+    foreach net $bottoms {
+        set side [dict get $side_of $net]
         if {![dict exists $spans $net]} {
             error "mim_array: $net has no track"
         }
         lassign [dict get $collector $net] edge_1 edge_2
+        if {$net in $south} {
+            set low $exit_low
+            set high [expr {[tcl::mathfunc::max {*}[dict get $spans $net]] + 0.32}]
+            lappend metals [list metal2 $edge_1 $low $edge_2 $high]
+            dict set collectors $net [list $edge_1 $low $edge_2 $high]
+            dict set bottom_ports $net [list metal2 [expr {($edge_1 + $edge_2) / 2.0}] [expr {$low + 0.2}]]
+            continue
+        }
         set low [expr {min([tcl::mathfunc::min {*}[dict get $spans $net]], $middle_y - 0.2)}]
         set high [expr {max([tcl::mathfunc::max {*}[dict get $spans $net]] + 0.32, $middle_y + 0.2)}]
         lappend metals [list metal2 $edge_1 $low $edge_2 $high]
+        dict set collectors $net [list $edge_1 $low $edge_2 $high]
         if {$side eq "west"} {
             set outer [expr {$x0 - $plate - 0.5}]
             lappend metals [list metal2 $outer [expr {$middle_y - 0.2}] $edge_2 [expr {$middle_y + 0.2}]]
@@ -413,10 +471,27 @@ proc mim_array {args} {
         }
         lappend metals [list metal4 [expr {$place - $line}] [lindex $span 0] [expr {$place + $line}] [lindex $span 1]]
     }
-    set exit_low [expr {$y0 - 0.8}]
     set exit_high [expr {$y0 + $last_y * $pitch_y + $l + $plate + 0.5}]
+    set outer_west [expr {$x0 - $plate - 0.5}]
+    set outer_east [expr {$last_unit_x + $w + $plate + 0.5}]
+    set lines [dict create]
     foreach net $tops end {bottom top} {
         if {$net eq {}} {
+            continue
+        }
+        set line_y [expr {$end eq "bottom" ? [list $bottom_low $bottom_high] : [list $top_low $top_high]}]
+        dict set lines $net [list $left [lindex $line_y 0] $right [lindex $line_y 1]]
+
+        # Carry the collector line out through a side ring column where asked
+        if {[dict exists $exits $net]} {
+            lassign $line_y line_low line_high
+            if {[dict get $exits $net] eq "west"} {
+                lappend metals [list metal4 $outer_west $line_low $left $line_high]
+                dict set ports $net [list metal4 [expr {$outer_west + 0.15}] [expr {($line_low + $line_high) / 2.0}]]
+            } else {
+                lappend metals [list metal4 $right $line_low $outer_east $line_high]
+                dict set ports $net [list metal4 [expr {$outer_east - 0.15}] [expr {($line_low + $line_high) / 2.0}]]
+            }
             continue
         }
         set chosen {}
@@ -471,5 +546,7 @@ proc mim_array {args} {
         pitch [list $pitch_x $pitch_y] \
         grid [list $columns $rows] \
         groups $summary \
-        dummies $dummies]
+        dummies $dummies \
+        collectors $collectors \
+        lines $lines]
 }

@@ -48,6 +48,12 @@ FIELDS = {"total": ("w", "l", "nf"), "stack": ("w", "l", "stack"), "units": ("un
 # The refcap units share the decap's side, which the table gives once
 SIDES = {"decap": "decap", "refcap": "decap", "cip": "unit", "cfp": "unit", "cin": "unit", "cfn": "unit"}
 CORE_KEYS = ("m1", "mp1", "mpd", "m2", "mc1", "m3", "m4", "mb", "mr", "ms", "mg", "mpa", "mpb", "mna", "decap", "refcap")
+CAPACITOR_KEYS = ("cip", "cfp", "cin", "cfn", "pole_p", "pole_n", "pole_diode", "pole_sink", "pole_mirror", "pole_source")
+
+# Dummy units of the capacitor array. Their count follows the layout's grid, so each is held only to the unit's
+# side, m of 1 and both plates on one net.
+DUMMY_PREFIX = "XCD"
+DUMMY_SIDE = "unit"
 
 # Kit devices and their node counts
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": 4, "sky130_fd_pr__pfet_01v8_lvt": 4, "sky130_fd_pr__cap_mim_m3_1": 2}
@@ -59,9 +65,10 @@ class CheckError(Exception):
 
 
 class Instance:
-    def __init__(self, name, model, width, length, multiplier, place):
+    def __init__(self, name, model, width, length, multiplier, place, nodes=()):
         self.name, self.model, self.place = name, model, place
         self.width, self.length, self.multiplier = width, length, multiplier
+        self.nodes = tuple(nodes)
 
 
 def same(first, second):
@@ -112,10 +119,11 @@ def logical_lines(path):
     return [(f"{path}:{number}", " ".join(text.split())) for number, text in lines]
 
 
-def read_schematic(path, keys, known):
+def read_schematic(path, keys, known, calls=None):
     """Kit device instances of one schematic, and its subcircuits with their port counts.
 
-    known holds the subcircuits that an instance may call besides the kit's devices."""
+    known holds the subcircuits that an instance may call besides the kit's devices. A calls dictionary, when
+    given, counts the calls of each subcircuit."""
     instances, circuits, current, seen = [], {}, None, set()
     for place, text in logical_lines(path):
         text = re.sub(r"\s*=\s*", "=", text)
@@ -161,6 +169,8 @@ def read_schematic(path, keys, known):
                 raise CheckError(f"{place}: {label} gives {nodes} nodes to {model}, which has {ports}")
             if parameters:
                 raise CheckError(f"{place}: {label} passes parameters to {model}")
+            if calls is not None:
+                calls[model] = calls.get(model, 0) + 1
             continue
         if model not in MODELS:
             raise CheckError(f"{place}: {label} calls {positional[-1]}, neither a kit device nor a known subcircuit")
@@ -183,7 +193,7 @@ def read_schematic(path, keys, known):
         multiplier = values.get("m", 1.0)
         if multiplier != int(multiplier) or multiplier < 1:
             raise CheckError(f"{place}: {label} m is not a whole number of one or more")
-        instances.append(Instance(name, model, values["w"], values["l"], int(multiplier), place))
+        instances.append(Instance(name, model, values["w"], values["l"], int(multiplier), place, positional[:-1]))
     if current:
         raise CheckError(f"{path}: .subckt {current} has no .ends")
     return instances, circuits
@@ -246,38 +256,76 @@ def describe(key, values, found):
     return f"schematic {', '.join(drawn)}; table {table}"
 
 
+def is_dummy(name):
+    return re.fullmatch(re.escape(DUMMY_PREFIX) + r"\d+", name) is not None
+
+
+def check_dummies(dummies, sizes, table):
+    """Mismatches of the dummy units against the unit's side."""
+    if (DUMMY_SIDE, "w") not in sizes or (DUMMY_SIDE, "l") not in sizes:
+        return [f"no size {DUMMY_SIDE},w or {DUMMY_SIDE},l in {table}"]
+    width, length = sizes[DUMMY_SIDE, "w"], sizes[DUMMY_SIDE, "l"]
+    wrong = []
+    for instance in dummies:
+        if instance.model != "sky130_fd_pr__cap_mim_m3_1":
+            wrong.append(f"{instance.name} is a {instance.model}, not a MIM unit")
+            continue
+        if not same(instance.width, width) or not same(instance.length, length):
+            wrong.append(f"{instance.name} W {instance.width:g} L {instance.length:g} against {width:g} x {length:g}")
+        if instance.multiplier != 1:
+            wrong.append(f"{instance.name} m {instance.multiplier} against 1")
+        if len(set(instance.nodes)) != 1:
+            wrong.append(f"{instance.name} has its plates on {' and '.join(instance.nodes)}, not on one net")
+    return wrong
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Hold the channel and core schematics to the size table.")
+    parser = argparse.ArgumentParser(description="Hold the channel, capacitor and core schematics to the size table.")
     parser.add_argument("--sizes", default=str(ROOT / "design" / "lna_sizes.tcl"))
     parser.add_argument("--schematic", default=str(ROOT / "cells" / "lna_channel.spice"))
+    parser.add_argument("--capacitors", default=str(ROOT / "cells" / "lna_capacitors.spice"))
     parser.add_argument("--core", default=str(ROOT / "cells" / "lna_ota.spice"))
     arguments = parser.parse_args(argv)
-    print(f"check {arguments.schematic} and {arguments.core} against {arguments.sizes}")
+    print(f"check {arguments.schematic}, {arguments.capacitors} and {arguments.core} against {arguments.sizes}")
 
-    # Read the table and both schematics
-    channel_keys = [key for key in PREFIXES if key not in CORE_KEYS]
+    # Read the table and the three schematics
+    channel_keys = [key for key in PREFIXES if key not in CORE_KEYS and key not in CAPACITOR_KEYS]
+    calls = {}
     try:
         sizes = read_sizes(arguments.sizes)
         core, circuits = read_schematic(arguments.core, CORE_KEYS, {})
         if "lna_ota" not in circuits:
             raise CheckError(f"{arguments.core} holds no lna_ota subcircuit")
-        channel, defined = read_schematic(arguments.schematic, channel_keys, circuits)
+        capacitors, capacitor_circuits = read_schematic(arguments.capacitors, CAPACITOR_KEYS, {})
+        if "lna_capacitors" not in capacitor_circuits:
+            raise CheckError(f"{arguments.capacitors} holds no lna_capacitors subcircuit")
+        channel, defined = read_schematic(arguments.schematic, channel_keys, {**circuits, **capacitor_circuits}, calls)
         if "lna_channel" not in defined:
             raise CheckError(f"{arguments.schematic} holds no lna_channel subcircuit")
     except CheckError as error:
         print(f"FAIL schematic check: {error}")
         return 1
 
-    # Flag table devices that no prefix covers
+    # The sizes of the capacitors and the second pole count only where the channel uses them once
     failed = False
+    if calls.get("lna_capacitors", 0) != 1:
+        print(f"FAIL lna_capacitors: {arguments.schematic} calls it {calls.get('lna_capacitors', 0)} times, not once")
+        failed = True
+
+    # Flag table devices that no prefix covers
     for name in sorted({name for name, _ in sizes} - set(PREFIXES) - set(SIDES.values())):
         print(f"FAIL {name}: the table sizes it, but no schematic prefix is mapped to it")
         failed = True
 
     # Sort instances by key, holding back those of no key
     found = {prefix: [] for prefixes in PREFIXES.values() for prefix in prefixes}
-    for instances, keys, path in ((core, CORE_KEYS, arguments.core), (channel, channel_keys, arguments.schematic)):
+    dummies = []
+    for instances, keys, path in ((core, CORE_KEYS, arguments.core), (capacitors, CAPACITOR_KEYS, arguments.capacitors),
+                                  (channel, channel_keys, arguments.schematic)):
         for instance in instances:
+            if path == arguments.capacitors and is_dummy(instance.name):
+                dummies.append(instance)
+                continue
             key = key_of(instance.name, keys)
             if key is None:
                 print(f"FAIL unlisted: {instance.name} at {instance.place} matches no size-table key of {Path(path).name}")
@@ -299,6 +347,15 @@ def main(argv=None):
             failed = True
         else:
             print(f"PASS {key}: {describe(key, values, found)}")
+
+    # Hold the dummy units to the unit
+    wrong = check_dummies(dummies, sizes, arguments.sizes)
+    if wrong:
+        print(f"FAIL dummy units: {', '.join(wrong)}")
+        failed = True
+    else:
+        nets = "/".join(sorted({instance.nodes[0] for instance in dummies})) or "-"
+        print(f"PASS dummy units: {len(dummies)} units of the unit's side, both plates on {nets}")
     print("schematic check failed" if failed else "schematic holds every size of the table")
     return 1 if failed else 0
 

@@ -7,6 +7,7 @@ cases=tests/cases/channel
 work=build/tests/channel
 crossing=tt:tt:27:1.2
 core=cells/lna_ota.spice
+capacitors=cells/lna_capacitors.spice
 channel=cells/lna_channel.spice
 models=${PDK_ROOT:-}/sky130A/libs.tech/combined/continuous/models_fet.spice
 export OMP_NUM_THREADS=1
@@ -106,7 +107,7 @@ command -v ngspice > /dev/null || echo "    ngspice is not on the PATH"
 # Auto-zero error against a planted amplifier offset
 echo "    auto-zero error with a planted offset"
 original_log=$work/original/az/tt/run.log
-simulate original az "$core" "$channel" || true
+simulate original az "$core" "$capacitors" "$channel" || true
 original_offset=$(figure "$original_log" offset_mv) || original_offset=
 # The loop drives SENSE, the XMAP gates fed from OUT, to the XMAM gates, so OUT settles at VREF plus the
 # planted source measured from VREF to the XMAM gates, and offset_mv moves by exactly that voltage.
@@ -118,7 +119,7 @@ for pair in plus:+5 minus:-5; do
     move=
     if ! patched "offset_$sign" "offset_${sign}_5mv.patch"; then
         fail "$name" "offset_${sign}_5mv.patch did not apply to a copy of $channel"
-    elif ! simulate "offset_$sign" az "$core" "$work/offset_$sign/cells/lna_channel.spice"; then
+    elif ! simulate "offset_$sign" az "$core" "$capacitors" "$work/offset_$sign/cells/lna_channel.spice"; then
         fail "$name" "the az run failed, see $work/offset_$sign/az/tt/run.log"
     elif [ -z "$original_offset" ]; then
         fail "$name" "the az run on $channel gave no offset_mv"
@@ -155,10 +156,10 @@ meas tran gm_m1 find @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] at=11.5u
 meas tran gm_m4 find @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] at=11.5u\
 meas tran cgg_m1 find @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg] at=11.5u\
 meas tran cgg_m4 find @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[cgg] at=11.5u\
-let cap_cip = @c.xdut.xcip.c1[capacitance]\
-let cap_cfp = @c.xdut.xcfp.c1[capacitance]\
-let cap_cin = @c.xdut.xcin.c1[capacitance]\
-let cap_cfn = @c.xdut.xcfn.c1[capacitance]\
+let cap_cip = @c.xdut.xcapacitors.xcip.c1[capacitance]\
+let cap_cfp = @c.xdut.xcapacitors.xcfp.c1[capacitance]\
+let cap_cin = @c.xdut.xcapacitors.xcin.c1[capacitance]\
+let cap_cfn = @c.xdut.xcapacitors.xcfn.c1[capacitance]\
 let step_mv = (out_after - out_before)*1e3\
 print cap_cip cap_cfp cap_cin cap_cfn step_mv' "$from" > "$folder/deck.sp"
     echo "    $name: step deck from $from"
@@ -175,7 +176,7 @@ undummied_step=
 dummy_step=
 if ! patched no_dummy no_dummy.patch; then
     fail "$name" "no_dummy.patch did not apply to a copy of $channel"
-elif ! simulate no_dummy az "$core" "$work/no_dummy/cells/lna_channel.spice" \
+elif ! simulate no_dummy az "$core" "$capacitors" "$work/no_dummy/cells/lna_channel.spice" \
         || ! step_deck no_dummy_step "$work/no_dummy/az/tt/deck.sp"; then
     fail "$name" "the step run without the dummy failed"
 else
@@ -271,7 +272,7 @@ rejects "charge step comparison refuses a step of the other sign" "$(scaled "$un
 # Supply current against the sum of its branches
 echo "    supply current and its branches"
 branches_log=$work/branches/branches/tt/run.log
-simulate branches branches "$core" "$channel" || echo "    the branches run failed, see $branches_log"
+simulate branches branches "$core" "$capacitors" "$channel" || echo "    the branches run failed, see $branches_log"
 branch_sum=
 for phase in slot receive; do
     name="supply current equals its branches in the $phase"
@@ -297,7 +298,7 @@ name="noise against the sizing estimate"
 noise_log=$work/noise/noise/tt/run.log
 estimate=
 simulated=
-simulate noise noise "$core" "$channel" || echo "    the noise run failed, see $noise_log"
+simulate noise noise "$core" "$capacitors" "$channel" || echo "    the noise run failed, see $noise_log"
 python3 - > "$work/noise_estimate.txt" 2>&1 <<'EOF'
 import sys
 sys.path.insert(0, "sizing")
@@ -331,8 +332,8 @@ ring=
 mkdir -p "$work/loop"
 sed -e 's/^\(\.subckt lna_channel .*\)$/\1 SENSE/' -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' \
     -e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' "$channel" > "$work/loop/lna_channel_open_loop.spice"
-simulate ring ring "$core" "$channel" || echo "    the ring run failed, see $ring_log"
-simulate loop az_loop "$core" "$work/loop/lna_channel_open_loop.spice" || echo "    the loop run failed, see $loop_log"
+simulate ring ring "$core" "$capacitors" "$channel" || echo "    the ring run failed, see $ring_log"
+simulate loop az_loop "$core" "$capacitors" "$work/loop/lna_channel_open_loop.spice" || echo "    the loop run failed, see $loop_log"
 if ! unity=$(figure "$loop_log" unity_mhz); then
     fail "$name" "no unity_mhz in $loop_log"
 elif ! ring=$(figure "$ring_log" error_mv); then

@@ -120,6 +120,11 @@ case_on "capacitor unit inside a ring of dummy units passes" pass \
     "dummies ring: 8 dummy units on a 3 by 3 grid surround 1 active unit" cap_ring.tcl cap_ring
 case_on "capacitor ring short of one dummy unit fails" fail \
     "problem: dummies ring: 1 active unit of 1 can be reached from outside the 7 dummy units" cap_ring.tcl cap_ring_gap
+case_on "dummy ring of the 16:1 array passes" pass \
+    "dummies ring: 28 dummy units on a 9 by 5 grid surround 17 active units" array_corner.tcl array_ring
+case_on "deleted corner unit of an array's dummy ring fails" fail \
+    "problem: dummies ring: 1 place on the edge of the 9 by 5 grid holds no dummy unit, the first at \(3\.090, 3\.250\) um" \
+    array_corner.tcl array_corner_deleted
 
 # Ports against the netlist
 case_on "shorted ports fail" fail "problem: ports DA and DB are shorted" shorted_ports.tcl shorted_ports

@@ -98,3 +98,11 @@ cell cap_ring {
 cell cap_ring_gap {
     dummies ring -net VSS -devices {{top TOP}}
 }
+
+cell array_ring {
+    dummies ring -net VSS -devices {{top TOP}}
+}
+
+cell array_corner_deleted {
+    dummies ring -net VSS -devices {{top TOP}}
+}
