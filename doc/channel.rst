@@ -775,3 +775,218 @@ The planned fault divides the widths of M1 and M4 by four. On the schematic (the
      - at most 8
 
 The core current falls only to 31 uA to 40 uA, not to a quarter, because the narrow fingers carry more current per um than the 5 um fingers of MP1. The fault entries wait for the channel layout, and this result stands in ``signoff/pending``.
+
+Capacitor cell
+--------------
+
+``lna_capacitors`` is the first of the three cells that the channel layout is built from. It holds the split CI and CF of both gates with the dummy ring of the array, the second-pole resistors and their bias. ``cells/lna_capacitors.spice`` is its schematic, written apart from the layout, and the channel schematic calls it once as ``XCAPACITORS`` beside the core. Its devices keep the instance names they had in the channel schematic, so ``sizing/check_schematic.py`` holds them to ``design/lna_sizes.tcl`` by prefix as before. The 49 dummy units are written one instance each as ``XCD1`` to ``XCD49`` with both plates on VSS. Their count follows the layout's grid, so the check holds each to the unit's size and to one net, not to a count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer and edge
+     - use
+   * - GP
+     - metal4, west edge near the bottom of the array
+     - top plates of CIP and CFP, gate of M1
+   * - GN
+     - metal4, west edge near the top of the array
+     - top plates of CIN and CFN, gate of M4
+   * - IN
+     - metal3, east edge at mid-height
+     - bottom plates of CIP and CIN
+   * - OUT
+     - metal3, west edge beside the resistor row
+     - drains of the resistors and source of the diode XMPOLED
+   * - IBIAS
+     - metal2, west edge at the bottom
+     - gates of the sinks XMPOLEB1 and 2, on the core's IBIAS diode
+   * - VDDH
+     - metal2, east edge at the bottom
+     - sources and n-well of the PMOS mirror
+   * - VSS
+     - metal1, the outer p-tap ring
+     - dummy units, sinks and substrate
+
+The cell is meant to sit east of ``lna_ota``. GP, GN and OUT then leave toward the core, and IN reaches its bottom plates from the other side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - size
+     - place
+   * - XCIP, XCFP, XCIN, XCFN
+     - 48, 3, 16 and 1 MIM units of 4.9 um square
+     - common centroid in a 7 by 11 active grid, pitch 6.7 um
+   * - XCD1 to XCD49
+     - MIM units of 4.9 um square
+     - a ring of 40 and 9 places inside the active grid
+   * - XMPOLEP, XMPOLEN1 to 3, XMPOLED
+     - NMOS 0.42/0.75 um and 0.42/8 um
+     - one row under the array, with dummies at each island end
+   * - XMPOLEB1, XMPOLEB2
+     - NMOS 5/2 um
+     - one row under the resistor row, west
+   * - XMPOLEM, XMPOLES1, XMPOLES2
+     - PMOS 1/4 um
+     - one row in an n-well with its n-tap ring on VDDH, east of the sinks
+
+Layout
+~~~~~~
+
+``layout/lna_capacitors.tcl`` draws the cell into ``build/layout`` (``make layout``). The array comes from ``mim_array`` with two bottom nets on its west side, so that FEEDBACK_P and FEEDBACK_N each have their own collector under the west ring column. Both collectors leave through the south edge and drop onto the resistor row below, the GP-side resistor sitting straight under its collector. The top plates join on the metal4 lines between columns, and the GP and GN lines leave through the west ring column on metal4. IN collects on the east side. The only OUT wiring is the resistor row's metal2 bus and its strap to the west edge, more than 6 um below the lowest GP and GN metal4, so the extraction finds 0.014 fF between OUT and GP and none between OUT and GN. A p-tap strip runs under the resistor row, because the PMOS n-well would otherwise keep the diode's drain beyond the 15 um latch-up reach of the outer ring (LU.2). The outer p-tap ring surrounds everything.
+
+The cell is 63.52 um by 98.48 um as Magic writes it, and 6,296 um2 by the sign-off outline, which the implant around the outer ring grows a little. It stays under the core's height of 100.7 um, so the core and the cell side by side take 159.7 um by 100.7 um (16,080 um2) before the auto-zero cell is added.
+
+Results
+~~~~~~~
+
+``signoff run signoff/lna.toml`` on commit 3e9dbb7 found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 63 devices and 7 ports in LVS and extracted 459.3 fF of wiring. A copy of the layout script with both CF groups doubled, run once through ``signoff extract``, failed the match on XCFP and XCFN, because the schematic is written apart from the layout (review R6). The ``capacitors`` bench runs on the extracted cell, with IBIAS pushed into an NMOS diode like the core's XMB. It reads CI with IN driven at 100 kHz and CF with OUT driven through the resistors, so CF holds every OUT-side wire, and reads the OUT-to-gate coupling with both feedback plates held by the bench. The table gives that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - CI on GP (fF)
+     - 2564.8
+     - 2950.1
+     - 2214.3
+     -
+   * - CF on GP (fF)
+     - 160.39
+     - 184.46
+     - 138.49
+     -
+   * - CI/CF on GP
+     - 15.991
+     - 15.993
+     - 15.990
+     -
+   * - error against 16 on GP (%)
+     - 0.055
+     - 0.045
+     - 0.065
+     - at most 0.5
+   * - CI on GN (fF)
+     - 860.20
+     - 988.60
+     - 743.36
+     -
+   * - CF on GN (fF)
+     - 53.774
+     - 61.798
+     - 46.473
+     -
+   * - CI/CF on GN
+     - 15.996
+     - 15.997
+     - 15.996
+     -
+   * - error against 16 on GN (%)
+     - 0.023
+     - 0.017
+     - 0.028
+     - at most 0.5
+   * - OUT to GP (fF)
+     - 0.0138
+     - 0.0138
+     - 0.0138
+     -
+   * - OUT to GN (fF)
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     -
+
+``tests/test_capacitors.sh`` compares the tt run with a hand figure from the kit's camimc and cpmimc, 51.74 fF for a 4.9 um unit. The four capacitances read 3.3% to 3.9% above their unit counts, which is the unit's own wiring, against a 15% allowance, and both ratios fall within 0.5% of 16. The test also holds the bench's OUT-to-gate coupling to the capacitors between OUT and each gate in the netlist the bench ran on (0.01377 fF and none), and prints the gain that the coupling costs, 0.0007 dB on GP. It refuses ratios 0.6% off 16, a doubled or halved CF, a ratio that does not follow from the printed capacitances, a doubled coupling and garbled or missing inputs.
+
+The layout check holds the cell to its declarations in ``checks/structures.tcl``: the outer p-tap ring on VSS closed around all 78 devices, the n-tap ring on VDDH around the three PMOS devices and inside the outer ring with the n-well under them, the four centroid pairs of the array (all at (29.890, 43.450) um, offset 0.0 nm), the dummy ring of 49 units on a 9 by 13 grid around the 68 active units, and dummies at both ends of the four transistor rows. The cell passed in ``make layout-check`` on this revision. Copies of the cell with one planted fault each, run through the check outside the tests, all failed on the expected structure: the lower left unit of the dummy ring left out, every p-tap removed, a 2 um gap in the outer ring, the n-tap ring removed, and the end dummy of the resistor row or of the sinks removed. The dummy ring copy passed before this revision, because its neighbour inside the ring is a dummy too, and it now fails on the empty place at the edge of the grid.
+
+Channel with the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives runs of ``benches/crossings.sh`` on commit 3e9dbb7, with the extracted ``lna_ota`` and ``cells/lna_channel.spice`` and either the extracted ``lna_capacitors`` or its schematic (``build/extracted_cells`` and ``build/extracted_core_only``). Q is the root of f_u from ``loop_unity`` over f2 from ``pole``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, extracted cell
+     - tt, schematic
+     - ss_hot, extracted cell
+     - ss_hot, schematic
+     - ff_cold, extracted cell
+     - ff_cold, schematic
+     - limit
+   * - gain at 4 MHz (dB)
+     - 23.92
+     - 23.85
+     - 24.06
+     - 23.92
+     - 23.70
+     - 23.66
+     - 23 to 25
+   * - ripple, 2 to 8 MHz (dB)
+     - 0.30
+     - 0.13
+     - 0.68
+     - 0.44
+     - 0.03
+     - 0.14
+     - at most 3
+   * - peaking over the 4 MHz gain (dB)
+     - 0.34
+     - 0.13
+     - 0.75
+     - 0.48
+     - 0.02
+     - 0.06
+     - at most 1.0
+   * - input impedance (kOhm)
+     - 11.23
+     - 12.52
+     - 9.90
+     - 10.89
+     - 12.92
+     - 14.65
+     - at least 10
+   * - noise (nV/rtHz)
+     - 5.26
+     - 5.24
+     - 5.98
+     - 5.97
+     - 4.42
+     - 4.40
+     - at most 8
+   * - f2 of the GP half (MHz)
+     - 20.85
+     - 25.08
+     - 14.92
+     - 17.55
+     - 28.12
+     - 34.76
+     -
+   * - f2 of the GN half (MHz)
+     - 19.38
+     - 25.03
+     - 13.96
+     - 17.50
+     - 25.94
+     - 34.69
+     -
+   * - Q of the GP and GN halves
+     - 0.735, 0.763
+     - 0.670, 0.671
+     - 0.789, 0.816
+     - 0.728, 0.729
+     - 0.660, 0.687
+     - 0.593, 0.594
+     - 0.6 to 0.8 (sizing)
+
+Two figures move against the channel. The input impedance at ss_hot falls to 9.90 kOhm, under the 10 kOhm row, because the extraction adds the units' own wiring to CI (161 fF between IN and the gates) and 110 fF from the IN plates and tracks to VSS. The feedback plates carry 22 fF (GP side) and 11 fF (GN side) to VSS and IN, from the plates, their tracks and the collectors under the ring column, which lowers f2 by 15% to 25% and raises Q above 0.8 on the GN half at ss_hot. The peaking stays under its 1.0 dB row at all three corners. The channel rows are judged on the schematic until the channel layout is drawn, so neither figure fails a sign-off item yet.
