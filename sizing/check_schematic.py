@@ -24,6 +24,16 @@ PREFIXES = {
     "window_logic": ("XMNP", "XMNN"), "latch": ("XMLTN", "XMLTP", "XMLIN", "XMLIP"),
     "pole_p": ("XMPOLEP",), "pole_n": ("XMPOLEN",), "pole_diode": ("XMPOLED",), "pole_sink": ("XMPOLEB",),
     "pole_mirror": ("XMPOLEM",), "pole_source": ("XMPOLES",),
+    "coarse_degeneration": ("XMCD",), "coarse_switch": ("XMCS",), "coarse_dummy": ("XMCSD",),
+    "coarse_driver": ("XMCBN", "XMCBP"), "coarse_rest": ("XMCR",),
+    "clock_inverter": ("XMKBN", "XMKBP", "XMIA1N", "XMIA1P", "XMIA2N", "XMIA2P", "XMIB1N", "XMIB1P", "XMIB2N", "XMIB2P"),
+    "clock_gate": ("XMGAP", "XMGAN", "XMGBP", "XMGBN"), "filter_input": ("XMFI", "XMRI"),
+    "filter_switch": ("XMFSS", "XMRSS"), "filter_dummy": ("XMFSD", "XMRSD"),
+    "filter_sample": ("XCFS1", "XCRS1"), "filter_store": ("XCFS2", "XCRS2"), "filter_second": ("XCFS3", "XCRS3"),
+    "filter_output": ("XCFS4", "XCRS4"), "fine_tail": ("XMFT",), "fine_switch": ("XMFTS",),
+    "fine_pair": ("XMFP", "XMFM"), "fine_load": ("XMFL", "XMFO"), "fine_integrator": ("XCFI",),
+    "fine_coupling": ("XCFC",), "fine_lead": ("XCFR",), "fine_zero": ("XMFZA", "XMFZB"),
+    "fine_zero_dummy": ("XMFZD",), "fine_rest": ("XMFR",),
 }
 
 # How the table holds each key, for every prefix on its own:
@@ -33,20 +43,27 @@ PREFIXES = {
 #   count     count lines of w, m 1
 #   single    one line of w, m 1
 KINDS = {
-    **dict.fromkeys(("m1", "mp1", "mpd", "m2", "mc1", "m3", "m4", "mb", "mr", "ms", "mg", "amplifier_sink"), "total"),
+    **dict.fromkeys(("m1", "mp1", "mpd", "m2", "mc1", "m3", "m4", "mb", "mr", "ms", "mg", "amplifier_sink",
+                     "reference"), "total"),
     **dict.fromkeys(("mpa", "mpb", "mna"), "stack"),
-    **dict.fromkeys(("decap", "refcap", "cip", "cfp", "cin", "cfn"), "units"),
+    **dict.fromkeys(("decap", "refcap", "cip", "cfp", "cin", "cfn", "filter_sample", "filter_store", "filter_second",
+                     "filter_output", "fine_integrator", "fine_coupling", "fine_lead"), "units"),
     **dict.fromkeys(("pseudo", "short", "connect", "dummy", "amplifier_diode", "amplifier_tail", "amplifier_pair",
                      "amplifier_load", "window_tail", "window_wide", "window_narrow", "window_load", "window_gain",
-                     "window_logic", "latch", "pole_n", "pole_sink", "pole_source"), "count"),
-    **dict.fromkeys(("driver", "sense", "hold", "reference", "window_source", "pole_p", "pole_diode", "pole_mirror"),
-                    "single"),
+                     "window_logic", "latch", "pole_n", "pole_sink", "pole_source", "coarse_degeneration",
+                     "coarse_switch", "clock_gate", "filter_input", "filter_switch", "filter_dummy", "fine_pair",
+                     "fine_load", "fine_zero", "fine_zero_dummy", "fine_rest"), "count"),
+    **dict.fromkeys(("driver", "sense", "hold", "window_source", "pole_p", "pole_diode", "pole_mirror", "coarse_dummy",
+                     "coarse_driver", "coarse_rest", "clock_inverter", "fine_tail", "fine_switch"), "single"),
 }
 FIELDS = {"total": ("w", "l", "nf"), "stack": ("w", "l", "stack"), "units": ("units",), "count": ("w", "l", "count"),
           "single": ("w", "l")}
 
-# The refcap units share the decap's side, which the table gives once
-SIDES = {"decap": "decap", "refcap": "decap", "cip": "unit", "cfp": "unit", "cin": "unit", "cfn": "unit"}
+# The refcap units share the decap's side, which the table gives once. The auto-zero loop's units have a side of
+# their own, so that a new CI/CF unit leaves them as they are.
+SIDES = {"decap": "decap", "refcap": "decap", "cip": "unit", "cfp": "unit", "cin": "unit", "cfn": "unit",
+         **dict.fromkeys(("filter_sample", "filter_store", "filter_second", "filter_output", "fine_integrator",
+                          "fine_coupling", "fine_lead"), "loop_unit")}
 CORE_KEYS = ("m1", "mp1", "mpd", "m2", "mc1", "m3", "m4", "mb", "mr", "ms", "mg", "mpa", "mpb", "mna", "decap", "refcap")
 CAPACITOR_KEYS = ("cip", "cfp", "cin", "cfn", "pole_p", "pole_n", "pole_diode", "pole_sink", "pole_mirror", "pole_source")
 

@@ -116,6 +116,10 @@ MINIMUM_WIDTH = 0.42
 MINIMUM_LENGTH = 0.35
 DUMMY_COUNT = 1
 
+# The GN dummy is longer than half the connect switches' gate because FEEDBACK holds much less capacitance than
+# GN, so more than half of their charge reaches GN. At 0.55 um it has about 0.8 of their gate area.
+DUMMY_LENGTH = 0.55
+
 # GP pseudo-resistor, two narrow PMOS in series, each held to the resistance minimum at ff 85 C
 PSEUDO_COUNT = 2
 PSEUDO_LENGTH = 8.0
@@ -127,13 +131,20 @@ SHORT_CORNER = "ss_cold"
 SHORT_ERROR = 1e-3
 SLOT = 10e-6
 
+# The short is XMSH on AZN in series with XMSH2 on COARSE_B, each of the fingers the settling rule picks. AZN on
+# the 1.2 V rail leaves XMSH 50 mV from conducting at ff 85 C, and XMSH2 is off at the 1.8 V rail after the coarse
+# phase.
+SHORT_SERIES = 2
+
 # Reference inverter. L = 20 um lies beyond the tables' longest 2 um, so this is a fixed choice and its current
-# at ff_cold is not checked here.
+# at ff_cold is not checked here. Eight fingers let VREF recover within the slot at ss -40 C (17.6 nA against
+# 2.2 nA with one).
 REFERENCE_WIDTH = 1.0
 REFERENCE_LENGTH = 20.0
+REFERENCE_FINGERS = 8
 
-# Auto-zero amplifier, its tail copied from IBIAS by sink fingers on MB's gate. The diode and tail counts and the
-# load are fixed choices, the first two held to the saturation limit.
+# Auto-zero amplifier bias, its diode current copied from IBIAS by sink fingers on MB's gate. The diode and tail
+# counts and the load are fixed choices, the first two held to the saturation limit.
 AMPLIFIER_TAIL = 0.19e-6
 AMPLIFIER_FINGER = 5.0
 MIRROR_COUNT = 4
@@ -142,9 +153,50 @@ TAIL_CORNER = "ss_cold"
 TAIL_SATURATION_MAX = 0.1
 PAIR_LENGTH = 1.0
 PAIR_OFFSET_MAX = 1.65e-3
+
+# Coarse path. Six tail fingers a side, 0.28 uA each half, slew a discharged GN (about 1.5 pF by 0.6 V) and settle
+# it within the 5 us coarse phase at ss -40 C. The 0.42/30 um of degeneration between the two tails, drawn as two
+# devices in series, puts the coarse loop near 1 MHz, so it holds at most about 70 mV of the 160 mV of ringing at
+# OUT when it opens. The 1/10 um load keeps the input margin at ff 85 C with 0.28 uA a side.
+TAIL_COUNT = 12
+DEGENERATION_COUNT = 2
+DEGENERATION_LENGTH = 15.0
 LOAD_WIDTH = 1.0
-LOAD_LENGTH = 20.0
+LOAD_LENGTH = 10.0
 LOAD_COUNT = 2
+SWITCH_COUNT = 2
+
+# Switched-capacitor filter ahead of the fine pair, sample, store, second sample and output capacitors in loop
+# units, from the charge-sharing model: at most 0.0625 of the 4 MHz ringing at the pair and at most 35 degrees of
+# lag at 0.2 MHz. Each of its four switches is two devices, and each filter node carries a half-size dummy on
+# the inverse of every phase that switches it, seven in all.
+FILTER_UNITS = {"filter_sample": 3, "filter_store": 5, "filter_second": 1, "filter_output": 1}
+FILTER_SWITCHES = 4
+FILTER_DUMMY_COUNT = 7
+
+# MIM units of the loop keep their own side, so that a new CI/CF unit does not move them
+LOOP_UNIT_SIDE = 4.9
+
+# Two-input gates of the non-overlapping clock, each a series PMOS pair with HOLD and its NMOS
+CLOCK_GATE_COUNT = 3
+
+# Fine path. Its tail of 70 nA off PBIAS puts the mirror pole near 0.65 MHz, above the fine loop's 0.11 MHz to
+# 0.2 MHz, and its width is rounded to half a micron. The pair takes the coarse pair's offset rule, and the 2/10 um
+# load gives 20 um2 a side for 1.73 mV of offset sigma.
+FINE_CURRENT = 70e-9
+FINE_WIDTH_STEP = 0.5
+FINE_LOAD_WIDTH = 2.0
+FINE_LOAD_LENGTH = 10.0
+FINE_LOAD_COUNT = 1
+FINE_REST_COUNT = 2
+
+# The fine output integrates on 8 units and reaches FEEDBACK through 1, so a ninth of its current reaches GN. One
+# unit switched at 20 MHz acts as 0.96 MOhm in series with the integrator and puts the loop's zero near 0.4 MHz.
+INTEGRATOR_UNITS = 8
+COUPLING_UNITS = 1
+LEAD_UNITS = 1
+ZERO_SWITCH_COUNT = 2
+ZERO_DUMMY_COUNT = 4
 
 # Window comparator for SETTLED. Each input pair balances where the weak-inversion currents of its wide and
 # narrow sides cross, n UT ln(wide / narrow) from VREF, with n UT of 40 mV read from a sweep of the schematic at
@@ -816,13 +868,17 @@ def size_channel(devices, design, results):
     short = short_count(current_per_um, gate, vrefp, drain)
     time_constant, settling = short_settling(short * SHORT_FINGER * current_per_um, gate, vrefp, drain)
 
-    # Amplifier tail, its diode branch carrying the same current
+    # Amplifier diode, and the coarse and fine tails copied from it at its density
     sink = sink_fingers()
     tail = IBIAS * sink / SINK_DIODE_FINGERS
+    density = tail / (MIRROR_COUNT * AMPLIFIER_FINGER)
     mirror = devices["pfet", TAIL_CORNER, MIRROR_LENGTH]
-    saturation = 2 / mirror.bias(tail / (MIRROR_COUNT * AMPLIFIER_FINGER), mirror.drains[0])["gm_id"]
+    saturation = 2 / mirror.bias(density, mirror.drains[0])["gm_id"]
+    coarse = density * TAIL_COUNT * AMPLIFIER_FINGER
+    fine_width = round(FINE_CURRENT / density / FINE_WIDTH_STEP) * FINE_WIDTH_STEP
+    fine = density * fine_width
 
-    # Amplifier pair
+    # Amplifier pairs
     pair = pair_count()
 
     # Second-pole resistors at every corner
@@ -833,16 +889,16 @@ def size_channel(devices, design, results):
     minimum = {"w": MINIMUM_WIDTH, "l": MINIMUM_LENGTH}
     sizes = {
         "pseudo": {"w": MINIMUM_WIDTH, "l": PSEUDO_LENGTH, "count": PSEUDO_COUNT},
-        "short": {"w": SHORT_FINGER, "l": MINIMUM_LENGTH, "count": short},
+        "short": {"w": SHORT_FINGER, "l": MINIMUM_LENGTH, "count": SHORT_SERIES * short},
         "connect": {**minimum, "count": 2 * DUMMY_COUNT},
-        "dummy": {**minimum, "count": DUMMY_COUNT},
+        "dummy": {"w": MINIMUM_WIDTH, "l": DUMMY_LENGTH, "count": DUMMY_COUNT},
         "driver": dict(minimum),
         "sense": dict(minimum),
         "hold": dict(minimum),
-        "reference": {"w": REFERENCE_WIDTH, "l": REFERENCE_LENGTH},
+        "reference": {"w": REFERENCE_WIDTH * REFERENCE_FINGERS, "l": REFERENCE_LENGTH, "nf": REFERENCE_FINGERS},
         "amplifier_sink": {"w": FINGER["sink"] * sink, "l": SINK_LENGTH, "nf": sink},
         "amplifier_diode": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": MIRROR_COUNT},
-        "amplifier_tail": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": MIRROR_COUNT},
+        "amplifier_tail": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": TAIL_COUNT},
         "amplifier_pair": {"w": AMPLIFIER_FINGER, "l": PAIR_LENGTH, "count": pair},
         "amplifier_load": {"w": LOAD_WIDTH, "l": LOAD_LENGTH, "count": LOAD_COUNT},
         "window_tail": {"w": AMPLIFIER_FINGER, "l": MIRROR_LENGTH, "count": 2 * WINDOW_TAIL_COUNT},
@@ -859,10 +915,33 @@ def size_channel(devices, design, results):
         "pole_sink": {"w": FINGER["sink"], "l": SINK_LENGTH, "count": POLE_SINK_COUNT},
         "pole_mirror": {"w": POLE_MIRROR_WIDTH, "l": POLE_MIRROR_LENGTH},
         "pole_source": {"w": POLE_MIRROR_WIDTH, "l": POLE_MIRROR_LENGTH, "count": POLE_SOURCE_COUNT},
+        "coarse_degeneration": {"w": MINIMUM_WIDTH, "l": DEGENERATION_LENGTH, "count": DEGENERATION_COUNT},
+        "coarse_switch": {**minimum, "count": SWITCH_COUNT},
+        "coarse_dummy": dict(minimum),
+        "coarse_driver": dict(minimum),
+        "coarse_rest": dict(minimum),
+        "clock_inverter": dict(minimum),
+        "clock_gate": {**minimum, "count": CLOCK_GATE_COUNT},
+        "filter_input": {**minimum, "count": SWITCH_COUNT},
+        "filter_switch": {**minimum, "count": SWITCH_COUNT * FILTER_SWITCHES},
+        "filter_dummy": {**minimum, "count": FILTER_DUMMY_COUNT},
+        "loop_unit": {"w": LOOP_UNIT_SIDE, "l": LOOP_UNIT_SIDE},
+        **{name: {"units": units} for name, units in FILTER_UNITS.items()},
+        "fine_tail": {"w": fine_width, "l": MIRROR_LENGTH},
+        "fine_switch": dict(minimum),
+        "fine_pair": {"w": AMPLIFIER_FINGER, "l": PAIR_LENGTH, "count": pair},
+        "fine_load": {"w": FINE_LOAD_WIDTH, "l": FINE_LOAD_LENGTH, "count": FINE_LOAD_COUNT},
+        "fine_integrator": {"units": INTEGRATOR_UNITS},
+        "fine_coupling": {"units": COUPLING_UNITS},
+        "fine_lead": {"units": LEAD_UNITS},
+        "fine_zero": {**minimum, "count": ZERO_SWITCH_COUNT},
+        "fine_zero_dummy": {**minimum, "count": ZERO_DUMMY_COUNT},
+        "fine_rest": {**minimum, "count": FINE_REST_COUNT},
     }
     figures = {"pseudo_resistance": resistance, "pseudo_least_length": least_length, "short_vsg": vrefp,
                "short_capacitance": gate, "short_time_constant": time_constant, "short_settling": settling,
-               "tail": tail, "amplifier_current": 2 * tail, "tail_saturation": saturation,
+               "tail": tail, "coarse_tail": coarse, "fine_tail": fine, "amplifier_current": tail + coarse + fine,
+               "tail_saturation": saturation,
                "pair_offset": pair_offset(pair), "window_threshold": window_threshold(WINDOW_WIDE, WINDOW_NARROW),
                "window_offset": window_offset(WINDOW_WIDE, WINDOW_NARROW), "pole": pole,
                "pole_current": pole_current()}
@@ -909,7 +988,7 @@ def channel_violations(figures):
 
 CHANNEL_FIELDS = {"pseudo": ("w", "l", "count"), "short": ("w", "l", "count"), "connect": ("w", "l", "count"),
                   "dummy": ("w", "l", "count"), "driver": ("w", "l"), "sense": ("w", "l"), "hold": ("w", "l"),
-                  "reference": ("w", "l"), "amplifier_sink": ("w", "l", "nf"),
+                  "reference": ("w", "l", "nf"), "amplifier_sink": ("w", "l", "nf"),
                   "amplifier_diode": ("w", "l", "count"), "amplifier_tail": ("w", "l", "count"),
                   "amplifier_pair": ("w", "l", "count"), "amplifier_load": ("w", "l", "count"),
                   "window_tail": ("w", "l", "count"), "window_wide": ("w", "l", "count"),
@@ -917,7 +996,16 @@ CHANNEL_FIELDS = {"pseudo": ("w", "l", "count"), "short": ("w", "l", "count"), "
                   "window_gain": ("w", "l", "count"), "window_source": ("w", "l"),
                   "window_logic": ("w", "l", "count"), "latch": ("w", "l", "count"), "pole_p": ("w", "l"),
                   "pole_n": ("w", "l", "count"), "pole_diode": ("w", "l"), "pole_sink": ("w", "l", "count"),
-                  "pole_mirror": ("w", "l"), "pole_source": ("w", "l", "count")}
+                  "pole_mirror": ("w", "l"), "pole_source": ("w", "l", "count"),
+                  "coarse_degeneration": ("w", "l", "count"), "coarse_switch": ("w", "l", "count"),
+                  "coarse_dummy": ("w", "l"), "coarse_driver": ("w", "l"), "coarse_rest": ("w", "l"),
+                  "clock_inverter": ("w", "l"), "clock_gate": ("w", "l", "count"), "filter_input": ("w", "l", "count"),
+                  "filter_switch": ("w", "l", "count"), "filter_dummy": ("w", "l", "count"), "loop_unit": ("w", "l"),
+                  "filter_sample": ("units",), "filter_store": ("units",), "filter_second": ("units",),
+                  "filter_output": ("units",), "fine_tail": ("w", "l"), "fine_switch": ("w", "l"),
+                  "fine_pair": ("w", "l", "count"), "fine_load": ("w", "l", "count"), "fine_integrator": ("units",),
+                  "fine_coupling": ("units",), "fine_lead": ("units",), "fine_zero": ("w", "l", "count"),
+                  "fine_zero_dummy": ("w", "l", "count"), "fine_rest": ("w", "l", "count")}
 
 
 def write_sizes(design, channel, path):
@@ -996,7 +1084,7 @@ def read_channel(path):
             if (name, field) not in size:
                 raise TableError(f"{path}: no size {name},{field}")
             value = size[name, field]
-            if field in ("count", "nf"):
+            if field in ("count", "nf", "units"):
                 if value != int(value) or value < 1:
                     raise TableError(f"{path}: size {name},{field} is not a whole number of one or more")
                 value = int(value)
@@ -1045,18 +1133,26 @@ def report_channel(sizes, figures):
     print("channel devices")
     print(f"pseudo-resistor {sizes['pseudo']['count']} x {size('pseudo')} in series, {figures['pseudo_resistance'] / 1e6:.0f} MOhm "
           f"each at {LEAKAGE_CORNER}, {PSEUDO_RESISTANCE_MIN / 1e6:g} MOhm from L = {figures['pseudo_least_length']:.2f} um")
-    print(f"GP short {sizes['short']['count']} x {size('short')} at VSG {figures['short_vsg']:.3f} V, time constant "
+    print(f"GP short {sizes['short']['count'] // SHORT_SERIES} x {size('short')} and its series guard at VSG {figures['short_vsg']:.3f} V, time constant "
           f"{figures['short_time_constant'] * 1e6:.2f} us on {figures['short_capacitance'] * 1e12:.2f} pF at {SHORT_CORNER}, "
           f"GP within {SHORT_ERROR * 1e3:g} mV of VREFP after {figures['short_settling'] * 1e6:.2f} us")
     print(f"connect {sizes['connect']['count']} x {size('connect')}, dummy {sizes['dummy']['count']} x {size('dummy')}, "
           f"driver {size('driver')}, sense {size('sense')}, hold {size('hold')}")
-    print(f"reference inverter {size('reference')}, a fixed choice beyond the tables' L = {LENGTHS[-1]:g} um")
-    print(f"amplifier sink {sizes['amplifier_sink']['nf']} fingers, {size('amplifier_sink')} in all, for a "
-          f"{figures['tail'] * 1e6:.3f} uA tail, {figures['amplifier_current'] * 1e6:.3f} uA in all")
-    print(f"amplifier diode and tail {sizes['amplifier_tail']['count']} x {size('amplifier_tail')} each, saturation edge "
+    print(f"reference inverter {sizes['reference']['nf']} fingers, {size('reference')} in all, a fixed choice beyond "
+          f"the tables' L = {LENGTHS[-1]:g} um")
+    print(f"amplifier sink {sizes['amplifier_sink']['nf']} fingers, {size('amplifier_sink')} in all, for "
+          f"{figures['tail'] * 1e6:.3f} uA in the diode, coarse tails {figures['coarse_tail'] * 1e6:.3f} uA, fine tail "
+          f"{figures['fine_tail'] * 1e6:.3f} uA, {figures['amplifier_current'] * 1e6:.3f} uA in all")
+    print(f"amplifier diode {sizes['amplifier_diode']['count']} x {size('amplifier_diode')}, coarse tails "
+          f"{sizes['amplifier_tail']['count']} x {size('amplifier_tail')}, fine tail {size('fine_tail')}, saturation edge "
           f"{figures['tail_saturation']:.3f} V at {TAIL_CORNER}")
     print(f"amplifier pair {sizes['amplifier_pair']['count']} x {size('amplifier_pair')} a side, offset sigma "
           f"{figures['pair_offset'] * 1e3:.3f} mV, load {sizes['amplifier_load']['count']} x {size('amplifier_load')} a side")
+    print(f"coarse degeneration {sizes['coarse_degeneration']['count']} x {size('coarse_degeneration')} in series")
+    print(f"fine pair {sizes['fine_pair']['count']} x {size('fine_pair')} a side, load {size('fine_load')}, filter units "
+          + ", ".join(str(sizes[name]["units"]) for name in FILTER_UNITS)
+          + f", integrator {sizes['fine_integrator']['units']}, coupling {sizes['fine_coupling']['units']} and lead "
+          f"{sizes['fine_lead']['units']} units of {size('loop_unit')}")
     print(f"window comparator pairs of {sizes['window_wide']['count']} and {sizes['window_narrow']['count']} x "
           f"{size('window_wide')}, half-width {figures['window_threshold'] * 1e3:.2f} mV at 27 C, offset sigma "
           f"{figures['window_offset'] * 1e3:.3f} mV")
