@@ -69,7 +69,7 @@ GN, GP, VREF and VREFP are internal nets, which the benches reach as ``xdut.gn``
 Devices
 -------
 
-The sizes of the first table come from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.py`` writes. The second table lists the devices of the two-path auto-zero loop and the ones it changed. Their sizes are written into the schematic by hand for now, each with the rule that chose it, and move into the sizing code and its table later, so ``tests/test_schematic.sh`` does not pass on this revision.
+The sizes of both tables come from ``design/lna_sizes.tcl``, which ``sizing/lna_sizing.py`` writes (``make sizing``), and ``tests/test_schematic.sh`` holds the schematic to that table. The second table lists the devices of the two-path auto-zero loop and the ones it changed, each with the rule that chose it. The loop's MIM units take their side from a key of their own (``loop_unit``), so a new unit side for CI and CF leaves them as they are.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ The sizes of the first table come from ``design/lna_sizes.tcl``, which ``sizing/
      - gate on AZH
    * - dummy
      - XMDUM
-     - NMOS 0.42/0.35 um, drain and source on GN
+     - NMOS 0.42/0.55 um, drain and source on GN
      - gate in antiphase from XMIN and XMIP on VDDH
    * - sense and hold switches
      - XMSEN, XMHIN, XMHFB

@@ -324,7 +324,16 @@ for kind, word in (("gm/ID of M1 and M4 at tt", "gm/ID"), ("headroom at every co
 print("== sized channel")
 channel, channel_found = lna_sizing.size_channel(devices, design, results)
 missed = lna_sizing.channel_violations(channel_found)
-case("sized channel meets every channel limit", not missed, "; ".join(missed))
+kinds = (("the pseudo-resistor minimum at ff_hot", "pseudo-resistor"), ("GP short settling at ss_cold", "GP short"),
+         ("the auto-zero amplifier current budget", "amplifier current"),
+         ("the amplifier tail saturation limit", "saturation edge"), ("the window half-width", "window half-width"),
+         ("the window comparator offset limit", "window comparator offset"),
+         ("the amplifier pair offset limit", "pair offset"))
+for kind, word in kinds:
+    found = [text for text in missed if word in text]
+    case(f"sized channel meets {kind}", not found, "; ".join(found))
+unnamed = [text for text in missed if not any(word in text for _, word in kinds)]
+case("sized channel misses no channel limit outside these", not unnamed, "; ".join(unnamed))
 case("pseudo-resistor length is at least the least the rule allows",
      channel["pseudo"]["l"] >= channel_found["pseudo_least_length"], f"{channel_found['pseudo_least_length']:.2f} um")
 
