@@ -177,8 +177,12 @@ FILTER_DUMMY_COUNT = 7
 # MIM units of the loop keep their own side, so that a new CI/CF unit does not move them
 LOOP_UNIT_SIDE = 4.9
 
-# Two-input gates of the non-overlapping clock, each a series PMOS pair with HOLD and its NMOS
+# Each clock phase comes from a three-input NOR of CLOCK, the other phase's delayed copy and HOLD, with three
+# PMOS in series and three NMOS in parallel
 CLOCK_GATE_COUNT = 3
+
+# Each filter input is one switch on COARSE and one on COARSE_B
+FILTER_INPUT_COUNT = 2
 
 # Fine path. Its tail of 70 nA off PBIAS puts the mirror pole near 0.65 MHz, above the fine loop's 0.11 MHz to
 # 0.2 MHz, and its width is rounded to half a micron. The pair takes the coarse pair's offset rule, and the 2/10 um
@@ -922,7 +926,7 @@ def size_channel(devices, design, results):
         "coarse_rest": dict(minimum),
         "clock_inverter": dict(minimum),
         "clock_gate": {**minimum, "count": CLOCK_GATE_COUNT},
-        "filter_input": {**minimum, "count": SWITCH_COUNT},
+        "filter_input": {**minimum, "count": FILTER_INPUT_COUNT},
         "filter_switch": {**minimum, "count": SWITCH_COUNT * FILTER_SWITCHES},
         "filter_dummy": {**minimum, "count": FILTER_DUMMY_COUNT},
         "loop_unit": {"w": LOOP_UNIT_SIDE, "l": LOOP_UNIT_SIDE},
