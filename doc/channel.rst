@@ -30,7 +30,7 @@ Ports
    * - AZH
      - input
      - 1.8 V logic
-     - high closes the connect and sense switches and lets CLOCK run the filters
+     - high closes the connect and sense switches
    * - AZN
      - input
      - 1.2 V logic
@@ -38,7 +38,7 @@ Ports
    * - HOLD
      - input
      - 1.8 V logic
-     - high ties SENSE and the loop's output to VREF
+     - high ties SENSE and the loop's output to VREF, stops the filter clock and turns the fine tail off
    * - COARSE
      - input
      - 1.8 V logic
@@ -46,7 +46,7 @@ Ports
    * - CLOCK
      - input
      - 1.8 V logic
-     - 20 MHz filter clock, used only while AZH is high
+     - 20 MHz filter clock, stopped inside the channel while HOLD is high
    * - SETTLED
      - output
      - 1.2 V logic
@@ -167,7 +167,7 @@ Devices of the two-path loop:
    * - filter clock
      - XMKBN, XMKBP, XMGAP1 to 3, XMGAN1 to 3, XMGBP1 to 3, XMGBN1 to 3, XMIA1N to XMIB2P
      - 0.42/0.35 um on VDDH
-     - two non-overlapping phases from CLOCK, gated by AZH_B, and their inverses for the dummies
+     - two non-overlapping phases from CLOCK, held low by HOLD, and their inverses for the dummies
    * - filter inputs
      - XMFI1, XMFI2, XMRI1, XMRI2
      - NMOS 0.42/0.35 um
@@ -182,7 +182,7 @@ Devices of the two-path loop:
      - at most 0.0625 of the 4 MHz ringing at the pair and at most 35 degrees of lag at 0.2 MHz, from the charge-sharing model
    * - fine tail
      - XMFT1, switch XMFTS
-     - PMOS 7.5/1 um from PBIAS (70 nA), PMOS 0.42/0.35 um on AZH_B
+     - PMOS 7.5/1 um from PBIAS (70 nA), PMOS 0.42/0.35 um on HOLD
      - fine loop near 0.15 MHz to 0.2 MHz, off outside the slot
    * - fine pair
      - XMFP1 to 18, XMFM1 to 18
@@ -432,7 +432,7 @@ Phases
      - high
      - ignored
 
-COARSE rises with AZH and falls 100 cycles of the sequencer's 20 MHz clock later, so it opens 5 us before AZH falls. It must fall at least 4 us before AZH falls, and it is never high outside the slot. AZN rises with the fall of COARSE. CLOCK may run all the time, because the channel gates it with AZH, but the sequencer should stop it outside the slot to keep the receive quiet. The benches drive a free-running 20 MHz CLOCK with 1 ns edges, which is in phase with the slot edges.
+COARSE rises with AZH and falls 100 cycles of the sequencer's 20 MHz clock later, so it opens 5 us before AZH falls. It must fall at least 4 us before AZH falls, and it is never high outside the slot. AZN rises with the fall of COARSE. CLOCK may run all the time, because the channel holds both phases low while HOLD is high, but the sequencer should stop it outside the slot to keep the receive quiet. The benches drive a free-running 20 MHz CLOCK with 1 ns edges, which is in phase with the slot edges.
 
 Benches
 -------
@@ -515,9 +515,9 @@ The loop has a coarse path for the first 5 us of the slot and a fine path for th
 
 The coarse amplifier is the earlier PMOS pair on an NMOS mirror. Its tail is split into two halves of 0.28 uA, one on each input, with 0.42/30 um of PMOS between them. A large error steers the whole tail into GN, and a small one sees about a fifth of the pair's transconductance, so the coarse loop runs at 0.75 MHz to 2.0 MHz and holds less of the ringing when it opens. When COARSE falls, the coarse switch opens and the coarse output rests on its own mirror, because left free it would swing with the error and pull VREF through the pair's overlap capacitance.
 
-The fine path starts at SENSE with a two-stage switched-capacitor low-pass. In phase A the first sampling capacitor (3 units) takes SENSE while the storage capacitor (5 units) shares with the second sampling capacitor (1 unit). In phase B the first sampling capacitor shares with the storage capacitor, and the second with the output capacitor (1 unit, and the fine pair's gates add about 3 units). Charge sharing is linear in the signal, so no element ahead of the pair has a conductance that follows the ringing. An identical filter on the same phases feeds the pair's other input from VREF, so that the switches' charge reaches both inputs. In the coarse phase that reference filter takes the SENSE filter's output instead of VREF. It then holds the same state when the fine path takes over, and it never draws its charge from VREF after power-up. The clock phases are non-overlapping, held low while AZH is low, and every filter node carries a half-size dummy on the inverse phase.
+The fine path starts at SENSE with a two-stage switched-capacitor low-pass. In phase A the first sampling capacitor (3 units) takes SENSE while the storage capacitor (5 units) shares with the second sampling capacitor (1 unit). In phase B the first sampling capacitor shares with the storage capacitor, and the second with the output capacitor (1 unit, and the fine pair's gates add about 3 units). Charge sharing is linear in the signal, so no element ahead of the pair has a conductance that follows the ringing. An identical filter on the same phases feeds the pair's other input from VREF, so that the switches' charge reaches both inputs. In the coarse phase that reference filter takes the SENSE filter's output instead of VREF. It then holds the same state when the fine path takes over, and it never draws its charge from VREF after power-up. The clock phases are non-overlapping, held low while HOLD is high, and every filter node carries a half-size dummy on the inverse phase.
 
-The fine amplifier's output charges an integrating capacitor of 8 units, and a coupling capacitor of 1 unit joins it to FEEDBACK, so a ninth of its current reaches GN. It can therefore run at 70 nA, which puts its mirror pole near 0.65 MHz, while the fine loop runs at 0.11 MHz to 0.20 MHz. A weak-inversion pair at a few nA would have its mirror pole below the loop's unity-gain frequency (attempt 6). A capacitor of 1 unit switched at 20 MHz between the fine output and the integrating capacitor acts as 0.96 MOhm in series with it and gives the loop a zero near 0.4 MHz, so the loop settles from the hand-over without ringing. Capacitors carry no offset, so the fine pair and its mirror set the loop's offset as in a plain amplifier, unlike the mirror-scaled pair of review L3. The fine output rests at its mirror's level in the coarse phase, and the fine tail is off outside the slot. The loop's DC gain is the fine amplifier's gain of about 35 times the coupling ratio of 52 fF to CF_eff, about 20.
+The fine amplifier's output charges an integrating capacitor of 8 units, and a coupling capacitor of 1 unit joins it to FEEDBACK, so a ninth of its current reaches GN. It can therefore run at 70 nA, which puts its mirror pole near 0.65 MHz, while the fine loop runs at 0.11 MHz to 0.20 MHz. A weak-inversion pair at a few nA would have its mirror pole below the loop's unity-gain frequency (attempt 6). A capacitor of 1 unit switched at 20 MHz between the fine output and the integrating capacitor acts as 0.96 MOhm in series with it and gives the loop a zero near 0.4 MHz, so the loop settles from the hand-over without ringing. Capacitors carry no offset, so the fine pair and its mirror set the loop's offset as in a plain amplifier, unlike the mirror-scaled pair of review L3. The fine output rests at its mirror's level in the coarse phase, and HOLD turns the fine tail off in the receive. The loop's DC gain is the fine amplifier's gain of about 35 times the coupling ratio of 52 fF to CF_eff, about 20.
 
 AZN rises with COARSE, so the GP short opens while the fine loop still runs and the fine loop removes whatever it leaves. Releasing the GP short at the end of the slot with ringing on IN turned 2.7 mV of the ringing into held error at tt (attempt 7). XMSH2, in series with the short and gated by COARSE_B at the 1.8 V rail, keeps GP from following VREFP in the fine phase, because XMSH with AZN at VDD is only 50 mV from conducting at ff 85 C.
 
