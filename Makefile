@@ -26,7 +26,7 @@ CHANNEL_BENCHES = ac noise az startup drift op ac_check az_step settled ring
 CHANNEL_CROSSINGS = tt:tt:27:1.2 ss_hot:ss:85:1.08:high ff_cold:ff:-40:1.08:low ss_cold:ss:-40:1.08 \
 	ff_hot:ff:85:1.08 sf:sf:27:1.08 fs:fs:27:1.08 fs_cold:fs:-40:1.08 ss_low_cap:ss:85:1.08:low \
 	ff_high_cap:ff:-40:1.08:high
-CHANNEL = cells/lna_ota.spice cells/lna_capacitors.spice cells/lna_channel.spice
+CHANNEL = cells/lna_ota.spice cells/lna_capacitors.spice cells/lna_autozero.spice cells/lna_channel.spice
 
 crossings: layout
 	signoff extract signoff/lna.toml lna_ota --out build/crossings/extract_log
@@ -36,15 +36,18 @@ crossings: layout
 		CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh $$bench $(CHANNEL) || exit 1; \
 	done
 	@echo "== az_loop"
-	sed -e 's/^\(\.subckt lna_channel .*\)$$/\1 SENSE/' -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' \
-		-e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' cells/lna_channel.spice > build/crossings/lna_channel_open_loop.spice
+	sed -e 's/^\(\.subckt lna_channel .*\)$$/\1 SENSE/' cells/lna_channel.spice > build/crossings/lna_channel_open_loop.spice
+	sed -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' -e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' \
+		cells/lna_autozero.spice > build/crossings/lna_autozero_open_loop.spice
 	CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh az_loop cells/lna_ota.spice cells/lna_capacitors.spice \
-		build/crossings/lna_channel_open_loop.spice
+		build/crossings/lna_autozero_open_loop.spice build/crossings/lna_channel_open_loop.spice
 	@echo "== fine_loop"
-	sed -e 's/^\(\.subckt lna_channel .*\)$$/\1 INJECTED/' -e 's/^\(XMFI2\) SENSE /\1 INJECTED /' \
+	sed -e 's/^\(\.subckt lna_channel .*\)$$/\1 INJECTED/' -e 's/^\(XAUTOZERO .*\) lna_autozero$$/\1 INJECTED lna_autozero/' \
 		cells/lna_channel.spice > build/crossings/lna_channel_injected.spice
+	sed -e 's/^\(\.subckt lna_autozero .*\)$$/\1 INJECTED/' -e 's/^\(XMFI2\) SENSE /\1 INJECTED /' \
+		cells/lna_autozero.spice > build/crossings/lna_autozero_injected.spice
 	CROSSINGS="$(CHANNEL_CROSSINGS)" benches/crossings.sh fine_loop cells/lna_ota.spice cells/lna_capacitors.spice \
-		build/crossings/lna_channel_injected.spice
+		build/crossings/lna_autozero_injected.spice build/crossings/lna_channel_injected.spice
 
 # Channel benches with the extracted core in place of its schematic, at the corners, the crossings and both
 # capacitor corners against both transistor corners
@@ -56,7 +59,7 @@ extracted-core: layout
 	@for bench in $(EXTRACTED_CORE_BENCHES); do \
 		echo "== $$bench"; \
 		CROSSINGS="$(EXTRACTED_CORE_POINTS)" RUNS=build/extracted_core benches/crossings.sh $$bench \
-			build/extracted/lna_ota.spice cells/lna_capacitors.spice cells/lna_channel.spice || exit 1; \
+			build/extracted/lna_ota.spice cells/lna_capacitors.spice cells/lna_autozero.spice cells/lna_channel.spice || exit 1; \
 	done
 	@echo "== Q = sqrt(f_u / f2) of each half"
 	@for point in $(EXTRACTED_CORE_POINTS); do \

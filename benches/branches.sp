@@ -25,8 +25,8 @@ rservo servo xdut.gn 1e12
 xdut in out ibias azh azn hold coarse clock settled vddh vdd vss lna_channel
 
 .control
-* The device names below exist in the schematic only, so run this bench on cells/lna_channel.spice,
-* cells/lna_capacitors.spice and cells/lna_ota.spice, never on an extracted netlist. The kit's PMOS report
+* The device names below exist in the schematic only, so run this bench on the schematics of the channel,
+* the auto-zero cell, the capacitor cell and the core, never on an extracted netlist. The kit's PMOS report
 * [id] as a positive current from source to drain, so the branches are summed without a sign change.
 let high_side = @vddh[dc]
 let low_side = @vdd[dc]
@@ -39,16 +39,16 @@ let idd_slot_ua = -(i(vdd) + i(vddh))*1e6
 let core_ua = 1e6*(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpd.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpa16.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpb16.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * reference inverter
-let reference_ua = 1e6*@m.xdut.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
+let reference_ua = 1e6*@m.xdut.xautozero.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * amplifier tail diode
-let diode_ua = 1e6*(@m.xdut.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
+let diode_ua = 1e6*(@m.xdut.xautozero.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * coarse and fine amplifier tails
-let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat8.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat12.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmft1.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_ua = 1e6*(@m.xdut.xautozero.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat8.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat12.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmft1.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * window comparator tails and gain-stage sources, flag logic
-let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
+let window_ua = 1e6*(@m.xdut.xautozero.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * second-pole resistor bias from VDDH
 let pole_ua = 1e6*(@m.xdut.xcapacitors.xmpolem.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcapacitors.xmpoles1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcapacitors.xmpoles2.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -65,10 +65,10 @@ alter eservo gain = 1e6
 op
 let idd_receive_ua = -(i(vdd) + i(vddh))*1e6
 let core_ua = 1e6*(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpd.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpa16.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xmpb16.msky130_fd_pr__pfet_01v8_lvt[id])
-let reference_ua = 1e6*@m.xdut.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
-let diode_ua = 1e6*(@m.xdut.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
-let tail_ua = 1e6*(@m.xdut.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat8.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmat12.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmft1.msky130_fd_pr__pfet_01v8_lvt[id])
-let window_ua = 1e6*(@m.xdut.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
+let reference_ua = 1e6*@m.xdut.xautozero.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]
+let diode_ua = 1e6*(@m.xdut.xautozero.xmad1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmad2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmad3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmad4.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_ua = 1e6*(@m.xdut.xautozero.xmat1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat8.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmat12.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmft1.msky130_fd_pr__pfet_01v8_lvt[id])
+let window_ua = 1e6*(@m.xdut.xautozero.xmwt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmwt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmwt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmwt4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmhs.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmls.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmnp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmnp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmlip1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xautozero.xmlip2.msky130_fd_pr__pfet_01v8_lvt[id])
 let pole_ua = 1e6*(@m.xdut.xcapacitors.xmpolem.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcapacitors.xmpoles1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcapacitors.xmpoles2.msky130_fd_pr__pfet_01v8_lvt[id])
 let branches_receive_ua = core_ua + reference_ua + diode_ua + tail_ua + window_ua + pole_ua + bias_ua
 print core_ua reference_ua diode_ua tail_ua window_ua pole_ua bias_ua

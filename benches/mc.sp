@@ -63,9 +63,9 @@ set error_value = "$&error_mv"
 alterparam slot = 1
 reset
 dc verror 1m 21m 0.5m
-meas dc high_edge when v(xdut.not_above)=0.5 fall=1
+meas dc high_edge when v(xdut.xautozero.not_above)=0.5 fall=1
 dc verror -21m -1m 0.5m
-meas dc low_edge when v(xdut.not_below)=0.5 rise=1
+meas dc low_edge when v(xdut.xautozero.not_below)=0.5 rise=1
 let window_high_mv = dc1.high_edge*1e3
 let window_low_mv = low_edge*1e3
 print window_high_mv window_low_mv

@@ -20,8 +20,8 @@ vclock clock 0 0
 xdut in out ibias azh azn hold coarse clock settled vddh vdd vss lna_channel
 
 * The filter outputs float while the clock stands still, so the bench holds them at SENSE and VREF.
-efilter xdut.filter_output 0 xdut.sense 0 1
-ereference xdut.reference_output 0 xdut.vref 0 1
+efilter xdut.xautozero.filter_output 0 xdut.sense 0 1
+ereference xdut.xautozero.reference_output 0 xdut.vref 0 1
 
 * four thermal voltages at the run's temperature
 bthermal saturation 0 v = 4*1.380649e-23*(temper + 273.15)/1.602176634e-19
@@ -45,12 +45,12 @@ print vsd_m1 vsd_m2 vds_m3 vds_m4
 * Amplifier input margin: the least source-drain voltage of the tails and pairs of both amplifiers above four
 * thermal voltages, where a weak-inversion device leaves saturation. The fine amplifier's inputs sit on the two
 * filter outputs, which rest at SENSE in this phase.
-let vsd_tail = v(vdd) - v(xdut.tail_sense)
-let vsd_tail_reference = v(vdd) - v(xdut.tail_reference)
-let vsd_pair_sense = v(xdut.tail_sense) - v(xdut.mirror)
-let vsd_pair_reference = v(xdut.tail_reference) - v(xdut.coarse_output)
-let vsd_fine_source = v(vdd) - v(xdut.fine_supply)
-let vsd_fine_pair = v(xdut.fine_tail) - v(xdut.fine_mirror)
+let vsd_tail = v(vdd) - v(xdut.xautozero.tail_sense)
+let vsd_tail_reference = v(vdd) - v(xdut.xautozero.tail_reference)
+let vsd_pair_sense = v(xdut.xautozero.tail_sense) - v(xdut.xautozero.mirror)
+let vsd_pair_reference = v(xdut.xautozero.tail_reference) - v(xdut.xautozero.coarse_output)
+let vsd_fine_source = v(vdd) - v(xdut.xautozero.fine_supply)
+let vsd_fine_pair = v(xdut.xautozero.fine_tail) - v(xdut.xautozero.fine_mirror)
 let amplifier = unitvec(6)
 let amplifier[0] = vsd_tail
 let amplifier[1] = vsd_tail_reference

@@ -280,16 +280,19 @@ def check_dummies(dummies, sizes, table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Hold the channel, capacitor and core schematics to the size table.")
+    parser = argparse.ArgumentParser(
+        description="Hold the channel, auto-zero, capacitor and core schematics to the size table.")
     parser.add_argument("--sizes", default=str(ROOT / "design" / "lna_sizes.tcl"))
     parser.add_argument("--schematic", default=str(ROOT / "cells" / "lna_channel.spice"))
+    parser.add_argument("--autozero", default=str(ROOT / "cells" / "lna_autozero.spice"))
     parser.add_argument("--capacitors", default=str(ROOT / "cells" / "lna_capacitors.spice"))
     parser.add_argument("--core", default=str(ROOT / "cells" / "lna_ota.spice"))
     arguments = parser.parse_args(argv)
-    print(f"check {arguments.schematic}, {arguments.capacitors} and {arguments.core} against {arguments.sizes}")
+    print(f"check {arguments.schematic}, {arguments.autozero}, {arguments.capacitors} and {arguments.core} "
+          f"against {arguments.sizes}")
 
-    # Read the table and the three schematics
-    channel_keys = [key for key in PREFIXES if key not in CORE_KEYS and key not in CAPACITOR_KEYS]
+    # Read the table and the four schematics. The channel holds only the calls of the three cells.
+    autozero_keys = [key for key in PREFIXES if key not in CORE_KEYS and key not in CAPACITOR_KEYS]
     calls = {}
     try:
         sizes = read_sizes(arguments.sizes)
@@ -299,18 +302,23 @@ def main(argv=None):
         capacitors, capacitor_circuits = read_schematic(arguments.capacitors, CAPACITOR_KEYS, {})
         if "lna_capacitors" not in capacitor_circuits:
             raise CheckError(f"{arguments.capacitors} holds no lna_capacitors subcircuit")
-        channel, defined = read_schematic(arguments.schematic, channel_keys, {**circuits, **capacitor_circuits}, calls)
+        autozero, autozero_circuits = read_schematic(arguments.autozero, autozero_keys, {})
+        if "lna_autozero" not in autozero_circuits:
+            raise CheckError(f"{arguments.autozero} holds no lna_autozero subcircuit")
+        channel, defined = read_schematic(arguments.schematic, (),
+                                          {**circuits, **capacitor_circuits, **autozero_circuits}, calls)
         if "lna_channel" not in defined:
             raise CheckError(f"{arguments.schematic} holds no lna_channel subcircuit")
     except CheckError as error:
         print(f"FAIL schematic check: {error}")
         return 1
 
-    # The sizes of the capacitors and the second pole count only where the channel uses them once
+    # The sizes of each cell count only where the channel uses it once
     failed = False
-    if calls.get("lna_capacitors", 0) != 1:
-        print(f"FAIL lna_capacitors: {arguments.schematic} calls it {calls.get('lna_capacitors', 0)} times, not once")
-        failed = True
+    for cell in ("lna_capacitors", "lna_autozero"):
+        if calls.get(cell, 0) != 1:
+            print(f"FAIL {cell}: {arguments.schematic} calls it {calls.get(cell, 0)} times, not once")
+            failed = True
 
     # Flag table devices that no prefix covers
     for name in sorted({name for name, _ in sizes} - set(PREFIXES) - set(SIDES.values())):
@@ -321,7 +329,7 @@ def main(argv=None):
     found = {prefix: [] for prefixes in PREFIXES.values() for prefix in prefixes}
     dummies = []
     for instances, keys, path in ((core, CORE_KEYS, arguments.core), (capacitors, CAPACITOR_KEYS, arguments.capacitors),
-                                  (channel, channel_keys, arguments.schematic)):
+                                  (autozero, autozero_keys, arguments.autozero), (channel, (), arguments.schematic)):
         for instance in instances:
             if path == arguments.capacitors and is_dummy(instance.name):
                 dummies.append(instance)

@@ -67,7 +67,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Hold gm/ID of M1 and M4 at tt to 20 or more.")
     parser.add_argument("--schematic", nargs="+",
                         default=[str(ROOT / "cells" / "lna_ota.spice"), str(ROOT / "cells" / "lna_capacitors.spice"),
-                                 str(ROOT / "cells" / "lna_channel.spice")])
+                                 str(ROOT / "cells" / "lna_autozero.spice"), str(ROOT / "cells" / "lna_channel.spice")])
     parser.add_argument("--log", help="a simulation log to read in place of a new run")
     arguments = parser.parse_args(argv)
     try:

@@ -9,6 +9,7 @@ crossing=tt:tt:27:1.2
 core=cells/lna_ota.spice
 capacitors=cells/lna_capacitors.spice
 channel=cells/lna_channel.spice
+autozero=cells/lna_autozero.spice
 models=${PDK_ROOT:-}/sky130A/libs.tech/combined/continuous/models_fet.spice
 export OMP_NUM_THREADS=1
 status=0
@@ -31,16 +32,16 @@ simulate() {
     [ "$got" -eq 0 ]
 }
 
-# Apply a deliberate-test-bug patch to a copy of the channel in $work/NAME/cells
+# Apply a deliberate-test-bug patch to a copy of the auto-zero cell in $work/NAME/cells
 patched() {
     local name=$1 patch=$2
     mkdir -p "$work/$name/cells"
-    cp "$channel" "$work/$name/cells/lna_channel.spice"
+    cp "$autozero" "$work/$name/cells/lna_autozero.spice"
     if ! patch -s -p1 -d "$work/$name" < "$cases/$patch" > "$work/$name/patch.txt" 2>&1; then
         sed 's/^/    /' "$work/$name/patch.txt"
         return 1
     fi
-    ! cmp -s "$channel" "$work/$name/cells/lna_channel.spice"
+    ! cmp -s "$autozero" "$work/$name/cells/lna_autozero.spice"
 }
 
 # Print the last value a log gives a name, failing on a missing or garbled number
@@ -107,7 +108,7 @@ command -v ngspice > /dev/null || echo "    ngspice is not on the PATH"
 # Auto-zero error against a planted amplifier offset
 echo "    auto-zero error with a planted offset"
 original_log=$work/original/az/tt/run.log
-simulate original az "$core" "$capacitors" "$channel" || true
+simulate original az "$core" "$capacitors" "$autozero" "$channel" || true
 original_offset=$(figure "$original_log" offset_mv) || original_offset=
 # The fine loop drives its SENSE filter's output, on the XMFP gates, to the XMFM gates, so OUT settles at VREF
 # plus the planted source, less the share that the fine loop's DC gain of about 20 leaves.
@@ -118,8 +119,8 @@ for pair in plus:+5 minus:-5; do
     name="auto-zero error follows a $planted mV offset"
     move=
     if ! patched "offset_$sign" "offset_${sign}_5mv.patch"; then
-        fail "$name" "offset_${sign}_5mv.patch did not apply to a copy of $channel"
-    elif ! simulate "offset_$sign" az "$core" "$capacitors" "$work/offset_$sign/cells/lna_channel.spice"; then
+        fail "$name" "offset_${sign}_5mv.patch did not apply to a copy of $autozero"
+    elif ! simulate "offset_$sign" az "$core" "$capacitors" "$work/offset_$sign/cells/lna_autozero.spice" "$channel"; then
         fail "$name" "the az run failed, see $work/offset_$sign/az/tt/run.log"
     elif [ -z "$original_offset" ]; then
         fail "$name" "the az run on $channel gave no offset_mv"
@@ -145,13 +146,13 @@ step_deck() {
     mkdir -p "$folder"
     [ -f "$from" ] || { echo "    no deck $from"; return 1; }
     sed -e '/^tran /i\
-save all @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xmcon1.msky130_fd_pr__nfet_01v8_lvt[vth]' \
+save all @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xautozero.xmcon1.msky130_fd_pr__nfet_01v8_lvt[vth]' \
         -e '/^\.endc/i\
 meas tran out_before find v(out) at=10.499u\
 meas tran out_after find v(out) at=11.5u\
 meas tran gn_before find v(xdut.gn) at=10.499u\
 meas tran vddh_level find v(vddh) at=10.499u\
-meas tran vth_connect find @m.xdut.xmcon1.msky130_fd_pr__nfet_01v8_lvt[vth] at=10.4u\
+meas tran vth_connect find @m.xdut.xautozero.xmcon1.msky130_fd_pr__nfet_01v8_lvt[vth] at=10.4u\
 meas tran gm_m1 find @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] at=11.5u\
 meas tran gm_m4 find @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[gm] at=11.5u\
 meas tran cgg_m1 find @m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg] at=11.5u\
@@ -175,8 +176,8 @@ hand_step=
 undummied_step=
 dummy_step=
 if ! patched no_dummy no_dummy.patch; then
-    fail "$name" "no_dummy.patch did not apply to a copy of $channel"
-elif ! simulate no_dummy az "$core" "$capacitors" "$work/no_dummy/cells/lna_channel.spice" \
+    fail "$name" "no_dummy.patch did not apply to a copy of $autozero"
+elif ! simulate no_dummy az "$core" "$capacitors" "$work/no_dummy/cells/lna_autozero.spice" "$channel" \
         || ! step_deck no_dummy_step "$work/no_dummy/az/tt/deck.sp"; then
     fail "$name" "the step run without the dummy failed"
 else
@@ -272,7 +273,7 @@ rejects "charge step comparison refuses a step of the other sign" "$(scaled "$un
 # Supply current against the sum of its branches
 echo "    supply current and its branches"
 branches_log=$work/branches/branches/tt/run.log
-simulate branches branches "$core" "$capacitors" "$channel" || echo "    the branches run failed, see $branches_log"
+simulate branches branches "$core" "$capacitors" "$autozero" "$channel" || echo "    the branches run failed, see $branches_log"
 branch_sum=
 for phase in slot receive; do
     name="supply current equals its branches in the $phase"
@@ -298,7 +299,7 @@ name="noise against the sizing estimate"
 noise_log=$work/noise/noise/tt/run.log
 estimate=
 simulated=
-simulate noise noise "$core" "$capacitors" "$channel" || echo "    the noise run failed, see $noise_log"
+simulate noise noise "$core" "$capacitors" "$autozero" "$channel" || echo "    the noise run failed, see $noise_log"
 python3 - > "$work/noise_estimate.txt" 2>&1 <<'EOF'
 import sys
 sys.path.insert(0, "sizing")
@@ -333,13 +334,18 @@ fine_log=$work/fine/fine_loop/tt/run.log
 hand=
 ring=
 mkdir -p "$work/loop" "$work/fine"
-sed -e 's/^\(\.subckt lna_channel .*\)$/\1 SENSE/' -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' \
-    -e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' "$channel" > "$work/loop/lna_channel_open_loop.spice"
-sed -e 's/^\(\.subckt lna_channel .*\)$/\1 INJECTED/' -e 's/^\(XMFI2\) SENSE /\1 INJECTED /' \
+sed -e 's/^\(\.subckt lna_channel .*\)$/\1 SENSE/' "$channel" > "$work/loop/lna_channel_open_loop.spice"
+sed -e 's/^\(XMSEN OUT AZH\) SENSE /\1 SENSE_OPEN /' -e 's/^\(XMHIN\) SENSE /\1 SENSE_OPEN /' \
+    "$autozero" > "$work/loop/lna_autozero_open_loop.spice"
+sed -e 's/^\(\.subckt lna_channel .*\)$/\1 INJECTED/' -e 's/^\(XAUTOZERO .*\) lna_autozero$/\1 INJECTED lna_autozero/' \
     "$channel" > "$work/fine/lna_channel_injected.spice"
-limit=1200 simulate ring ring "$core" "$capacitors" "$channel" || echo "    the ring run failed, see $ring_log"
-simulate loop az_loop "$core" "$capacitors" "$work/loop/lna_channel_open_loop.spice" || echo "    the loop run failed, see $loop_log"
-limit=1200 simulate fine fine_loop "$core" "$capacitors" "$work/fine/lna_channel_injected.spice" \
+sed -e 's/^\(\.subckt lna_autozero .*\)$/\1 INJECTED/' -e 's/^\(XMFI2\) SENSE /\1 INJECTED /' \
+    "$autozero" > "$work/fine/lna_autozero_injected.spice"
+limit=1200 simulate ring ring "$core" "$capacitors" "$autozero" "$channel" || echo "    the ring run failed, see $ring_log"
+simulate loop az_loop "$core" "$capacitors" "$work/loop/lna_autozero_open_loop.spice" \
+    "$work/loop/lna_channel_open_loop.spice" || echo "    the loop run failed, see $loop_log"
+limit=1200 simulate fine fine_loop "$core" "$capacitors" "$work/fine/lna_autozero_injected.spice" \
+    "$work/fine/lna_channel_injected.spice" \
     || echo "    the fine loop run failed, see $fine_log"
 if ! coarse=$(figure "$loop_log" unity_mhz); then
     fail "$name" "no unity_mhz in $loop_log"

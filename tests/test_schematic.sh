@@ -6,6 +6,7 @@ cd "$(dirname "$0")/.."
 work=build/tests/schematic
 sizes=design/lna_sizes.tcl
 channel=cells/lna_channel.spice
+autozero=cells/lna_autozero.spice
 capacitors=cells/lna_capacitors.spice
 core=cells/lna_ota.spice
 status=0
@@ -52,20 +53,23 @@ if ! [[ "$pole_length" =~ ^[0-9.]+$ ]]; then
     exit 1
 fi
 
-edit "$channel" extra_pair.spice -e "s/^XMAP$pair \\(.*\\)\$/XMAP$pair \\1\\nXMAP$((pair + 1)) \\1/"
-edit "$channel" pair_missing.spice -e '/^XMAP5 /d'
-edit "$channel" width_off.spice -e 's/^\(XMAM3 .*\) W=5 /\1 W=5.01 /'
+edit "$autozero" extra_pair.spice -e "s/^XMAP$pair \\(.*\\)\$/XMAP$pair \\1\\nXMAP$((pair + 1)) \\1/"
+edit "$autozero" pair_missing.spice -e '/^XMAP5 /d'
+edit "$autozero" width_off.spice -e 's/^\(XMAM3 .*\) W=5 /\1 W=5.01 /'
 edit "$capacitors" unit_short.spice -e 's/^\(XCIP .*\) m=48$/\1 m=47/'
-edit "$channel" garbled.spice -e "s/^\\(XMAP3 .*\\) L=$pair_length\$/\\1 L=${pair_length}x/"
-edit "$channel" continued.spice -e "s/^\\(XMAP1 .*_lvt\\) \\(W=5 L=$pair_length\\)\$/\\1\\n* pair device split over two lines\\n+ \\2 \$ width and length/"
-edit "$channel" named_twice.spice -e '/^XMAP5 /d' -e 's/^\(XMAP3 .*\)$/\1\n\1/'
-edit "$channel" stray_device.spice -e 's/^\(XMAL2 \(.*\)\)$/\1\nXMX1 \2/'
+edit "$autozero" garbled.spice -e "s/^\\(XMAP3 .*\\) L=$pair_length\$/\\1 L=${pair_length}x/"
+edit "$autozero" continued.spice -e "s/^\\(XMAP1 .*_lvt\\) \\(W=5 L=$pair_length\\)\$/\\1\\n* pair device split over two lines\\n+ \\2 \$ width and length/"
+edit "$autozero" named_twice.spice -e '/^XMAP5 /d' -e 's/^\(XMAP3 .*\)$/\1\n\1/'
+edit "$autozero" stray_device.spice -e 's/^\(XMAL2 \(.*\)\)$/\1\nXMX1 \2/'
 edit "$capacitors" pole_long.spice -e "s/^\\(XMPOLEN2 .*\\) L=$pole_length\$/\\1 L=1.5/"
 edit "$capacitors" dummy_wide.spice -e 's/^\(XCD7 .*\) W=4.9 /\1 W=4.95 /'
 edit "$capacitors" dummy_split.spice -e 's/^XCD7 VSS VSS /XCD7 VSS IN /'
 edit "$capacitors" dummy_stray.spice -e 's/^\(XCD7 .*\)$/\1\nXCX1 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9/'
 edit "$channel" no_capacitors.spice -e '/^XCAPACITORS /d'
 edit "$channel" capacitors_twice.spice -e 's/^\(XCAPACITORS\) \(.*\)$/\1 \2\nXCAPACITORS2 \2/'
+edit "$channel" no_autozero.spice -e '/^XAUTOZERO /d'
+edit "$channel" autozero_twice.spice -e 's/^\(XAUTOZERO\) \(.*\)$/\1 \2\nXAUTOZERO2 \2/'
+edit "$channel" channel_device.spice -e 's/^\(XAUTOZERO .*\)$/\1\nXMPR3 GP PSEUDO PSEUDO PSEUDO sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8/'
 edit "$core" input_off.spice -e 's/^\(XM1 .*\) m=600$/\1 m=599/'
 edit "$core" stack_short.spice -e '/^XMNA11 /d' -e 's/^XMNA10 NA9 VCASN NA10 /XMNA10 NA9 VCASN VSS /'
 edit "$core" decap_missing.spice -e '/^XCP4 /d'
@@ -75,11 +79,11 @@ edit "$sizes" unmapped.tcl -e '$ a set size(comparator,w) 1'
 
 expect "real files" pass "schematic holds every size of the table"
 expect "real pair sizes" pass "PASS amplifier_pair: schematic XMAP $pair x W 5 L $pair_length"
-expect "pair instance missing" fail "FAIL amplifier_pair: XMAP has $((pair - 1)) instances against $pair" --schematic "$work/pair_missing.spice"
-expect "pair width 5.01" fail "FAIL amplifier_pair: XMAM3 W 5.01 against 5" --schematic "$work/width_off.spice"
-expect "extra pair instance" fail "FAIL amplifier_pair: XMAP has $((pair + 1)) instances against $pair" --schematic "$work/extra_pair.spice"
-expect "pair instance named twice" fail "XMAP3 (amplifier_pair) is named twice" --schematic "$work/named_twice.spice"
-expect "device of no key" fail "FAIL unlisted: XMX1" --schematic "$work/stray_device.spice"
+expect "pair instance missing" fail "FAIL amplifier_pair: XMAP has $((pair - 1)) instances against $pair" --autozero "$work/pair_missing.spice"
+expect "pair width 5.01" fail "FAIL amplifier_pair: XMAM3 W 5.01 against 5" --autozero "$work/width_off.spice"
+expect "extra pair instance" fail "FAIL amplifier_pair: XMAP has $((pair + 1)) instances against $pair" --autozero "$work/extra_pair.spice"
+expect "pair instance named twice" fail "XMAP3 (amplifier_pair) is named twice" --autozero "$work/named_twice.spice"
+expect "device of no key" fail "FAIL unlisted: XMX1" --autozero "$work/stray_device.spice"
 expect "input capacitor one unit short" fail "FAIL cip: XCIP holds 47 units against 48" --capacitors "$work/unit_short.spice"
 expect "real dummy units" pass "PASS dummy units: 49 units of the unit's side, both plates on VSS"
 expect "dummy unit 4.95 um wide" fail "FAIL dummy units: XCD7 W 4.95 L 4.9 against 4.9 x 4.9" --capacitors "$work/dummy_wide.spice"
@@ -87,8 +91,11 @@ expect "dummy unit across two nets" fail "FAIL dummy units: XCD7 has its plates 
 expect "unit of no key in the capacitors" fail "FAIL unlisted: XCX1" --capacitors "$work/dummy_stray.spice"
 expect "channel without the capacitors" fail "FAIL lna_capacitors: .* calls it 0 times, not once" --schematic "$work/no_capacitors.spice"
 expect "channel with the capacitors twice" fail "FAIL lna_capacitors: .* calls it 2 times, not once" --schematic "$work/capacitors_twice.spice"
-expect "garbled schematic line" fail "XMAP3 (amplifier_pair) l is not a number" --schematic "$work/garbled.spice"
-expect "continuation and comments" pass "PASS amplifier_pair: schematic XMAP $pair x W 5 L $pair_length" --schematic "$work/continued.spice"
+expect "channel without the auto-zero cell" fail "FAIL lna_autozero: .* calls it 0 times, not once" --schematic "$work/no_autozero.spice"
+expect "channel with the auto-zero cell twice" fail "FAIL lna_autozero: .* calls it 2 times, not once" --schematic "$work/autozero_twice.spice"
+expect "device written in the channel" fail "FAIL unlisted: XMPR3 at .*channel_device.spice:" --schematic "$work/channel_device.spice"
+expect "garbled schematic line" fail "XMAP3 (amplifier_pair) l is not a number" --autozero "$work/garbled.spice"
+expect "continuation and comments" pass "PASS amplifier_pair: schematic XMAP $pair x W 5 L $pair_length" --autozero "$work/continued.spice"
 expect "second GN-side pole resistor longer than the table" fail "FAIL pole_n: XMPOLEN2 L 1.5 against $pole_length" --capacitors "$work/pole_long.spice"
 expect "M1 one finger short" fail "FAIL m1: XM1 W x m 2995 against 3000" --core "$work/input_off.spice"
 expect "VCASN stack one short" fail "FAIL mna: XMNA has 10 instances against 11" --core "$work/stack_short.spice"
@@ -100,4 +107,5 @@ expect "table key of no prefix" fail "FAIL comparator: the table sizes it" --siz
 expect "missing schematic" fail "no schematic" --schematic "$work/no_such.spice"
 expect "missing core" fail "no schematic" --core "$work/no_such.spice"
 expect "missing capacitors" fail "no schematic" --capacitors "$work/no_such.spice"
+expect "missing auto-zero cell" fail "no schematic" --autozero "$work/no_such.spice"
 exit $status

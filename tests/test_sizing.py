@@ -375,7 +375,7 @@ print("== hand against simulation")
 runs = ROOT / "build" / "tests" / "pole"
 print("run the ac bench at tt on the channel schematic")
 bench = subprocess.run(["benches/crossings.sh", "ac", "cells/lna_ota.spice", "cells/lna_capacitors.spice",
-                        "cells/lna_channel.spice"], cwd=ROOT,
+                        "cells/lna_autozero.spice", "cells/lna_channel.spice"], cwd=ROOT,
                        env={**os.environ, "CROSSINGS": "tt:tt:27:1.2", "RUNS": str(runs), "OMP_NUM_THREADS": "1"},
                        capture_output=True, text=True)
 print("\n".join(f"    {line}" for line in (bench.stdout + bench.stderr).splitlines()))
