@@ -79,15 +79,15 @@ edit "$channel" channel_device.spice -e 's/^\(XAUTOZERO .*\)$/\1\nXMPR3 GP PSEUD
 edit "$core" input_off.spice -e 's/^\(XM1 .*\) m=600$/\1 m=599/'
 edit "$core" stack_short.spice -e '/^XMNA11 /d' -e 's/^XMNA10 NA9 VCASN NA10 /XMNA10 NA9 VCASN VSS /'
 edit "$core" decap_missing.spice -e '/^XCP4 /d'
-edit "$channel" degeneration_long.spice -e 's/^\(XMCD2 .*\) L=15$/\1 L=15.5/'
-edit "$channel" fine_tail_narrow.spice -e 's/^\(XMFT1 .*\) W=7.5 /\1 W=7.4 /'
-edit "$channel" reference_finger_short.spice -e 's/^\(XMRP .*\) m=8$/\1 m=7/'
-edit "$channel" short_guard_missing.spice -e '/^XMSH2 /d'
-edit "$channel" store_short.spice -e "s/^\\(XCFS2 .*\\) m=$store\$/\\1 m=$((store - 1))/"
-edit "$channel" store_over.spice -e "s/^\\(XCRS2 .*\\) m=$store\$/\\1 m=$((store + 1))/"
-edit "$channel" sample_wide.spice -e 's/^\(XCFS1 .*\) W=4.9 /\1 W=4.95 /'
-edit "$channel" fine_pair_missing.spice -e '/^XMFM7 /d'
-edit "$channel" clock_gate_extra.spice -e 's/^\(XMGBN3 \(.*\)\)$/\1\nXMGBN4 \2/'
+edit "$autozero" degeneration_long.spice -e 's/^\(XMCD2 .*\) L=15$/\1 L=15.5/'
+edit "$autozero" fine_tail_narrow.spice -e 's/^\(XMFT1 .*\) W=7.5 /\1 W=7.4 /'
+edit "$autozero" reference_finger_short.spice -e 's/^\(XMRP .*\) m=8$/\1 m=7/'
+edit "$autozero" short_guard_missing.spice -e '/^XMSH2 /d'
+edit "$autozero" store_short.spice -e "s/^\\(XCFS2 .*\\) m=$store\$/\\1 m=$((store - 1))/"
+edit "$autozero" store_over.spice -e "s/^\\(XCRS2 .*\\) m=$store\$/\\1 m=$((store + 1))/"
+edit "$autozero" sample_wide.spice -e 's/^\(XCFS1 .*\) W=4.9 /\1 W=4.95 /'
+edit "$autozero" fine_pair_missing.spice -e '/^XMFM7 /d'
+edit "$autozero" clock_gate_extra.spice -e 's/^\(XMGBN3 \(.*\)\)$/\1\nXMGBN4 \2/'
 edit "$sizes" unit_moved.tcl -e 's/^set size(unit,\([wl]\)) 4.9$/set size(unit,\1) 5.2/'
 edit "$sizes" no_loop_unit.tcl -e '/^set size(loop_unit,w) /d'
 edit "$sizes" no_pair_count.tcl -e '/^set size(amplifier_pair,count) /d'
@@ -117,15 +117,15 @@ expect "second GN-side pole resistor longer than the table" fail "FAIL pole_n: X
 expect "M1 one finger short" fail "FAIL m1: XM1 W x m 2995 against 3000" --core "$work/input_off.spice"
 expect "VCASN stack one short" fail "FAIL mna: XMNA has 10 instances against 11" --core "$work/stack_short.spice"
 expect "VCASP decap one unit short" fail "FAIL decap: XCP holds 3 units against 4" --core "$work/decap_missing.spice"
-expect "coarse degeneration 15.5 um long" fail "FAIL coarse_degeneration: XMCD2 L 15.5 against 15" --schematic "$work/degeneration_long.spice"
-expect "fine tail 7.4 um wide" fail "FAIL fine_tail: XMFT1 W 7.4 against 7.5" --schematic "$work/fine_tail_narrow.spice"
-expect "reference inverter one finger short" fail "FAIL reference: XMRP W x m 7 against 8" --schematic "$work/reference_finger_short.spice"
-expect "GP short without its series guard" fail "FAIL short: XMSH has 1 instances against 2" --schematic "$work/short_guard_missing.spice"
-expect "filter store one unit short" fail "FAIL filter_store: XCFS2 holds $((store - 1)) units against $store" --schematic "$work/store_short.spice"
-expect "reference filter store one unit over" fail "FAIL filter_store: XCRS2 holds $((store + 1)) units against $store" --schematic "$work/store_over.spice"
-expect "filter sample unit 4.95 um wide" fail "FAIL filter_sample: XCFS1 W 4.95 against 4.9" --schematic "$work/sample_wide.spice"
-expect "fine pair instance missing" fail "FAIL fine_pair: XMFM has $((fine_pair - 1)) instances against $fine_pair" --schematic "$work/fine_pair_missing.spice"
-expect "extra clock gate device" fail "FAIL clock_gate: XMGBN has 4 instances against 3" --schematic "$work/clock_gate_extra.spice"
+expect "coarse degeneration 15.5 um long" fail "FAIL coarse_degeneration: XMCD2 L 15.5 against 15" --autozero "$work/degeneration_long.spice"
+expect "fine tail 7.4 um wide" fail "FAIL fine_tail: XMFT1 W 7.4 against 7.5" --autozero "$work/fine_tail_narrow.spice"
+expect "reference inverter one finger short" fail "FAIL reference: XMRP W x m 7 against 8" --autozero "$work/reference_finger_short.spice"
+expect "GP short without its series guard" fail "FAIL short: XMSH has 1 instances against 2" --autozero "$work/short_guard_missing.spice"
+expect "filter store one unit short" fail "FAIL filter_store: XCFS2 holds $((store - 1)) units against $store" --autozero "$work/store_short.spice"
+expect "reference filter store one unit over" fail "FAIL filter_store: XCRS2 holds $((store + 1)) units against $store" --autozero "$work/store_over.spice"
+expect "filter sample unit 4.95 um wide" fail "FAIL filter_sample: XCFS1 W 4.95 against 4.9" --autozero "$work/sample_wide.spice"
+expect "fine pair instance missing" fail "FAIL fine_pair: XMFM has $((fine_pair - 1)) instances against $fine_pair" --autozero "$work/fine_pair_missing.spice"
+expect "extra clock gate device" fail "FAIL clock_gate: XMGBN has 4 instances against 3" --autozero "$work/clock_gate_extra.spice"
 expect "loop units keep their side when the unit moves" fail "PASS fine_integrator: schematic XCFI 1 x W 4.9 L 4.9 m 8" --sizes "$work/unit_moved.tcl"
 expect "channel units follow the unit when it moves" fail "FAIL cip: XCIP W 4.9 against 5.2" --sizes "$work/unit_moved.tcl"
 expect "missing loop unit side" fail "FAIL filter_sample: no size loop_unit,w" --sizes "$work/no_loop_unit.tcl"
