@@ -116,3 +116,19 @@ cell lna_capacitors {
     dummies ring -net VSS -devices {{top GP} {top GN}}
     dummies rows -devices {{model *fet*}}
 }
+
+# Auto-zero cell. Its NMOS rows have p-tap rings inside the deep n-well, and
+# its PMOS rows and pairs sit in n-tap rings on VDD, on VDDH for the clock
+# logic, on VREFP for the GP short and on the pseudo-resistor's own node.
+# Only the ports carry labels, so the pairs on internal nets, the window
+# pairs among them, cannot be picked apart by a selector.
+cell lna_autozero {
+    ring substrate -layer psubdiff -net VSS -encloses {{model *fet*} {model *cap_mim*}}
+    ring deep_nwell -layer nsubdiff -net VDD -encloses {{model *nfet*}} -inside substrate -well dnwell
+    ring nmos -layer psubdiff -net VSS -encloses {{model *nfet*}} -excludes {{model *pfet*}} -inside deep_nwell
+    ring pmos -layer nsubdiff -net VDD -encloses {{model *pfet* source VDD}} -inside substrate -well nwell
+    ring high_side -layer nsubdiff -net VDDH -encloses {{model *pfet* source VDDH}} -excludes {{model *nfet*} {model *pfet* source VDD}} -inside substrate -well nwell
+    ring short -layer nsubdiff -net VREFP -encloses {{gate AZN}} -excludes {{model *nfet*} {model *pfet* source VDD}} -inside substrate -well nwell
+    ring pseudo -layer nsubdiff -encloses {{model *pfet* source GP !gate AZN}} -excludes {{gate AZN}} -inside substrate -well nwell
+    dummies rows -devices {{model *fet*}}
+}

@@ -211,7 +211,7 @@ proc draw_capacitors {groups x y width unit_w unit_l} {
         set line_top [expr {$row_y - 0.6 - $line_pitch * $index}]
         set line_bottom [expr {$line_top - 0.32}]
         set tab [expr {$first + 1.5 + 0.5 * ($index % 2)}]
-        paint_rect metal3 [expr {$tab - 0.25}] [expr {$line_bottom}] [expr {$tab + 0.25}] [expr {$row_y + 0.1}]
+        paint_rect metal3 [expr {$tab - 0.25}] [expr {$line_bottom - 0.1}] [expr {$tab + 0.25}] [expr {$row_y + 0.1}]
         paint_rect via2 [expr {$tab - 0.14}] [expr {$line_bottom + 0.02}] [expr {$tab + 0.14}] [expr {$line_top - 0.02}]
         paint_rect metal2 [expr {$x - 0.5}] $line_bottom [expr {$tab + 0.25}] $line_top
         connect $bottom [expr {$x - 0.5}] $line_bottom $line_top
