@@ -64,7 +64,7 @@ Ports
      - 0 V
      -
 
-GN, GP, VREF and VREFP are internal nets, which the benches reach as ``xdut.gn`` and so on. The gain inputs G0 and G1 are not built yet.
+GN, GP, SENSE, VREF and VREFP are internal nets of the channel and ports of its cells, so the benches reach them as ``xdut.gn`` and so on. Every other net and device of the auto-zero loop lies inside ``lna_autozero`` and is reached as ``xdut.xautozero.mirror`` or ``@m.xdut.xautozero.xmrp.msky130_fd_pr__pfet_01v8_lvt[id]``. The gain inputs G0 and G1 are not built yet.
 
 Devices
 -------
@@ -922,3 +922,109 @@ The table gives runs of ``benches/crossings.sh`` on commit 3e9dbb7, with the ext
      - 0.6 to 0.8 (sizing)
 
 Two figures move against the channel. The input impedance at ss_hot falls to 9.90 kOhm, under the 10 kOhm row, because the extraction adds the units' own wiring to CI (161 fF between IN and the gates) and 110 fF from the IN plates and tracks to VSS. The feedback plates carry 22 fF (GP side) and 11 fF (GN side) to VSS and IN, from the plates, their tracks and the collectors under the ring column, which lowers f2 by 15% to 25% and raises Q above 0.8 on the GN half at ss_hot. The peaking stays under its 1.0 dB row at all three corners. The channel rows are judged on the schematic until the channel layout is drawn, so neither figure fails a sign-off item yet.
+
+Auto-zero cell
+--------------
+
+``lna_autozero`` is the third cell of the channel layout. It holds every device of the auto-zero loop: the pseudo-resistor and the GP short, the connect, dummy, sense and hold switches, the reference inverter, the amplifier bias, both paths with their switches, filters and integrator, the filter clock logic, the window comparators and the latch. ``cells/lna_autozero.spice`` is its schematic. The devices were moved there from the channel schematic unchanged and in the same order, because the kit draws its mismatch values in instance order, and the channel calls the cell once as ``XAUTOZERO`` after ``XCORE`` and ``XCAPACITORS``. ``sizing/check_schematic.py`` reads the cell beside the channel and holds its devices to ``design/lna_sizes.tcl`` by prefix, and it fails a channel that calls the cell other than once or writes a device of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+   * - GP
+     - pseudo-resistor and GP short, to the core and the capacitor cell
+   * - GN
+     - connect switches and their dummy, to the core and the capacitor cell
+   * - OUT
+     - sense switch
+   * - SENSE
+     - the sense switch's side, inputs of the coarse pair, the window comparators and the filter
+   * - VREF
+     - reference inverter output, the amplifiers' second input
+   * - VREFP
+     - pseudo-resistor and GP short, from the core
+   * - IBIAS
+     - gate of the amplifier sink XMAB, on the core's IBIAS diode
+   * - AZH, AZN, HOLD, COARSE, CLOCK
+     - phase inputs as in the channel's table
+   * - SETTLED
+     - latch output
+   * - VDDH, VDD, VSS
+     - supplies
+
+SENSE and VREF are ports so that the benches and the open-loop copies of ``make crossings`` reach them as before. The copies edit the XMSEN, XMHIN and XMFI2 lines of ``cells/lna_autozero.spice`` and add the new port to the channel's subcircuit line.
+
+Schematic split
+~~~~~~~~~~~~~~~
+
+``benches/crossings.sh`` at tt on the flat channel schematic of commit 5cba638 and on the split schematic of commit 33d65e7 gave the same figures to the last printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - flat
+     - split
+   * - ``ac``
+     - gain at 4 MHz (dB)
+     - 23.91
+     - 23.91
+   * - ``ac``
+     - ripple and peaking (dB)
+     - 0.2184 and 0.3382
+     - 0.2184 and 0.3382
+   * - ``az``
+     - auto-zero error (mV)
+     - 0.3045
+     - 0.3045
+   * - ``az``
+     - supply current (uA)
+     - 53.51
+     - 53.51
+   * - ``settled``
+     - pass
+     - 1
+     - 1
+   * - ``ring``
+     - ring error (mV)
+     - 1.982
+     - RING_SPLIT
+
+Layout
+~~~~~~
+
+``layout/lna_autozero.tcl`` draws the cell into ``build/layout`` (``make layout``), every size from ``design/lna_sizes.tcl``. The cell is one column. At the bottom a deep n-well holds every NMOS row, each row in its own p-tap ring, with the rings sharing their strips. The PMOS rows on VDD sit above it in n-tap rings whose lowest strip is the deep n-well's tap, as in ``lna_ota``. The three input pairs on VDD follow, then the clock logic on VDDH, the GP short on VREFP and the pseudo-resistor on its own node, each in an n-well of its own, and the MIM units of the filters and the integrator at the top. A p-tap ring on VSS surrounds the whole cell.
+
+Every row is a ``mos_row`` whose strips join on metal2 buses above it and whose gates drop on metal1 to one metal2 line per gate net below it. The buses and lines run west, past the rings, to one metal3 trunk per net. Trunks share a track where their spans do not meet, and the ports are labelled on their trunks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - drawn as
+   * - fine pair XMFP, XMFM
+     - ``centroid_pair``, three rows of AAABBB and its mirror image
+   * - window pairs XMHA, XMHB and XMLA, XMLB
+     - ``centroid_pair``, three rows each of nine and seven fingers and the mirror image
+   * - coarse pair XMAP, XMAM
+     - two ``mos_row`` rows, each a nine-finger island of each half, crossed between the rows, because the halves have separate tails
+   * - mirror loads XMAL, XMAO, XMFL, XMFO, XMHL, XMHO, XMLL, XMLO
+     - ``mos_row`` rows in ABBA order, XMFL and XMFO as two fingers of half width
+   * - switches, clock logic, flag logic
+     - ``mos_row`` rows of 0.42 um fingers, grouped so that each gate net is contiguous in its row
+   * - bias, tails, reference inverter, gain stages
+     - ``mos_row`` rows
+   * - filter and integrator capacitors
+     - ``mim_unit`` groups, bottom plates joined on metal3 and top plates on metal4, 1.4 um apart between groups
+
+The mirrors are not drawn by ``interdigitated_mirror``, because three metal2 buses do not fit over their 1 um fingers in the centroid pair. XMFL and XMFO are each drawn as two parallel 1/10 um fingers, which LVS merges into the 2/10 um device of the schematic.
+
+Results
+~~~~~~~
+
+``signoff run signoff/lna.toml --only drc,lvs,pex`` on commit feafad8 found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 143 merged devices, 66 nets and the 16 ports in LVS, and extracted 11,028.7 fF of wiring. The cell is 163.33 um by 382.29 um as Magic writes it, and 62,577 um2 by the sign-off outline. That is four times the core and the capacitor cell together, so the channel lands far above the 12,000 um2 stretch row. Most of the height is the 44 NMOS fingers of 20 um length and their end dummies, and the trunk channel adds 45 tracks on the west.
+
+The layout check holds the cell to its declarations in ``checks/structures.tcl``: the outer p-tap ring on VSS around every device, the deep n-well's n-tap ring on VDD and the p-tap rings inside it around every NMOS row, the n-tap rings on VDD, VDDH and VREFP and the pseudo-resistor's own ring with the n-well under their devices, and dummies at both ends of all 95 islands. It passed on commit feafad8. Only the ports carry labels, so no selector can tell the devices of one pair from another's on internal nets, and the pairs and mirrors of the cell are not declared. The window pairs and the coarse pair share their inputs SENSE and VREF, so even those pairs cannot be picked apart.
