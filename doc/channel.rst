@@ -959,7 +959,7 @@ SENSE and VREF are ports so that the benches and the open-loop copies of ``make 
 Schematic split
 ~~~~~~~~~~~~~~~
 
-``benches/crossings.sh`` at tt on the flat channel schematic of commit 5cba638 and on the split schematic of commit 33d65e7 gave the same figures to the last printed digit.
+``benches/crossings.sh`` at tt on the flat channel schematic of commit 5cba638 and on the split schematic of commit 33d65e7 gave the same figures to the last printed digit, well inside 0.01 dB and 0.05 mV.
 
 .. list-table::
    :header-rows: 1
@@ -991,7 +991,7 @@ Schematic split
    * - ``ring``
      - ring error (mV)
      - 1.982
-     - RING_SPLIT
+     - 1.982
 
 Layout
 ~~~~~~

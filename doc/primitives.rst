@@ -248,7 +248,7 @@ The check fails, and never passes, on a missing or unreadable layout, netlist or
 
 ``tests/test_layout_check.sh`` draws small cells with the project's primitives from the scripts in ``tests/cases/layout_check/`` and checks them against ``tests/cases/layout_check/structures.tcl``. It holds 33 cases: a clean pair, a missing dummy, a narrow dummy, a ring with a gap, a deleted ring, an off-centre pair, offsets of one grid step (passes) and two grid steps (fails), two pairs with unequal offsets in both orders, nested and swapped rings, an enclosure without its deep n-well, a capacitor ring short of one unit, the 16:1 array with and without the lower left unit of its dummy ring, shorted ports, and the missing and garbled inputs. The deleted corner unit passed the check before the edge of the grid was held, because the flood fill reaches the empty corner only diagonally and the array's unit inside it is a dummy too. One case is a known miss listed in ``signoff/pending``: where one ring is declared over rows that share tap strips, removing a shared strip still leaves every row enclosed, so the check passes. The bands of ``lna_ota`` are declared this way, because their rows cannot be told apart by net. A ring declared for each row catches the same removal, which another case shows.
 
-The run of ``make layout-check`` on this revision passed all seventeen cells, ``lna_capacitors`` among them. Every centroid offset was 0.0 nm, and in ``lna_ota`` M1 and MP1 both sit at (0.065, 77.145) um and MB, MR and MS at (-1.110, 8.915) um. The M2 and MC1 pair of ``lna_ota`` is not declared, because MC1 and the fingers of the VCASP stack share unlabelled nets that no selector can tell apart.
+The run of ``make layout-check`` on this revision passed all eighteen cells, ``lna_capacitors`` and ``lna_autozero`` among them. Every centroid offset was 0.0 nm, and in ``lna_ota`` M1 and MP1 both sit at (0.065, 77.145) um and MB, MR and MS at (-1.110, 8.915) um. The M2 and MC1 pair of ``lna_ota`` is not declared, because MC1 and the fingers of the VCASP stack share unlabelled nets that no selector can tell apart.
 
 Sign-off
 --------
