@@ -182,7 +182,7 @@ proc place_pair {arguments x y} {
 # Row of MIM capacitor groups, each group's units side by side with their
 # bottom plates joined on metal3 and top plates on metal4. Bottom nets leave
 # on metal2 lines below the row and top nets on lines above it, one line each.
-proc draw_capacitors {groups x y width unit_w unit_l} {
+proc draw_capacitors {groups x y unit_w unit_l} {
     global line_pitch
     set pitch [expr {$unit_w + 0.28 + 1.0}]
     set count [llength $groups]
@@ -468,7 +468,7 @@ if {[catch {
     set y [expr {$well_top + 3.0}]
     foreach groups $cap_rows {
         set row_y [expr {$y + 0.6 + $line_pitch * [llength $groups] + 0.5}]
-        lassign [draw_capacitors $groups 0 $row_y $hole $unit_w $unit_l] - - - top
+        lassign [draw_capacitors $groups 0 $row_y $unit_w $unit_l] - - - top
         set y [expr {$top + 1.0}]
     }
     set cell_top $y
