@@ -15,7 +15,8 @@ vazh azh 0 pwl(0 0 0.5u 0 0.502u {vddh} 10.5u {vddh} 10.502u 0)
 vhold hold 0 pwl(0 {vddh} 0.48u {vddh} 0.482u 0 10.522u 0 10.524u {vddh})
 vazn azn 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 5.5u 0 5.502u {vdd})
 vcoarse coarse 0 pwl(0 0 0.5u 0 0.502u {vddh} 5.5u {vddh} 5.502u 0)
-vclock clock 0 pulse(0 {vddh} 0 1n 1n 24n 50n)
+* 20 MHz filter clock, stopped after the slot as the sequencer does
+vclock clock 0 pulse(0 {vddh} 0 1n 1n 24n 50n 211)
 
 * GN servo through 1 TOhm for the ac runs only
 vservo offset 0 0

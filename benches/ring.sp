@@ -17,7 +17,8 @@ vazh azh 0 pwl(0 {vddh} 8u {vddh} 8.002u 0)
 vhold hold 0 pwl(0 0 8.022u 0 8.024u {vddh})
 vazn azn 0 pwl(0 0 3u 0 3.002u {vdd})
 vcoarse coarse 0 pwl(0 {vddh} 3u {vddh} 3.002u 0)
-vclock clock 0 pulse(0 {vddh} 0 1n 1n 24n 50n)
+* 20 MHz filter clock, stopped after the slot as the sequencer does
+vclock clock 0 pulse(0 {vddh} 0 1n 1n 24n 50n 161)
 
 xdut in out ibias azh azn hold coarse clock settled vddh vdd vss lna_channel
 

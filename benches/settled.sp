@@ -19,7 +19,8 @@ vazh azh 0 pwl(0 {vddh} 3u {vddh} 3.002u 0)
 vhold hold 0 pwl(0 0 3.022u 0 3.024u {vddh})
 vazn azn 0 {vdd}
 vcoarse coarse 0 0
-vclock clock 0 pulse(0 {vddh} 0 1n 1n 24n 50n)
+* 20 MHz filter clock, stopped after the slot as the sequencer does
+vclock clock 0 pulse(0 {vddh} 0 1n 1n 24n 50n 61)
 
 xdut in out ibias azh azn hold coarse clock settled vddh vdd vss lna_channel
 
