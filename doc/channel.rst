@@ -432,7 +432,7 @@ Phases
      - high
      - ignored
 
-COARSE rises with AZH and falls 100 cycles of the sequencer's 20 MHz clock later, so it opens 5 us before AZH falls. It must fall at least 4 us before AZH falls, and it is never high outside the slot. AZN rises with the fall of COARSE. CLOCK may run all the time, because the channel holds both phases low while HOLD is high, but the sequencer should stop it outside the slot to keep the receive quiet. The benches drive a 20 MHz CLOCK with 1 ns edges, in phase with the slot edges, and stop it low after the slot as the sequencer does. The ``drift`` bench at tt gave 7.698 mV with the clock running through the receive and 7.697 mV with it stopped, and ran in a quarter of the time (build/np, on this branch).
+COARSE rises with AZH and falls 100 cycles of the sequencer's 20 MHz clock later, so it opens 5 us before AZH falls. It must fall at least 4 us before AZH falls, and it is never high outside the slot. AZN rises with the fall of COARSE. CLOCK may run all the time, because the channel holds both phases low while HOLD is high, but the sequencer should stop it outside the slot to keep the receive quiet. The benches drive a 20 MHz CLOCK with 1 ns edges, in phase with the slot edges, and stop it low after the slot as the sequencer does. The ``drift`` bench at tt gave 7.698 mV with the clock running through the receive and 7.697 mV with it stopped, and ran in a quarter of the time, in two runs of ``benches/crossings.sh`` at tt on the schematic of commit 31ba697.
 
 Benches
 -------
