@@ -320,16 +320,21 @@ proc layout_check::read_cell {path} {
                 [expr {$x2 * $factor}] [expr {$y2 * $factor}]]
         } elseif {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (.+)$} $line -> \
                 label_layer x1 y1 x2 y2 text]} {
-            lappend labels [list $text $label_layer [expr {$x1 * $factor}] [expr {$y1 * $factor}]]
+            lappend labels [list $text $label_layer [expr {$x1 * $factor}] [expr {$y1 * $factor}] 0]
         } elseif {[regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ -?\d+ -?\d+ (.+)$} $line -> \
                 label_layer x1 y1 x2 y2 text]} {
-            lappend labels [list $text $label_layer [expr {$x1 * $factor}] [expr {$y1 * $factor}]]
+            lappend labels [list $text $label_layer [expr {$x1 * $factor}] [expr {$y1 * $factor}] 0]
+        } elseif {[regexp {^port \d+ \S+$} $line]} {
+            if {![llength $labels]} {
+                fatal "$path:$number: port line before any label"
+            }
+            lset labels end 4 1
         } elseif {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
             if {($numerator * $session_denominator) % ($denominator * $session_numerator)} {
                 fatal "$path: magscale $numerator $denominator is finer than the internal grid"
             }
             set factor [expr {($numerator * $session_denominator) / ($denominator * $session_numerator)}]
-        } elseif {[regexp {^(magic|tech \S+|timestamp \d+|port \d+ \S+|string .*|)$} $line]} {
+        } elseif {[regexp {^(magic|tech \S+|timestamp \d+|string .*|)$} $line]} {
             continue
         } else {
             fatal "$path:$number: cannot parse '$line'"
@@ -1041,9 +1046,16 @@ proc layout_check::check_dummies {structure devices} {
     }
 }
 
-# Compare the labelled ports with the subcircuit and check that they are distinct nets
+# Compare the port labels with the subcircuit and check that they are
+# distinct nets. A label is taken as a port where Magic marks it as one or
+# where it names a port of the subcircuit, because a point label loses its
+# port mark through GDS. Other labels only name internal nets, which
+# selectors can then pick.
 proc layout_check::check_ports {labels ports nodes} {
-    set labelled [lsort -unique [lmap label $labels {lindex $label 0}]]
+    set labelled [lsort -unique [lmap label $labels {
+        if {![lindex $label 4] && [lindex $label 0] ni $ports} continue
+        lindex $label 0
+    }]]
     foreach port $ports {
         if {$port ni $labelled} {
             problem "port $port of the netlist has no label in the layout"

@@ -12,26 +12,17 @@ set tap 0.41
 set line_height 0.32
 set line_pitch 0.52
 set bus_height 0.32
-set track_width 0.4
-set track_pitch 0.7
+set wire_width 0.4
+set column_pitch 0.7
+set spine_pitch 0.8
 set well_gap 2.0
 
-# Every connection of a net, as {x_left y1 y2}, gathered for the trunks
-set connections [dict create]
+# Metal2 and metal1 places of every net, as {layer x1 x2 y}, gathered for the router
+set pins [dict create]
 
-proc connect {net x y1 y2} {
-    global connections
-    dict lappend connections $net [list $x $y1 $y2]
-}
-
-# Grow a box to hold another
-proc merge_box {box other} {
-    if {$box eq {}} {
-        return $other
-    }
-    lassign $box ax1 ay1 ax2 ay2
-    lassign $other bx1 by1 bx2 by2
-    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+proc pin {net layer x1 x2 y} {
+    global pins
+    dict lappend pins $net [list $layer $x1 $x2 $y]
 }
 
 # Nets of the strips and of the gates of a pattern
@@ -76,22 +67,27 @@ proc row_extent {row} {
 }
 
 # Draw a row with its diffusion at y, one metal2 line below it for each gate
-# net and a metal1 drop from each gate strap to its line
-proc draw_row {row x y} {
+# net and a metal1 drop from each gate strap to its line. Buses and lines
+# run on to reach, which gives the router more columns over a short row.
+proc draw_row {row x y {reach {}}} {
     global line_height line_pitch
     lassign [pattern_nets [dict get $row pattern]] strips gates
     set drawn [mos_row $x $y {*}[row_args $row]]
     lassign [dict get $drawn bus [lindex $strips 0]] left - right
+    if {$reach ne {} && $reach > $right} {
+        set right $reach
+    }
     dict for {net bus} [dict get $drawn bus] {
         lassign $bus bx1 by1 bx2 by2
-        connect $net $bx1 $by1 $by2
+        paint_rect metal2 $bx1 $by1 $right $by2
+        pin $net metal2 $bx1 $right [expr {($by1 + $by2) / 2.0}]
     }
     set index 0
     foreach net $gates {
         set top [expr {$y - 0.755 - $line_pitch * $index}]
         set bottom [expr {$top - $line_height}]
         paint_rect metal2 $left $bottom $right $top
-        connect $net $left $bottom $top
+        pin $net metal2 $left $right [expr {($bottom + $top) / 2.0}]
         foreach strap [dict get $drawn gate $net] {
             lassign $strap sx1 sy1 sx2 sy2
             set middle [expr {($sx1 + $sx2) / 2.0}]
@@ -103,50 +99,76 @@ proc draw_row {row x y} {
     return $drawn
 }
 
-# Width that a band of rows needs inside its rings
-proc band_width {rows} {
-    global clear
+# Width and height of a block of rows stacked in rings that share strips
+proc block_size {block} {
+    global clear tap
     set width 0
-    foreach row $rows {
+    set height [expr {-$tap}]
+    foreach row $block {
         lassign [row_extent $row] x1 y1 x2 y2
         set width [expr {max($width, $x2 - $x1 + 2 * $clear)}]
+        set height [expr {$height + $y2 - $y1 + 2 * $clear + $tap}]
     }
-    return $width
+    return [list $width $height]
 }
 
-# Stack rows from the strip whose top is at y, each in its own tap ring
-# sharing strips with its neighbours, and tie the rings to their net with a
-# metal2 stub on the lowest strip. Gives the top of the last strip.
-proc stack_rows {rows x1 x2 y type net {dry 0}} {
+# Draw a shelf of blocks side by side from x1, the strip below them with
+# its top at y. Every row has its own tap ring, and neighbouring rings share
+# their strips. The last block stretches to x2 when stretch is set. Gives
+# the top of the shelf's upper strip and the right end of its last ring.
+proc draw_shelf {blocks x1 x2 y type net {stretch 1}} {
     global clear tap
-    set first $y
-    foreach row $rows {
-        lassign [row_extent $row] rx1 ry1 rx2 ry2
-        if {$rx2 - $rx1 + 2 * $clear > $x2 - $x1 + 1e-6} {
-            error "a row of [format %.2f [expr {$rx2 - $rx1}]] um does not fit [format %.2f [expr {$x2 - $x1}]] um"
-        }
-        set row_y [expr {$y + $clear - $ry1}]
-        set top [expr {$row_y + $ry2 + $clear}]
-        if {!$dry} {
-            guard_ring $x1 $y $x2 $top -type $type -well [expr {$type eq "n"}] -net $net
-            draw_row $row [expr {$x1 + $clear - $rx1}] $row_y
-        }
-        set y [expr {$top + $tap}]
+    set height 0
+    foreach block $blocks {
+        lassign [block_size $block] width block_height
+        set height [expr {max($height, $block_height)}]
     }
-    if {!$dry} {
-        ring_stub $net [expr {$x1 - $tap}] [expr {$first - $tap}]
+    # Share the spare width among the blocks short of 0.7 um for each pin
+    set widths {}
+    set wanted {}
+    foreach block $blocks {
+        lassign [block_size $block] width
+        set pins 0
+        foreach row $block {
+            lassign [pattern_nets [dict get $row pattern]] strips gates
+            set pins [expr {max($pins, [llength $strips] + [llength $gates])}]
+        }
+        lappend widths $width
+        lappend wanted [expr {max(0.0, 0.7 * $pins + 1.0 - $width)}]
     }
-    return $y
-}
+    set spare [expr {$x2 - $x1 - [::tcl::mathop::+ {*}$widths] - $tap * ([llength $blocks] - 1)}]
+    set total [::tcl::mathop::+ {*}$wanted]
+    if {$stretch && $spare > 0 && $total > 0} {
+        set widths [lmap width $widths extra $wanted {
+            expr {$width + floor(min($extra, $extra / $total * $spare) / 0.005) * 0.005}
+        }]
+    }
 
-# Via1 on the lower left corner of a ring and a metal2 stub to its trunk
-proc ring_stub {net x y} {
-    global tap
-    set xc [expr {$x + $tap / 2.0}]
-    set yc [expr {$y + $tap / 2.0}]
-    paint_rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-    paint_rect metal2 [expr {$xc - 0.16}] [expr {$yc - 0.16}] [expr {$xc + 0.16}] [expr {$yc + 0.16}]
-    connect $net [expr {$xc + 0.16}] [expr {$yc - 0.16}] [expr {$yc + 0.16}]
+    set x $x1
+    set count [llength $blocks]
+    foreach block $blocks index [lsearch -all $blocks *] {
+        set width [lindex $widths $index]
+        if {$stretch && $index == $count - 1} {
+            set width [expr {max($width, $x2 - $x)}]
+        }
+        if {$x + $width > $x2 + 1e-6} {
+            error "a shelf of [llength $blocks] blocks runs [format %.2f [expr {$x + $width - $x2}]] um past its right end"
+        }
+        set ring_y $y
+        foreach row $block position [lsearch -all $block *] {
+            lassign [row_extent $row] rx1 ry1 rx2 ry2
+            set top [expr {$ring_y + $ry2 - $ry1 + 2 * $clear}]
+            if {$position == [llength $block] - 1} {
+                set top [expr {$y + $height}]
+            }
+            guard_ring $x $ring_y [expr {$x + $width}] $top -type $type -well [expr {$type eq "n"}] -net $net
+            draw_row $row [expr {$x + $clear - $rx1}] [expr {$ring_y + $clear - $ry1}] [expr {$x + $width - 0.2}]
+            set ring_y [expr {$top + $tap}]
+        }
+        set x [expr {$x + $width + $tap}]
+    }
+    pin $net metal1 $x1 [expr {$x - $tap}] [expr {$y - $tap / 2.0}]
+    return [list [expr {$y + $height + $tap}] [expr {$x - $tap}]]
 }
 
 # Primitives draw at the origin, so painting goes through a shift while a
@@ -160,42 +182,52 @@ proc paint_rect {layer x1 y1 x2 y2} {
     paint_unshifted $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
 }
 
-# Draw a centroid pair with the lower left corner of its n-well at x, y and
-# connect its ports
+# Draw a centroid pair with the lower left corner of its n-well at x, y. Each
+# port's metal2 horizontal runs across the pair from its side column, so a
+# pin covers the rows between the columns.
 proc place_pair {arguments x y} {
     global shift
     set shift [list $x $y]
     set pair [centroid_pair {*}$arguments]
     set shift {0 0}
+    lassign [dict get $pair bbox] bx1 - bx2
+    set mirror [expr {$bx1 + $bx2}]
     dict for {net port} [dict get $pair ports] {
         lassign $port layer px py
         if {$layer eq "metal2"} {
-            paint_rect metal2 [expr {$x + $px - 0.2}] [expr {$y + $py - 0.15}] [expr {$x + $px}] [expr {$y + $py + 0.15}]
-            connect $net [expr {$x + $px}] [expr {$y + $py - 0.15}] [expr {$y + $py + 0.15}]
+            if {$px < $mirror / 2.0} {
+                pin $net metal2 [expr {$x + $px}] [expr {$x + $mirror - $px - 0.4}] [expr {$y + $py}]
+            } else {
+                pin $net metal2 [expr {$x + $mirror - $px + 0.4}] [expr {$x + $px}] [expr {$y + $py}]
+            }
         }
     }
-    lassign [dict get $pair ring] rx1 ry1
-    ring_stub [dict get [dict merge {B B} [dict get $arguments -nets]] B] [expr {$x + $rx1}] [expr {$y + $ry1}]
+    lassign [dict get $pair ring] rx1 ry1 rx2
+    set body [dict get [dict merge {B B} [dict get $arguments -nets]] B]
+    pin $body metal1 [expr {$x + $rx1}] [expr {$x + $rx2}] [expr {$y + $ry1 + 0.205}]
     return $pair
 }
 
 # Row of MIM capacitor groups, each group's units side by side with their
-# bottom plates joined on metal3 and top plates on metal4. Bottom nets leave
-# on metal2 lines below the row and top nets on lines above it, one line each.
-proc draw_capacitors {groups x y unit_w unit_l} {
+# bottom plates joined on metal3 and top plates on metal4. Every net leaves
+# on a metal2 line below the row, the bottom nets nearest, so that the router
+# reaches them from below. The lines start at west, where columns can pass
+# the row below. Gives the extent and the metal3 and metal4 shapes.
+proc draw_capacitors {groups x y unit_w unit_l west} {
     global line_pitch
     set pitch [expr {$unit_w + 0.28 + 1.0}]
     set count [llength $groups]
-    set row_y $y
-    set above [expr {$row_y + $unit_l + 0.28 + 2.0}]
+    set metal3 {}
+    set metal4 {}
     set cx $x
     set index 0
+    set lowest $y
     foreach group $groups {
         lassign $group top bottom units
         set first $cx
         set last {}
         for {set unit 0} {$unit < $units} {incr unit} {
-            set last [mim_unit $cx $row_y -w $unit_w -l $unit_l]
+            set last [mim_unit $cx $y -w $unit_w -l $unit_l]
             set cx [expr {$cx + $pitch}]
         }
 
@@ -203,32 +235,292 @@ proc draw_capacitors {groups x y unit_w unit_l} {
         set cx [expr {$cx + 0.4}]
         lassign [dict get $last bottom] - - bx2 by2
         lassign [dict get $last top] tx1 ty1 tx2 ty2
-        paint_rect metal3 $first $row_y $bx2 $by2
-        set middle [expr {$row_y + 0.14 + $unit_l / 2.0}]
+        paint_rect metal3 $first $y $bx2 $by2
+        lappend metal3 [list [list $first $y $bx2 $by2] 1.45]
+        set middle [expr {$y + 0.14 + $unit_l / 2.0}]
         paint_rect metal4 [expr {$first + 0.3}] [expr {$middle - 0.5}] [expr {$tx2 - 0.1}] [expr {$middle + 0.5}]
+        lappend metal4 [list $first $y $bx2 $by2]
 
         # Bottom plate down to its line
-        set line_top [expr {$row_y - 0.6 - $line_pitch * $index}]
+        set line_top [expr {$y - 1.6 - $line_pitch * $index}]
         set line_bottom [expr {$line_top - 0.32}]
         set tab [expr {$first + 1.5 + 0.5 * ($index % 2)}]
-        paint_rect metal3 [expr {$tab - 0.25}] [expr {$line_bottom - 0.1}] [expr {$tab + 0.25}] [expr {$row_y + 0.1}]
+        paint_rect metal3 [expr {$tab - 0.25}] [expr {$line_bottom - 0.1}] [expr {$tab + 0.25}] [expr {$y + 0.1}]
+        lappend metal3 [list [list [expr {$tab - 0.25}] [expr {$line_bottom - 0.1}] [expr {$tab + 0.25}] $y]]
         paint_rect via2 [expr {$tab - 0.14}] [expr {$line_bottom + 0.02}] [expr {$tab + 0.14}] [expr {$line_top - 0.02}]
-        paint_rect metal2 [expr {$x - 0.5}] $line_bottom [expr {$tab + 0.25}] $line_top
-        connect $bottom [expr {$x - 0.5}] $line_bottom $line_top
-
-        # Top plate up to its line
-        set line_bottom [expr {$above + 0.7 * $index}]
-        set line_top [expr {$line_bottom + 0.5}]
-        set riser [expr {$first + 2.5}]
-        paint_rect metal4 [expr {$riser - 0.3}] [expr {$middle}] [expr {$riser + 0.3}] $line_top
-        via_stack [expr {$riser - 0.25}] $line_bottom [expr {$riser + 0.25}] $line_top metal2 metal4
-        paint_rect metal2 [expr {$x - 0.5}] [expr {$line_bottom + 0.09}] [expr {$riser}] [expr {$line_top - 0.09}]
-        connect $top [expr {$x - 0.5}] [expr {$line_bottom + 0.09}] [expr {$line_top - 0.09}]
+        paint_rect metal2 $west $line_bottom [expr {$cx - 0.4}] $line_top
+        pin $bottom metal2 $west [expr {$cx - 0.4}] [expr {($line_bottom + $line_top) / 2.0}]
         incr index
     }
-    return [list $x [expr {$row_y - 0.6 - $line_pitch * $count}] $cx [expr {$above + 0.7 * $count}]]
+
+    # Top plates down past the bottom lines to lines of their own
+    set cx $x
+    foreach group $groups {
+        lassign $group top bottom units
+        set first $cx
+        set cx [expr {$cx + $units * $pitch + 0.4}]
+        set line_top [expr {$y - 1.8 - $line_pitch * $count - 0.7 * ($index - $count)}]
+        set line_bottom [expr {$line_top - 0.5}]
+        set riser [expr {$first + 3.4}]
+        set middle [expr {$y + 0.14 + $unit_l / 2.0}]
+        paint_rect metal4 [expr {$riser - 0.3}] $line_bottom [expr {$riser + 0.3}] $middle
+        lappend metal4 [list [expr {$riser - 0.3}] $line_bottom [expr {$riser + 0.3}] $middle]
+        via_stack [expr {$riser - 0.25}] $line_bottom [expr {$riser + 0.25}] $line_top metal2 metal4
+        lappend metal3 [list [list [expr {$riser - 0.25}] $line_bottom [expr {$riser + 0.25}] $line_top]]
+        paint_rect metal2 $west [expr {$line_bottom + 0.09}] [expr {$cx - 0.4}] [expr {$line_top - 0.09}]
+        pin $top metal2 $west [expr {$cx - 0.4}] [expr {($line_bottom + $line_top) / 2.0}]
+        set lowest $line_bottom
+        incr index
+    }
+    return [list $x $lowest [expr {$cx - 0.4}] [expr {$y + $unit_l + 0.28}] $metal3 $metal4]
 }
 
+# Router on two layers, metal3 columns and metal4 spines. Each net drops a
+# via2 from each of its pins to a column, and the columns meet on a spine.
+# Occupied extents are kept per column and per spine track with the net that
+# holds them.
+proc route_setup {x1 y1 x2 y2} {
+    global column_pitch spine_pitch grid columns spines
+    set grid [list $x1 $y1 $x2 $y2]
+    set columns [dict create]
+    set spines [dict create]
+}
+
+proc column_x {k} {
+    global grid column_pitch
+    return [expr {[lindex $grid 0] + $column_pitch * $k}]
+}
+
+proc spine_y {m} {
+    global grid spine_pitch
+    return [expr {[lindex $grid 1] + 0.6 + $spine_pitch * $m}]
+}
+
+# Whether a wire between two centres on a track keeps 0.4 um from other nets
+proc free {table key net low high} {
+    upvar #0 $table tracks
+    if {![dict exists $tracks $key]} {
+        return 1
+    }
+    foreach item [dict get $tracks $key] {
+        lassign $item other other_low other_high
+        if {$other ne $net && $low - 0.6 < $other_high && $other_low < $high + 0.6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Record the metal of a wire between two centres, or of a fixed shape
+proc take {table key net low high {fixed 0}} {
+    upvar #0 $table tracks
+    if {!$fixed} {
+        set low [expr {$low - 0.2}]
+        set high [expr {$high + 0.2}]
+    }
+    dict lappend tracks $key [list $net $low $high]
+}
+
+# Mark the tracks whose wire would come within margin of a fixed metal3 or
+# metal4 shape. A capacitor's plate needs 1.45 um, for capm.11 and capm.2b.
+proc block_metal3 {rect {margin 0.5}} {
+    global grid column_pitch
+    lassign $rect x1 y1 x2 y2
+    set first [expr {int(floor(($x1 - $margin - 1.0 - [lindex $grid 0]) / $column_pitch))}]
+    set last [expr {int(ceil(($x2 + $margin + 1.0 - [lindex $grid 0]) / $column_pitch))}]
+    for {set k $first} {$k <= $last} {incr k} {
+        set x [column_x $k]
+        if {$x + 0.2 > $x1 - $margin && $x - 0.2 < $x2 + $margin} {
+            take columns $k - [expr {$y1 - $margin + 0.4}] [expr {$y2 + $margin - 0.4}] 1
+        }
+    }
+}
+
+proc block_metal4 {rect} {
+    global grid spine_pitch
+    lassign $rect x1 y1 x2 y2
+    set first [expr {int(floor(($y1 - 0.8 - [lindex $grid 1]) / $spine_pitch))}]
+    set last [expr {int(ceil(($y2 + 0.8 - [lindex $grid 1]) / $spine_pitch))}]
+    for {set m $first} {$m <= $last} {incr m} {
+        set y [spine_y $m]
+        if {$y + 0.2 > $y1 - 0.5 && $y - 0.2 < $y2 + 0.5} {
+            take spines $m - $x1 $x2 1
+        }
+    }
+}
+
+# Span of a drop between two heights, at least 0.3 um long so that its
+# metal3 meets the minimum area
+proc drop_span {y1 y2} {
+    set low [expr {min($y1, $y2)}]
+    return [list $low [expr {max(max($y1, $y2), $low + 0.3)}]]
+}
+
+# Columns that a pin can drop to, nearest to x first
+proc pin_columns {pin x} {
+    global grid column_pitch
+    lassign $pin layer x1 x2
+    set margin [expr {$layer eq "metal1" ? 0.6 : 0.35}]
+    set first [expr {int(ceil(($x1 + $margin - [lindex $grid 0]) / $column_pitch))}]
+    set last [expr {int(floor(($x2 - $margin - [lindex $grid 0]) / $column_pitch))}]
+    set result {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend result [list $k [expr {abs([column_x $k] - $x)}]]
+    }
+    return [lmap item [lsort -real -index 1 $result] {lindex $item 0}]
+}
+
+# Route one net, with its port on the east or south edge or on none. Gives
+# the chosen drops as {k y} and the spine as {m x1 x2}, the spine empty for
+# a net on one column.
+proc route_net {net list side} {
+    global grid
+    lassign $grid gx1 gy1 gx2 gy2
+    set sum 0.0
+    set ys {}
+    foreach pin $list {
+        lassign $pin layer x1 x2 y
+        set sum [expr {$sum + ($x1 + $x2) / 2.0}]
+        lappend ys $y
+    }
+    set centre [expr {$sum / [llength $list]}]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    if {$side eq "south"} {
+        set low $gy1
+    }
+
+    # One column through every pin where their spans meet
+    if {$side ne "east"} {
+        set common {}
+        foreach pin $list index [lsearch -all $list *] {
+            set ks [pin_columns $pin $centre]
+            if {$index == 0} {
+                set common $ks
+            } else {
+                set common [lmap k $common {if {$k ni $ks} continue; set k}]
+            }
+        }
+        foreach k $common {
+            if {[free columns $k $net $low $high]} {
+                take columns $k $net $low $high
+                set drops [lmap pin $list {list $k [lindex $pin 3]}]
+                if {$side eq "south"} {
+                    lappend drops [list $k $gy1]
+                }
+                return [list $drops {}]
+            }
+        }
+    }
+
+    # A spine near the middle of the pins, each pin on a column of its own
+    set target [expr {($low + $high) / 2.0}]
+    set count [expr {int(($gy2 - $gy1) / 0.8)}]
+    set order {}
+    for {set m 0} {$m < $count} {incr m} {
+        lappend order [list $m [expr {abs([spine_y $m] - $target)}]]
+    }
+    foreach item [lsort -real -index 1 $order] {
+        set m [lindex $item 0]
+        set ym [spine_y $m]
+        set drops {}
+        set failed 0
+        foreach pin $list {
+            set y [lindex $pin 3]
+            set found {}
+            lassign [drop_span $y $ym] drop_low drop_high
+            foreach k [pin_columns $pin $centre] {
+                if {[free columns $k $net $drop_low $drop_high]} {
+                    set found $k
+                    break
+                }
+            }
+            if {$found eq {}} {
+                set failed 1
+                break
+            }
+            lappend drops [list $found $y]
+        }
+        if {$failed} {
+            continue
+        }
+        if {$side eq "south"} {
+            set found {}
+            foreach k [pin_columns [list metal2 $gx1 $gx2 $gy1] $centre] {
+                if {[free columns $k $net $gy1 $ym]} {
+                    set found $k
+                    break
+                }
+            }
+            if {$found eq {}} {
+                continue
+            }
+            lappend drops [list $found $gy1]
+        }
+        set xs [lmap drop $drops {column_x [lindex $drop 0]}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        if {$side eq "east"} {
+            set x2 $gx2
+        }
+        if {![free spines $m $net $x1 $x2]} {
+            continue
+        }
+        foreach drop $drops {
+            lassign $drop k y
+            take columns $k $net {*}[drop_span $y $ym]
+        }
+        take spines $m $net $x1 $x2
+        return [list $drops [list $m $x1 $x2]]
+    }
+    error "net $net finds no free spine"
+}
+
+# Paint a routed net, its vias on each pin and where columns meet the spine
+proc paint_route {net list route} {
+    global wire_width
+    lassign $route drops spine
+    set half [expr {$wire_width / 2.0}]
+    set ym {}
+    if {$spine ne {}} {
+        lassign $spine m sx1 sx2
+        set ym [spine_y $m]
+        paint_rect metal4 $sx1 [expr {$ym - $half}] $sx2 [expr {$ym + $half}]
+    }
+    set spans {}
+    foreach drop $drops pin [concat $list [lrepeat [expr {[llength $drops] - [llength $list]}] {}]] {
+        lassign $drop k y
+        set x [column_x $k]
+        dict lappend spans $k $y
+        if {$ym ne {}} {
+            dict lappend spans $k $ym
+            paint_rect via3 [expr {$x - 0.16}] [expr {$ym - 0.16}] [expr {$x + 0.16}] [expr {$ym + 0.16}]
+        }
+        if {$pin eq {}} {
+            continue
+        }
+        if {[lindex $pin 0] eq "metal1"} {
+            paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        paint_rect metal2 [expr {$x - 0.3}] [expr {$y - 0.16}] [expr {$x + 0.3}] [expr {$y + 0.16}]
+        paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+    dict for {k values} $spans {
+        set x [column_x $k]
+        lassign [drop_span [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]] low high
+        paint_rect metal3 [expr {$x - $half}] [expr {$low - $half}] [expr {$x + $half}] [expr {$high + $half}]
+    }
+}
+
+# Label a net at a point on a layer, as a port when given its number
+proc put_label {net layer x1 y1 x2 y2 {number {}}} {
+    set box [lmap value [list $x1 $y1 $x2 $y2] {format %di [expr {round($value / 0.005)}]}]
+    box values {*}$box
+    label $net c $layer
+    if {$number ne {}} {
+        port make $number
+    }
+}
 # Exit with a failing status on any error, which Magic would otherwise
 # report and then carry on past
 if {[catch {
@@ -393,54 +685,78 @@ if {[catch {
         -nets {DA LOW_STAGE DB LOW_MIRROR GA SENSE GB VREF S LOW_TAIL B VDD}]
     set pairs [list $fine $high $low]
 
-    # Width of the deep n-well hole from the widest band or pair
-    set hole [expr {[band_width $nmos] + 2 * (0.3 + $tap)}]
-    foreach rows [list $pmos $high_side $short $pseudo] {
-        set hole [expr {max($hole, [band_width $rows] + 2 * $tap - 2 * 1.25)}]
+
+    # Input pairs on VDD side by side, the fine pair between the window pairs
+    puts "lna_autozero: planning the shelves"
+    set pair_order [list $high $fine $low]
+    set widths {}
+    foreach pair $pair_order {
+        lassign [dict get [centroid_pair {*}$pair -dry 1] bbox] - - pair_x2 pair_y2
+        lappend widths $pair_x2
     }
-    foreach pair $pairs {
-        lassign [dict get [centroid_pair {*}$pair -dry 1] bbox] - - pair_x2
-        set hole [expr {max($hole, $pair_x2 - 2 * 1.43)}]
+    set band [expr {[::tcl::mathop::+ {*}$widths] - 0.03 * ([llength $widths] - 1)}]
+    set pmos_x1 0.59
+    set pmos_x2 [expr {$band - 0.59}]
+    set hole_x1 [expr {$pmos_x1 + 0.84}]
+    set hole_x2 [expr {$pmos_x2 - 0.84}]
+    set nmos_x1 [expr {$hole_x1 + 0.3 + $tap}]
+    set nmos_x2 [expr {$hole_x2 - 0.3 - $tap}]
+    puts [format "lna_autozero: shelves %.2f um wide, deep n-well hole %.2f um wide" $band [expr {$hole_x2 - $hole_x1}]]
+
+    # NMOS shelves in the deep n-well, the small rows first and the long
+    # mirror, gain and reference rows above them
+    puts "lna_autozero: drawing the NMOS shelves"
+    set shelves [list \
+        [list 7 6 4 5 2 3 0] [list 10 11] [list {18 19} 9 8] [list {20 21} 1] \
+        12 13 14 15 16 17 22 23]
+    set y [expr {0.3 + $tap}]
+    foreach shelf $shelves {
+        set blocks [lmap block $shelf {lmap index $block {lindex $nmos $index}}]
+        lassign [draw_shelf $blocks $nmos_x1 $nmos_x2 $y p VSS] y
     }
-    set hole [expr {ceil($hole * 10) / 10.0}]
-    puts [format "lna_autozero: deep n-well hole %.2f um wide" $hole]
+    set hole_top [expr {$y + 0.3}]
+    deep_nwell $hole_x1 0 $hole_x2 $hole_top -tapedge 0.18 -net VDD
 
-    # NMOS bands and the deep n-well around them
-    puts "lna_autozero: drawing the NMOS rows"
-    set nmos_x1 [expr {0.3 + $tap}]
-    set nmos_x2 [expr {$hole - 0.3 - $tap}]
-    set nmos_top [stack_rows $nmos $nmos_x1 $nmos_x2 [expr {0.3 + $tap}] p VSS]
-    set hole_top [expr {$nmos_top + 0.3}]
-    set well [deep_nwell 0 0 $hole $hole_top -tapedge 0.18 -net VDD]
-    lassign [dict get $well tap] wx1 wy1
-    ring_stub VDD $wx1 $wy1
+    # PMOS shelves on VDD, their lowest strip shared with the deep n-well tap
+    puts "lna_autozero: drawing the PMOS shelves"
+    set y [expr {$hole_top + 1.25}]
+    foreach index {6 7} {
+        lassign [draw_shelf [list [list [lindex $pmos $index]]] $pmos_x1 $pmos_x2 $y n VDD] y
+    }
+    set shelf_y $y
+    set blocks [list [lrange $pmos 0 1] [list [lindex $pmos 5] [lindex $pmos 2]] [list [lindex $pmos 3]] \
+        [list [lindex $pmos 4]]]
+    lassign [draw_shelf $blocks $pmos_x1 $pmos_x2 $y n VDD 0] pmos_top right
 
-    # PMOS bands on VDD above, their lowest strip shared with the deep n-well tap
-    puts "lna_autozero: drawing the PMOS rows"
-    set pmos_x1 -0.84
-    set pmos_x2 [expr {$hole + 0.84}]
-    set pmos_top [stack_rows $pmos $pmos_x1 $pmos_x2 [expr {$hole_top + 1.25}] n VDD]
+    # Clock logic on VDDH in its own n-well beside the last shelf
+    puts "lna_autozero: drawing the high-side rows"
+    set well_x [expr {$right + $tap + 0.18 + $well_gap + 0.18 + $tap}]
+    set well_y [expr {$shelf_y + 0.18 + $well_gap + 0.18 + $tap}]
+    lassign [block_size $high_side] high_width
+    lassign [draw_shelf [list $high_side] $well_x $pmos_x2 $well_y n VDDH 0] high_top high_right
+    if {$high_right > $pmos_x2 + 1e-6} {
+        error "the high-side rows run past the shelves"
+    }
 
-    # Each pair's n-well overlaps the one below, its tap ring 0.33 um above the last
-    set y [expr {$pmos_top + 0.33 - 0.18}]
-    foreach pair $pairs {
+    # Pairs above, their n-wells overlapping and their tap rings 0.33 um apart
+    set y [expr {max($pmos_top + 0.33 - 0.18, $high_top + 0.18 + $well_gap)}]
+    if {$y > $pmos_top + 0.18} {
+        paint_rect nwell 0 $pmos_top [expr {$right + $tap + 0.18}] [expr {$y + 0.18}]
+    }
+    set x 0
+    set pair_top 0
+    foreach pair $pair_order width $widths {
         puts "lna_autozero: drawing the pair on [dict get [dict get $pair -nets] S]"
-        set drawn [place_pair $pair -1.43 $y]
+        set drawn [place_pair $pair $x $y]
         lassign [dict get $drawn bbox] - - - pair_y2
-        set well_top [expr {$y + $pair_y2}]
-        set y [expr {$well_top - 0.18 + 0.33 - 0.18}]
+        set pair_top [expr {max($pair_top, $y + $pair_y2)}]
+        set x [expr {$x + $width - 0.03}]
     }
 
-    # PMOS on VDDH, VREFP and the pseudo-resistor's well, each in its own n-well
-    puts "lna_autozero: drawing the high-side, short and pseudo-resistor rows"
-    foreach rows [list $high_side $short $pseudo] net {VDDH VREFP PSEUDO} {
-        set start [expr {$well_top + $well_gap + 0.18 + $tap}]
-        set top [stack_rows $rows $pmos_x1 $pmos_x2 $start n $net]
-        set well_top [expr {$top + 0.18}]
-    }
-
-    # Filter and integrator capacitors in rows above the wells
-    puts "lna_autozero: drawing the capacitors"
+    # Filter and integrator capacitors in two rows. The integrator row, the
+    # GP short and the pseudo-resistor stand below the filter row and 7 um in
+    # from the west, where columns pass them to the filter row's lines.
+    puts "lna_autozero: drawing the capacitors and the short and pseudo-resistor rows"
     lassign [same_size {loop_unit}] unit_w unit_l
     set groups [list \
         [list FILTER_SAMPLE VSS $size(filter_sample,units)] [list FILTER_STORE VSS $size(filter_store,units)] \
@@ -449,109 +765,97 @@ if {[catch {
         [list REFERENCE_TRANSFER VSS $size(filter_second,units)] [list REFERENCE_OUTPUT VSS $size(filter_output,units)] \
         [list INTEGRATOR VSS $size(fine_integrator,units)] [list LEAD VSS $size(fine_lead,units)] \
         [list FEEDBACK FINE_OUTPUT $size(fine_coupling,units)]]
-    set pitch [expr {$unit_w + 1.28}]
-    set per_row [expr {int(($hole + 1.0 - 0.4 * 4) / $pitch)}]
-    set cap_rows {}
-    set current {}
-    set used 0
-    foreach group $groups {
-        set units [lindex $group 2]
-        if {$used + $units > $per_row && [llength $current]} {
-            lappend cap_rows $current
-            set current {}
-            set used 0
-        }
-        lappend current $group
-        incr used $units
+    set blocked3 {}
+    set blocked4 {}
+    set base [expr {$pair_top + 1.0}]
+    set cap_row [lrange $groups 8 end]
+    set row_y [expr {$base + 1.8 + ($line_pitch + 0.7) * [llength $cap_row] + 0.5}]
+    lassign [draw_capacitors $cap_row 7.0 $row_y $unit_w $unit_l 7.0] - - cap_right row_top metal3 metal4
+    lappend blocked3 {*}$metal3
+    lappend blocked4 {*}$metal4
+    set level_top $row_top
+    set x [expr {$cap_right + 3.0}]
+    foreach rows [list $pseudo $short] net {PSEUDO VREFP} {
+        set inner_x [expr {$x + 0.18 + $tap}]
+        lassign [draw_shelf [list $rows] $inner_x $pmos_x2 [expr {$pair_top + $well_gap + 0.59}] n $net 0] top right
+        set x [expr {$right + $tap + 0.18 + $well_gap}]
+        set level_top [expr {max($level_top, $top + 0.18)}]
     }
-    lappend cap_rows $current
-    set y [expr {$well_top + 3.0}]
-    foreach groups $cap_rows {
-        set row_y [expr {$y + 0.6 + $line_pitch * [llength $groups] + 0.5}]
-        lassign [draw_capacitors $groups 0 $row_y $unit_w $unit_l] - - - top
-        set y [expr {$top + 1.0}]
+    if {$x - $well_gap > $band + 1e-6} {
+        error "the short and pseudo-resistor rows run past the shelves"
     }
-    set cell_top $y
+    set base [expr {$level_top + 1.0}]
+    set cap_row [lrange $groups 0 7]
+    set row_y [expr {$base + 1.8 + ($line_pitch + 0.7) * [llength $cap_row] + 0.5}]
+    lassign [draw_capacitors $cap_row 4.6 $row_y $unit_w $unit_l -1.0] - - cap_right row_top metal3 metal4
+    lappend blocked3 {*}$metal3
+    lappend blocked4 {*}$metal4
+    if {$cap_right > $band + 1e-6} {
+        error "the filter capacitors run past the shelves"
+    }
+    set cell_top [expr {$row_top + 1.0}]
 
-    # Trunks on metal3 west of the rings, one track for each net, shared by
-    # nets whose spans do not meet
-    puts "lna_autozero: routing the trunks"
+    # Outer substrate ring
+    set ring [guard_ring -1.57 -2.5 [expr {$band + 1.57}] $cell_top -type p -width 0.6 -net VSS]
+    lassign [dict get $ring outer] ox1 oy1 ox2 oy2
+    pin VSS metal1 -1.57 [expr {$band + 1.57}] [expr {-2.5 - 0.3}]
+
+    # Route every net with two or more pins, and every port, to its edge,
+    # the nets whose narrowest pin has the fewest columns first
+    puts "lna_autozero: routing"
     set ports {GP GN OUT SENSE VREF VREFP IBIAS AZH AZN HOLD COARSE CLOCK SETTLED VDDH VDD VSS}
-    set spans {}
-    dict for {net list} $connections {
+    set south {AZH AZN HOLD COARSE CLOCK SETTLED}
+    route_setup [expr {-1.57 + 0.6}] $oy1 $ox2 $oy2
+    foreach rect $blocked3 {
+        block_metal3 {*}$rect
+    }
+    foreach rect $blocked4 {
+        block_metal4 $rect
+    }
+    set order {}
+    dict for {net list} $pins {
         if {[llength $list] < 2 && $net ni $ports} {
             continue
         }
-        set low 1e9
-        set high -1e9
-        foreach item $list {
-            lassign $item x y1 y2
-            set low [expr {min($low, ($y1 + $y2) / 2.0)}]
-            set high [expr {max($high, ($y1 + $y2) / 2.0)}]
-        }
-        if {$high - $low < 0.4} {
-            set high [expr {$low + 0.4}]
-        }
-        lappend spans [list $net [expr {$low - 0.2}] [expr {$high + 0.2}]]
+        set narrowest [tcl::mathfunc::min {*}[lmap pin $list {llength [pin_columns $pin 0]}]]
+        lappend order [list $net [expr {$narrowest * 1000 - [llength $list]}]]
     }
-    set tracks {}
-    set placed {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net low high
-        set index 0
-        while {$index < [llength $tracks] && [lindex $tracks $index] > $low - 0.4} {
-            incr index
-        }
-        if {$index == [llength $tracks]} {
-            lappend tracks $high
-        } else {
-            lset tracks $index $high
-        }
-        lappend placed [list $net $index $low $high]
-    }
-    set channel [expr {-1.43 - 1.0}]
-    set trunk_x {}
-    foreach item $placed {
-        lassign $item net index low high
-        set xc [expr {$channel - $track_width / 2.0 - $index * $track_pitch}]
-        dict set trunk_x $net $xc
-        paint_rect metal3 [expr {$xc - $track_width / 2.0}] $low [expr {$xc + $track_width / 2.0}] $high
-        foreach connection [dict get $connections $net] {
-            lassign $connection x y1 y2
-            set yc [expr {($y1 + $y2) / 2.0}]
-            paint_rect metal2 [expr {$xc - $track_width / 2.0}] $y1 $x $y2
-            paint_rect via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
+    foreach port $ports {
+        if {![dict exists $pins $port]} {
+            error "port $port has no pin"
         }
     }
-    set west [expr {$channel - [llength $tracks] * $track_pitch - 1.0}]
-    puts "lna_autozero: [llength $placed] trunks on [llength $tracks] tracks"
+    set routes {}
+    foreach item [lsort -integer -index 1 $order] {
+        set net [lindex $item 0]
+        set side [expr {$net in $south ? "south" : ($net in $ports ? "east" : "")}]
+        set route [route_net $net [dict get $pins $net] $side]
+        paint_route $net [dict get $pins $net] $route
+        dict set routes $net $route
+    }
+    set spine_count [llength [lsearch -all [lmap {net route} $routes {expr {[lindex $route 1] ne {}}}] 1]]
+    puts "lna_autozero: [dict size $routes] nets routed, $spine_count on spines"
 
-    # Outer substrate ring, tied to the VSS trunk where it crosses the south side
-    set inner [list $west -2.5 [expr {$hole + 3.0}] $cell_top]
-    lassign $inner ix1 iy1 ix2 iy2
-    set ring [guard_ring {*}$inner -type p -width 0.6 -net VSS]
-    lassign [dict get $ring outer] ox1 oy1 ox2 oy2
-    set xc [dict get $trunk_x VSS]
-    set yc [expr {$oy1 + 0.3}]
-    set low [lindex [lsearch -inline -index 0 $placed VSS] 2]
-    paint_rect metal3 [expr {$xc - $track_width / 2.0}] [expr {$yc - 0.2}] [expr {$xc + $track_width / 2.0}] [expr {$low + 0.2}]
-    paint_rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-    paint_rect metal2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
-    paint_rect via2 [expr {$xc - 0.14}] [expr {$yc - 0.14}] [expr {$xc + 0.14}] [expr {$yc + 0.14}]
-
-    # Label the ports on their trunks in the schematic's order
+    # Label the ports on the edges in the schematic's order, and the routed
+    # internal nets on their first via2
     puts "lna_autozero: labelling ports"
     set index 0
     foreach net $ports {
-        if {![dict exists $trunk_x $net]} {
-            error "port $net has no trunk"
+        lassign [dict get $routes $net] drops spine
+        if {$net in $south} {
+            set x [column_x [lindex $drops end 0]]
+            put_label $net metal3 [expr {$x - 0.2}] $oy1 [expr {$x + 0.2}] [expr {$oy1 + 0.4}] [incr index]
+        } else {
+            set y [spine_y [lindex $spine 0]]
+            put_label $net metal4 [expr {$ox2 - 0.4}] [expr {$y - 0.2}] $ox2 [expr {$y + 0.2}] [incr index]
         }
-        set high [lindex [lsearch -inline -index 0 $placed $net] 3]
-        set x [expr {round([dict get $trunk_x $net] / 0.005)}]i
-        set y [expr {round(($high - 0.03) / 0.005)}]i
-        box values $x $y $x $y
-        label $net c metal3
-        port make [incr index]
+    }
+    dict for {net route} $routes {
+        if {$net ni $ports} {
+            lassign [lindex $route 0 0] k y
+            set x [column_x $k]
+            put_label $net metal3 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+        }
     }
 
     # Write the layout
