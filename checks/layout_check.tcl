@@ -150,13 +150,14 @@ proc layout_check::selectors {list where} {
 # blocks, each line of which is one of
 #   ring NAME -layer psubdiff|nsubdiff ?-net NET? ?-encloses SELECTORS? ?-excludes SELECTORS?
 #       ?-inside RING? ?-well nwell|dnwell|pwell?
-#   pair NAME SELECTOR SELECTOR
-#   mirror NAME SELECTOR SELECTOR
+#   pair NAME SELECTOR SELECTOR ?-fingers {COUNT COUNT}?
+#   mirror NAME SELECTOR SELECTOR ?-fingers {COUNT COUNT}?
 #   dummies NAME -devices SELECTORS ?-net NET?
 # A selector picks the devices, never a dummy, whose terminals match each
 # of its terms: gate, drain or source (either diffusion) of a transistor,
 # top or bottom of a capacitor, or model, a glob on the model name. A term
-# with a leading "!" must not match. The text is parsed, never evaluated.
+# with a leading "!" must not match. A net is a port of the subcircuit or a
+# net that a label names in the layout. The text is parsed, never evaluated.
 proc layout_check::declarations {path wanted} {
     variable tap_layers
     variable well_layers
@@ -234,11 +235,22 @@ proc layout_check::declarations {path wanted} {
                 }
             }
             pair - mirror {
-                if {[llength $words] != 4} {
-                    fatal "$where: expected '$kind NAME SELECTOR SELECTOR'"
+                if {[llength $words] < 4} {
+                    fatal "$where: expected '$kind NAME SELECTOR SELECTOR ?-fingers {COUNT COUNT}?'"
                 }
                 dict set structure first [parse_selector [lindex $words 2] $where]
                 dict set structure second [parse_selector [lindex $words 3] $where]
+                set given [options [lrange $words 4 end] {-fingers} $where]
+                set fingers {}
+                if {[dict exists $given -fingers]} {
+                    set fingers [dict get $given -fingers]
+                    if {[catch {llength $fingers} count] || $count != 2
+                            || ![string is integer -strict [lindex $fingers 0]] || [lindex $fingers 0] < 1
+                            || ![string is integer -strict [lindex $fingers 1]] || [lindex $fingers 1] < 1} {
+                        fatal "$where: -fingers of $kind $name must be two positive counts, not '$fingers'"
+                    }
+                }
+                dict set structure fingers $fingers
             }
             dummies {
                 set given [options [lrange $words 2 end] {-devices -net} $where]
@@ -887,6 +899,13 @@ proc layout_check::check_pair {structure devices} {
         if {$index in $second} {
             problem "$kind $name: both selectors pick the [describe [lindex $devices $index]]"
             return {}
+        }
+    }
+    set fingers [dict get $structure fingers]
+    if {[llength $fingers]} {
+        set found [list [llength $first] [llength $second]]
+        if {$found ne $fingers} {
+            problem "$kind $name has [join $found { and }] fingers, not the declared [join $fingers { and }]"
         }
     }
     lassign [centroid $devices $first] ax ay

@@ -120,8 +120,8 @@ cell lna_capacitors {
 # Auto-zero cell. Its NMOS rows have p-tap rings inside the deep n-well, and
 # its PMOS rows and pairs sit in n-tap rings on VDD, on VDDH for the clock
 # logic, on VREFP for the GP short and on the pseudo-resistor's own node.
-# Only the ports carry labels, so the pairs on internal nets, the window
-# pairs among them, cannot be picked apart by a selector.
+# Every routed internal net carries a label, so the pairs and mirrors on
+# internal nets are picked by name.
 cell lna_autozero {
     ring substrate -layer psubdiff -net VSS -encloses {{model *fet*} {model *cap_mim*}}
     ring deep_nwell -layer nsubdiff -net VDD -encloses {{model *nfet*}} -inside substrate -well dnwell
@@ -130,5 +130,13 @@ cell lna_autozero {
     ring high_side -layer nsubdiff -net VDDH -encloses {{model *pfet* source VDDH}} -excludes {{model *nfet*} {model *pfet* source VDD}} -inside substrate -well nwell
     ring short -layer nsubdiff -net VREFP -encloses {{gate AZN}} -excludes {{model *nfet*} {model *pfet* source VDD}} -inside substrate -well nwell
     ring pseudo -layer nsubdiff -encloses {{model *pfet* source GP !gate AZN}} -excludes {{gate AZN}} -inside substrate -well nwell
+    pair coarse {gate SENSE drain MIRROR} {gate VREF drain COARSE_OUTPUT} -fingers {18 18}
+    pair fine {gate FILTER_OUTPUT source FINE_TAIL} {gate REFERENCE_OUTPUT source FINE_TAIL} -fingers {18 18}
+    pair high_window {gate SENSE source HIGH_TAIL} {gate VREF source HIGH_TAIL} -fingers {54 42}
+    pair low_window {gate SENSE source LOW_TAIL} {gate VREF source LOW_TAIL} -fingers {42 54}
+    mirror coarse_load {gate MIRROR drain MIRROR} {gate MIRROR drain COARSE_OUTPUT} -fingers {2 2}
+    mirror fine_load {gate FINE_MIRROR drain FINE_MIRROR} {gate FINE_MIRROR drain FINE_OUTPUT} -fingers {2 2}
+    mirror high_load {gate HIGH_MIRROR drain HIGH_MIRROR} {gate HIGH_MIRROR drain HIGH_STAGE} -fingers {6 6}
+    mirror low_load {gate LOW_MIRROR drain LOW_MIRROR} {gate LOW_MIRROR drain LOW_STAGE} -fingers {6 6}
     dummies rows -devices {{model *fet*}}
 }

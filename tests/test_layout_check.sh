@@ -132,6 +132,24 @@ clean=$cells/clean_pair
 expect "netlist port without a label fails" fail "problem: port EN of the netlist has no label" \
     clean_pair "$clean.gds" "$cases/extra_port.spice" "$cases/structures.tcl"
 
+# Pairs and mirrors on internal nets, named by labels that are not ports
+case_on "pair on internal nets passes" pass \
+    "pair centroid: \\{gate GA drain DA\\} 2 devices .* offset 0\\.0 nm in x and 0\\.0 nm in y" \
+    internal_pair.tcl internal_pair "CASE_ORDER=A B B A"
+case_on "pair with one finger swapped out of its order fails" fail "problem: pair centroid is off centre by" \
+    internal_pair.tcl swapped_pair "CASE_ORDER=A B A B"
+case_on "mirror on internal nets passes" pass \
+    "mirror centroid: \\{gate GA drain DA\\} 3 devices .* offset 0\\.0 nm in x and 0\\.0 nm in y" \
+    internal_pair.tcl internal_mirror "CASE_ORDER=A B A B A"
+case_on "mirror missing a finger fails" fail "problem: mirror centroid has 2 and 2 fingers, not the declared 3 and 2" \
+    internal_pair.tcl missing_finger "CASE_ORDER=A B - B A"
+internal=$cells/internal_pair
+expect "garbled finger counts fail" fail \
+    "error: .*garbled_fingers\\.tcl:4: -fingers of pair centroid must be two positive counts" \
+    internal_pair "$internal.gds" "$internal.spice" "$cases/garbled_fingers.tcl"
+expect "internal net without a label fails" fail "error: unknown net DX" \
+    internal_pair "$internal.gds" "$internal.spice" "$cases/unlabelled_net.tcl"
+
 # Missing and garbled inputs
 expect "missing layout fails" fail "error: no layout at $work/no_such.gds" \
     clean_pair "$work/no_such.gds" "$clean.spice" "$cases/structures.tcl"

@@ -13,8 +13,9 @@ set finger_w 3
 set finger_l 0.5
 
 # Row of one-finger islands, A or B in the given order, each island {S G D}.
-# The last island moves right by shift um, which moves the A centroid by
-# half of it when A ends the row. Buses and gate lines join the islands.
+# A "-" leaves the place of one island empty. The last island moves right by
+# shift um, which moves the A centroid by half of it when A ends the row.
+# Buses and gate lines join the islands.
 proc pair_row {y order shift {nets {GA DA GB DB S}}} {
     global finger_w finger_l
     lassign $nets gate_a drain_a gate_b drain_b source
@@ -28,6 +29,10 @@ proc pair_row {y order shift {nets {GA DA GB DB S}}} {
     set devices {}
     set x 0.0
     foreach device $order index [lsearch -all $order *] {
+        if {$device eq "-"} {
+            set x [expr {$x + $pitch}]
+            continue
+        }
         set gate [expr {$device eq "A" ? $gate_a : $gate_b}]
         set drain [expr {$device eq "A" ? $drain_a : $drain_b}]
         set moved [expr {$index == [llength $order] - 1 ? $shift : 0.0}]

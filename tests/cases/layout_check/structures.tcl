@@ -106,3 +106,20 @@ cell array_ring {
 cell array_corner_deleted {
     dummies ring -net VSS -devices {{top TOP}}
 }
+
+# Pairs and mirrors on internal nets, which carry labels that are not ports
+cell internal_pair {
+    pair centroid {gate GA drain DA} {gate GB drain DB} -fingers {2 2}
+}
+
+cell swapped_pair {
+    pair centroid {gate GA drain DA} {gate GB drain DB} -fingers {2 2}
+}
+
+cell internal_mirror {
+    mirror centroid {gate GA drain DA} {gate GB drain DB} -fingers {3 2}
+}
+
+cell missing_finger {
+    mirror centroid {gate GA drain DA} {gate GB drain DB} -fingers {3 2}
+}
