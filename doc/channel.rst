@@ -996,9 +996,18 @@ Schematic split
 Layout
 ~~~~~~
 
-``layout/lna_autozero.tcl`` draws the cell into ``build/layout`` (``make layout``), every size from ``design/lna_sizes.tcl``. The cell is one column. At the bottom a deep n-well holds every NMOS row, each row in its own p-tap ring, with the rings sharing their strips. The PMOS rows on VDD sit above it in n-tap rings whose lowest strip is the deep n-well's tap, as in ``lna_ota``. The three input pairs on VDD follow, then the clock logic on VDDH, the GP short on VREFP and the pseudo-resistor on its own node, each in an n-well of its own, and the MIM units of the filters and the integrator at the top. A p-tap ring on VSS surrounds the whole cell.
+``layout/lna_autozero.tcl`` draws the cell into ``build/layout`` (``make layout``), every size from ``design/lna_sizes.tcl``. The rows are packed into shelves that span the cell. Each row sits in its own tap ring, and the rings share their strips with the rings beside, above and below them. A short row is widened where its shelf has room, so that its buses and gate lines offer the router at least 0.7 um for each net.
 
-Every row is a ``mos_row`` whose strips join on metal2 buses above it and whose gates drop on metal1 to one metal2 line per gate net below it. The buses and lines run west, past the rings, to one metal3 trunk per net. Trunks share a track where their spans do not meet, and the ports are labelled on their trunks.
+From the bottom, the cell holds these parts:
+
+#. A deep n-well with every NMOS row on p-tap rings in 12 shelves: the switches, clock and flag logic and filter rows side by side, then the two 62 um mirror rows, the upper comparator's gain stages beside the sink and flag rows, the lower comparator's gain stages beside the GN dummy, the six window load rows and the two reference rows.
+#. The PMOS shelves on VDD, whose lowest strip is the deep n-well's tap as in ``lna_ota``: the two reference rows, then the coarse pair, the bias over the coarse degeneration, the fine tail and the flag logic side by side. The clock logic on VDDH stands beside them in an n-well of its own, 2 um from the VDD wells.
+#. The window pair on HIGH_TAIL, the fine pair and the window pair on LOW_TAIL side by side, their n-wells overlapping and their tap rings 0.33 um apart.
+#. The integrator capacitors, with the pseudo-resistor and the GP short beside them in n-wells of their own, and the filter capacitors above. Every capacitor net leaves on a metal2 line below its row, 1.6 um or more from the plates to keep capm.11, and the filter row's lines run west past the lower row.
+
+A p-tap ring on VSS surrounds the whole cell.
+
+Every row is a ``mos_row`` whose strips join on metal2 buses above it and whose gates drop on metal1 to one metal2 line per gate net below it. The router drops a via2 from each bus or line to a metal3 column over the devices and joins the columns of a net on one metal4 spine. A net whose buses share a column needs no spine, and a net that stays inside one row is not routed at all. Tap rings reach their nets through a via1 on their lowest strip. Columns keep 1.45 um from the capacitor plates (capm.11 and capm.2b). Each routed net that is not a port carries a plain label on its first via2, so the extracted layout names it and the layout check can select devices by it.
 
 .. list-table::
    :header-rows: 1
@@ -1010,9 +1019,9 @@ Every row is a ``mos_row`` whose strips join on metal2 buses above it and whose 
    * - window pairs XMHA, XMHB and XMLA, XMLB
      - ``centroid_pair``, three rows each of nine and seven fingers and the mirror image
    * - coarse pair XMAP, XMAM
-     - two ``mos_row`` rows, each a nine-finger island of each half, crossed between the rows, because the halves have separate tails
+     - two ``mos_row`` rows stacked in one block, each a nine-finger island of each half, crossed between the rows, because the halves have separate tails
    * - mirror loads XMAL, XMAO, XMFL, XMFO, XMHL, XMHO, XMLL, XMLO
-     - ``mos_row`` rows in ABBA order, XMFL and XMFO as two fingers of half width
+     - ``mos_row`` rows in ABBA order, XMFL and XMFO as two fingers of half width, the three rows of each window load stacked
    * - switches, clock logic, flag logic
      - ``mos_row`` rows of 0.42 um fingers, grouped so that each gate net is contiguous in its row
    * - bias, tails, reference inverter, gain stages
@@ -1022,9 +1031,102 @@ Every row is a ``mos_row`` whose strips join on metal2 buses above it and whose 
 
 The mirrors are not drawn by ``interdigitated_mirror``, because three metal2 buses do not fit over their 1 um fingers in the centroid pair. XMFL and XMFO are each drawn as two parallel 1/10 um fingers, which LVS merges into the 2/10 um device of the schematic.
 
+Outline and ports
+~~~~~~~~~~~~~~~~~
+
+The cell is meant to sit west of ``lna_ota``, with ``lna_capacitors`` east of the core, so the order from west to east is ``lna_autozero``, ``lna_ota``, ``lna_capacitors``. The analog nets and the supplies are then labelled on the east edge, which faces the core, on metal4. GP and GN must reach both the core and the capacitor cell, so the top cell carries them past the core. The phase inputs and SETTLED, which come from and go to the sequencer, are labelled on metal3 on the south edge. The table gives the centre of each label from the lower left corner of the cell as Magic writes it, 136.54 um by 170.04 um. The places follow the router, so they move when the rows change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - edge and layer
+     - place (um)
+   * - OUT
+     - east, metal4
+     - y = 9.40
+   * - GN
+     - east, metal4
+     - y = 20.60
+   * - IBIAS
+     - east, metal4
+     - y = 21.40
+   * - VREF
+     - east, metal4
+     - y = 61.40
+   * - SENSE
+     - east, metal4
+     - y = 63.00
+   * - VSS
+     - east, metal4
+     - y = 80.60
+   * - VDD
+     - east, metal4
+     - y = 98.20
+   * - VDDH
+     - east, metal4
+     - y = 99.00
+   * - VREFP
+     - east, metal4
+     - y = 144.60
+   * - GP
+     - east, metal4
+     - y = 145.40
+   * - COARSE
+     - south, metal3
+     - x = 70.50
+   * - CLOCK
+     - south, metal3
+     - x = 114.60
+   * - AZN
+     - south, metal3
+     - x = 115.30
+   * - SETTLED
+     - south, metal3
+     - x = 116.00
+   * - HOLD
+     - south, metal3
+     - x = 116.70
+   * - AZH
+     - south, metal3
+     - x = 119.50
+
+Each label is a 0.4 um square at the end of its wire on the outline. The sign-off outline lies a little outside the Magic outline, because the implant around the outer ring grows in the GDS. Note that GP and VREFP leave above the core's height of 100.7 um, so the top cell must bring them down beside the core.
+
 Results
 ~~~~~~~
 
-``signoff run signoff/lna.toml --only drc,lvs,pex`` on commit feafad8 found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 143 merged devices, 66 nets and the 16 ports in LVS, and extracted 11,028.7 fF of wiring. The cell is 163.33 um by 382.29 um as Magic writes it, and 62,577 um2 by the sign-off outline. That is four times the core and the capacitor cell together, so the channel lands far above the 12,000 um2 stretch row. Most of the height is the 44 NMOS fingers of 20 um length and their end dummies, and the trunk channel adds 45 tracks on the west.
+``signoff run signoff/lna.toml --only drc,lvs,pex`` on commit eb5146d found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 143 merged devices, 66 nets and the 16 ports in LVS, and extracted 7,193.3 fF of wiring. The cell is 136.54 um by 170.04 um as Magic writes it, and 23,278 um2 by the sign-off outline, against 62,577 um2 for the single column with its west trunk channel on commit feafad8. The core, the capacitor cell and this cell together take 39,311 um2, still more than three times the 12,000 um2 stretch row. Most of the area is the 44 NMOS fingers of 20 um length in the window loads, gain stages and reference rows, which set the 122 um width of the shelves, and the 30 MIM units.
 
-The layout check holds the cell to its declarations in ``checks/structures.tcl``: the outer p-tap ring on VSS around every device, the deep n-well's n-tap ring on VDD and the p-tap rings inside it around every NMOS row, the n-tap rings on VDD, VDDH and VREFP and the pseudo-resistor's own ring with the n-well under their devices, and dummies at both ends of all 95 islands. It passed on commit feafad8. Only the ports carry labels, so no selector can tell the devices of one pair from another's on internal nets, and the pairs and mirrors of the cell are not declared. The window pairs and the coarse pair share their inputs SENSE and VREF, so even those pairs cannot be picked apart.
+The layout check holds the cell to its declarations in ``checks/structures.tcl``, and ``make layout-check`` passed on commit eb5146d. It finds the outer p-tap ring on VSS around every device, the deep n-well's n-tap ring on VDD and the p-tap rings inside it around every NMOS row, the n-tap rings on VDD, VDDH and VREFP and the pseudo-resistor's own ring with the n-well under their devices, and dummies at both ends of all 95 islands. It also finds the four pairs and four mirrors below, each on its labelled internal nets with its declared finger counts and an offset of 0.0 nm between the two centroids.
+
+.. list-table::
+   :header-rows: 1
+
+   * - structure
+     - devices
+     - fingers
+   * - pair coarse
+     - gate SENSE with drain MIRROR, gate VREF with drain COARSE_OUTPUT
+     - 18 and 18
+   * - pair fine
+     - gates FILTER_OUTPUT and REFERENCE_OUTPUT on FINE_TAIL
+     - 18 and 18
+   * - pair high_window
+     - gates SENSE and VREF on HIGH_TAIL
+     - 54 and 42
+   * - pair low_window
+     - gates SENSE and VREF on LOW_TAIL
+     - 42 and 54
+   * - mirror coarse_load
+     - gate MIRROR, drains MIRROR and COARSE_OUTPUT
+     - 2 and 2
+   * - mirror fine_load
+     - gate FINE_MIRROR, drains FINE_MIRROR and FINE_OUTPUT
+     - 2 and 2
+   * - mirror high_load
+     - gate HIGH_MIRROR, drains HIGH_MIRROR and HIGH_STAGE
+     - 6 and 6
+   * - mirror low_load
+     - gate LOW_MIRROR, drains LOW_MIRROR and LOW_STAGE
+     - 6 and 6
