@@ -370,11 +370,12 @@ proc pin_columns {pin x} {
     return [lmap item [lsort -real -index 1 $result] {lindex $item 0}]
 }
 
-# Route one net, with its port on the east or south edge or on none. Gives
-# the chosen drops as {k y} and the spine as {m x1 x2}, the spine empty for
-# a net on one column.
-proc route_net {net list side} {
-    global grid
+# Route one net, with its port on the east or west edge or on none. An east
+# port's spine stays at or below ceiling, inside the core's height. Gives the
+# chosen drops as {k y} and the spine as {m x1 x2}, the spine empty for a net
+# on one column.
+proc route_net {net list side {ceiling 1e9}} {
+    global grid west_edge
     lassign $grid gx1 gy1 gx2 gy2
     set sum 0.0
     set ys {}
@@ -386,12 +387,9 @@ proc route_net {net list side} {
     set centre [expr {$sum / [llength $list]}]
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    if {$side eq "south"} {
-        set low $gy1
-    }
 
     # One column through every pin where their spans meet
-    if {$side ne "east"} {
+    if {$side eq {}} {
         set common {}
         foreach pin $list index [lsearch -all $list *] {
             set ks [pin_columns $pin $centre]
@@ -404,11 +402,7 @@ proc route_net {net list side} {
         foreach k $common {
             if {[free columns $k $net $low $high]} {
                 take columns $k $net $low $high
-                set drops [lmap pin $list {list $k [lindex $pin 3]}]
-                if {$side eq "south"} {
-                    lappend drops [list $k $gy1]
-                }
-                return [list $drops {}]
+                return [list [lmap pin $list {list $k [lindex $pin 3]}] {}]
             }
         }
     }
@@ -423,6 +417,9 @@ proc route_net {net list side} {
     foreach item [lsort -real -index 1 $order] {
         set m [lindex $item 0]
         set ym [spine_y $m]
+        if {$side eq "east" && $ym > $ceiling} {
+            continue
+        }
         set drops {}
         set failed 0
         foreach pin $list {
@@ -444,24 +441,13 @@ proc route_net {net list side} {
         if {$failed} {
             continue
         }
-        if {$side eq "south"} {
-            set found {}
-            foreach k [pin_columns [list metal2 $gx1 $gx2 $gy1] $centre] {
-                if {[free columns $k $net $gy1 $ym]} {
-                    set found $k
-                    break
-                }
-            }
-            if {$found eq {}} {
-                continue
-            }
-            lappend drops [list $found $gy1]
-        }
         set xs [lmap drop $drops {column_x [lindex $drop 0]}]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         if {$side eq "east"} {
             set x2 $gx2
+        } elseif {$side eq "west"} {
+            set x1 $west_edge
         }
         if {![free spines $m $net $x1 $x2]} {
             continue
@@ -732,7 +718,6 @@ if {[catch {
     puts "lna_autozero: drawing the high-side rows"
     set well_x [expr {$right + $tap + 0.18 + $well_gap + 0.18 + $tap}]
     set well_y [expr {$shelf_y + 0.18 + $well_gap + 0.18 + $tap}]
-    lassign [block_size $high_side] high_width
     lassign [draw_shelf [list $high_side] $well_x $pmos_x2 $well_y n VDDH 0] high_top high_right
     if {$high_right > $pmos_x2 + 1e-6} {
         error "the high-side rows run past the shelves"
@@ -755,7 +740,8 @@ if {[catch {
 
     # Filter and integrator capacitors in two rows. The integrator row, the
     # GP short and the pseudo-resistor stand below the filter row and 7 um in
-    # from the west, where columns pass them to the filter row's lines.
+    # from the west, where columns pass them to the filter row's lines. The
+    # short and the pseudo-resistor get 3 um more for the router.
     puts "lna_autozero: drawing the capacitors and the short and pseudo-resistor rows"
     lassign [same_size {loop_unit}] unit_w unit_l
     set groups [list \
@@ -777,7 +763,9 @@ if {[catch {
     set x [expr {$cap_right + 3.0}]
     foreach rows [list $pseudo $short] net {PSEUDO VREFP} {
         set inner_x [expr {$x + 0.18 + $tap}]
-        lassign [draw_shelf [list $rows] $inner_x $pmos_x2 [expr {$pair_top + $well_gap + 0.59}] n $net 0] top right
+        lassign [block_size $rows] width
+        set inner_x2 [expr {$inner_x + $width + 3.0}]
+        lassign [draw_shelf [list $rows] $inner_x $inner_x2 [expr {$pair_top + $well_gap + 0.59}] n $net] top right
         set x [expr {$right + $tap + 0.18 + $well_gap}]
         set level_top [expr {max($level_top, $top + 0.18)}]
     }
@@ -804,7 +792,9 @@ if {[catch {
     # the nets whose narrowest pin has the fewest columns first
     puts "lna_autozero: routing"
     set ports {GP GN OUT SENSE VREF VREFP IBIAS AZH AZN HOLD COARSE CLOCK SETTLED VDDH VDD VSS}
-    set south {AZH AZN HOLD COARSE CLOCK SETTLED}
+    set west {AZH AZN HOLD COARSE CLOCK SETTLED}
+    set east_ceiling 92.0
+    set west_edge $ox1
     route_setup [expr {-1.57 + 0.6}] $oy1 $ox2 $oy2
     foreach rect $blocked3 {
         block_metal3 {*}$rect
@@ -828,8 +818,8 @@ if {[catch {
     set routes {}
     foreach item [lsort -integer -index 1 $order] {
         set net [lindex $item 0]
-        set side [expr {$net in $south ? "south" : ($net in $ports ? "east" : "")}]
-        set route [route_net $net [dict get $pins $net] $side]
+        set side [expr {$net in $west ? "west" : ($net in $ports ? "east" : "")}]
+        set route [route_net $net [dict get $pins $net] $side $east_ceiling]
         paint_route $net [dict get $pins $net] $route
         dict set routes $net $route
     }
@@ -842,11 +832,10 @@ if {[catch {
     set index 0
     foreach net $ports {
         lassign [dict get $routes $net] drops spine
-        if {$net in $south} {
-            set x [column_x [lindex $drops end 0]]
-            put_label $net metal3 [expr {$x - 0.2}] $oy1 [expr {$x + 0.2}] [expr {$oy1 + 0.4}] [incr index]
+        set y [spine_y [lindex $spine 0]]
+        if {$net in $west} {
+            put_label $net metal4 $ox1 [expr {$y - 0.2}] [expr {$ox1 + 0.4}] [expr {$y + 0.2}] [incr index]
         } else {
-            set y [spine_y [lindex $spine 0]]
             put_label $net metal4 [expr {$ox2 - 0.4}] [expr {$y - 0.2}] $ox2 [expr {$y + 0.2}] [incr index]
         }
     }
