@@ -1003,7 +1003,7 @@ From the bottom, the cell holds these parts:
 #. A deep n-well with every NMOS row on p-tap rings in 12 shelves: the switches, clock and flag logic and filter rows side by side, then the two 62 um mirror rows, the upper comparator's gain stages beside the sink and flag rows, the lower comparator's gain stages beside the GN dummy, the six window load rows and the two reference rows.
 #. The PMOS shelves on VDD, whose lowest strip is the deep n-well's tap as in ``lna_ota``: the two reference rows, then the coarse pair, the bias over the coarse degeneration, the fine tail and the flag logic side by side. The clock logic on VDDH stands beside them in an n-well of its own, 2 um from the VDD wells.
 #. The window pair on HIGH_TAIL, the fine pair and the window pair on LOW_TAIL side by side, their n-wells overlapping and their tap rings 0.33 um apart.
-#. The integrator capacitors, with the pseudo-resistor and the GP short beside them in n-wells of their own, and the filter capacitors above. Every capacitor net leaves on a metal2 line below its row, 1.6 um or more from the plates to keep capm.11, and the filter row's lines run west past the lower row.
+#. The integrator capacitors, with the pseudo-resistor and the GP short beside them in n-wells of their own, each widened by 3 um for the router, and the filter capacitors above. Every capacitor net leaves on a metal2 line below its row, 1.6 um or more from the plates to keep capm.11, and the filter row's lines run west past the lower row.
 
 A p-tap ring on VSS surrounds the whole cell.
 
@@ -1034,7 +1034,7 @@ The mirrors are not drawn by ``interdigitated_mirror``, because three metal2 bus
 Outline and ports
 ~~~~~~~~~~~~~~~~~
 
-The cell is meant to sit west of ``lna_ota``, with ``lna_capacitors`` east of the core, so the order from west to east is ``lna_autozero``, ``lna_ota``, ``lna_capacitors``. The analog nets and the supplies are then labelled on the east edge, which faces the core, on metal4. GP and GN must reach both the core and the capacitor cell, so the top cell carries them past the core. The phase inputs and SETTLED, which come from and go to the sequencer, are labelled on metal3 on the south edge. The table gives the centre of each label from the lower left corner of the cell as Magic writes it, 136.54 um by 170.04 um. The places follow the router, so they move when the rows change.
+The cell is meant to sit west of ``lna_ota``, with ``lna_capacitors`` east of the core, so the order from west to east is ``lna_autozero``, ``lna_ota``, ``lna_capacitors``. The analog nets and the supplies are labelled on the east edge, which faces the core, and each of them leaves 95 um or less above the cell's lower edge, inside the core's height of 100.7 um when the lower edges line up. GP and GN must reach both the core and the capacitor cell, so the top cell carries them past the core. The phase inputs and SETTLED, which come from and go to the sequencer, are labelled on the west edge. Every label is on metal4, a 0.4 um square at the end of its spine on the outline. The table gives the centre of each label from the lower left corner of the cell as Magic writes it, 136.54 um by 169.84 um. The places follow the router, so they move when the rows change.
 
 .. list-table::
    :header-rows: 1
@@ -1051,54 +1051,54 @@ The cell is meant to sit west of ``lna_ota``, with ``lna_capacitors`` east of th
    * - IBIAS
      - east, metal4
      - y = 21.40
-   * - VREF
-     - east, metal4
-     - y = 61.40
    * - SENSE
+     - east, metal4
+     - y = 60.60
+   * - VREF
      - east, metal4
      - y = 63.00
    * - VSS
      - east, metal4
      - y = 80.60
-   * - VDD
-     - east, metal4
-     - y = 98.20
    * - VDDH
      - east, metal4
-     - y = 99.00
-   * - VREFP
-     - east, metal4
-     - y = 144.60
+     - y = 92.60
    * - GP
      - east, metal4
-     - y = 145.40
-   * - COARSE
-     - south, metal3
-     - x = 70.50
-   * - CLOCK
-     - south, metal3
-     - x = 114.60
-   * - AZN
-     - south, metal3
-     - x = 115.30
-   * - SETTLED
-     - south, metal3
-     - x = 116.00
+     - y = 93.40
+   * - VREFP
+     - east, metal4
+     - y = 94.20
+   * - VDD
+     - east, metal4
+     - y = 95.00
    * - HOLD
-     - south, metal3
-     - x = 116.70
+     - west, metal4
+     - y = 51.80
    * - AZH
-     - south, metal3
-     - x = 119.50
+     - west, metal4
+     - y = 52.60
+   * - COARSE
+     - west, metal4
+     - y = 53.40
+   * - SETTLED
+     - west, metal4
+     - y = 61.40
+   * - CLOCK
+     - west, metal4
+     - y = 65.40
+   * - AZN
+     - west, metal4
+     - y = 138.20
 
-Each label is a 0.4 um square at the end of its wire on the outline. The sign-off outline lies a little outside the Magic outline, because the implant around the outer ring grows in the GDS. Note that GP and VREFP leave above the core's height of 100.7 um, so the top cell must bring them down beside the core.
+The sign-off outline lies a little outside the Magic outline, because the implant around the outer ring grows in the GDS. A spine of an east port is kept at or below 92 um in the script's own coordinates (``east_ceiling``), 95.1 um above the cell's lower edge.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/lna.toml --only drc,lvs,pex`` on commit eb5146d found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 143 merged devices, 66 nets and the 16 ports in LVS, and extracted 7,193.3 fF of wiring. The cell is 136.54 um by 170.04 um as Magic writes it, and 23,278 um2 by the sign-off outline, against 62,577 um2 for the single column with its west trunk channel on commit feafad8. The core, the capacitor cell and this cell together take 39,311 um2, still more than three times the 12,000 um2 stretch row. Most of the area is the 44 NMOS fingers of 20 um length in the window loads, gain stages and reference rows, which set the 122 um width of the shelves, and the 30 MIM units.
+``signoff run signoff/lna.toml --only drc,lvs,pex`` on commit 86bc16c found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 143 merged devices, 66 nets and the 16 ports in LVS, and extracted 7,270.1 fF of wiring. The cell is 136.54 um by 169.84 um as Magic writes it, and 23,267 um2 by the sign-off outline, against 62,577 um2 for the single column with its west trunk channel on commit feafad8. The core, the capacitor cell and this cell together take 39,300 um2, still more than three times the 12,000 um2 stretch row. Most of the area is the 44 NMOS fingers of 20 um length in the window loads, gain stages and reference rows, which set the 122 um width of the shelves, and the 30 MIM units.
 
-The layout check holds the cell to its declarations in ``checks/structures.tcl``, and ``make layout-check`` passed on commit eb5146d. It finds the outer p-tap ring on VSS around every device, the deep n-well's n-tap ring on VDD and the p-tap rings inside it around every NMOS row, the n-tap rings on VDD, VDDH and VREFP and the pseudo-resistor's own ring with the n-well under their devices, and dummies at both ends of all 95 islands. It also finds the four pairs and four mirrors below, each on its labelled internal nets with its declared finger counts and an offset of 0.0 nm between the two centroids.
+The layout check holds the cell to its declarations in ``checks/structures.tcl``, and ``make layout-check`` passed on commit 86bc16c. It finds the outer p-tap ring on VSS around every device, the deep n-well's n-tap ring on VDD and the p-tap rings inside it around every NMOS row, the n-tap rings on VDD, VDDH and VREFP and the pseudo-resistor's own ring with the n-well under their devices, and dummies at both ends of all 95 islands. It also finds the four pairs and four mirrors below, each on its labelled internal nets with its declared finger counts and an offset of 0.0 nm between the two centroids.
 
 .. list-table::
    :header-rows: 1

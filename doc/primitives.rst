@@ -236,19 +236,21 @@ Layout check
    * - ``ring NAME -layer psubdiff|nsubdiff -net NET -encloses DEVICES``
      - the tap on NET is present and closed around the devices (a flood fill on a grid compressed to the rectangle edges), with ``-inside`` another ring, ``-excludes`` devices that stay outside and ``-well`` the n-well or deep n-well that must cover them
    * - ``pair NAME A B``, ``mirror NAME A B``
-     - the gate-area centroids of the two devices, chosen by terminal nets such as ``{gate GA}`` or ``{drain DIN}``, differ by at most one 5 nm grid step in x and in y
+     - the gate-area centroids of the two devices, chosen by terminal nets such as ``{gate GA}`` or ``{drain DIN}``, differ by at most one 5 nm grid step in x and in y, and with ``-fingers {COUNT COUNT}`` each device has that many fingers
    * - ``dummies rows -devices DEVICES``
      - every diffusion island that holds the devices ends in a dummy of the size of its neighbouring finger at both ends
    * - ``dummies ring -net NET -devices DEVICES``
      - a closed ring of dummy capacitor units on NET, corners included, surrounds the active units, and every place on the edge of the grid of unit centres holds a dummy unit
    * - every cell
-     - the labels are exactly the ports of the cell's subcircuit, each on a net of its own
+     - the port labels are exactly the ports of the cell's subcircuit, each on a net of its own
+
+A selector can name a port or an internal net that a plain label names in the layout. Magic keeps such a name through extraction, and LVS ignores it. A label counts as a port where Magic marks it as one or where it names a port of the subcircuit, because a point label loses its port mark when Magic reads the GDS back. ``lna_autozero`` labels every routed internal net, so its pairs and mirrors are declared by net.
 
 The check fails, and never passes, on a missing or unreadable layout, netlist or declaration file, on a cell with no declaration and on an unknown structure kind, option, net or layer. It reports the worst centroid offset over all declared pairs of a cell. Ring width, ring size and contact density are not checked. The well cover is sampled at the devices and at the grid cells of the ring's hole, so it is close to a full test but not exact.
 
-``tests/test_layout_check.sh`` draws small cells with the project's primitives from the scripts in ``tests/cases/layout_check/`` and checks them against ``tests/cases/layout_check/structures.tcl``. It holds 33 cases: a clean pair, a missing dummy, a narrow dummy, a ring with a gap, a deleted ring, an off-centre pair, offsets of one grid step (passes) and two grid steps (fails), two pairs with unequal offsets in both orders, nested and swapped rings, an enclosure without its deep n-well, a capacitor ring short of one unit, the 16:1 array with and without the lower left unit of its dummy ring, shorted ports, and the missing and garbled inputs. The deleted corner unit passed the check before the edge of the grid was held, because the flood fill reaches the empty corner only diagonally and the array's unit inside it is a dummy too. One case is a known miss listed in ``signoff/pending``: where one ring is declared over rows that share tap strips, removing a shared strip still leaves every row enclosed, so the check passes. The bands of ``lna_ota`` are declared this way, because their rows cannot be told apart by net. A ring declared for each row catches the same removal, which another case shows.
+``tests/test_layout_check.sh`` draws small cells with the project's primitives from the scripts in ``tests/cases/layout_check/`` and checks them against ``tests/cases/layout_check/structures.tcl``. It holds 39 cases: a clean pair, a missing dummy, a narrow dummy, a ring with a gap, a deleted ring, an off-centre pair, offsets of one grid step (passes) and two grid steps (fails), two pairs with unequal offsets in both orders, nested and swapped rings, an enclosure without its deep n-well, a capacitor ring short of one unit, the 16:1 array with and without the lower left unit of its dummy ring, shorted ports, and the missing and garbled inputs. Six cases name internal nets by plain labels: a pair in ABBA order passes and one in ABAB order fails, a mirror of three and two fingers passes and the same mirror with its middle finger left out fails on its count although both centroids stay in place, and garbled finger counts and a net that no label names both fail. The check treats a mirror exactly as a pair, so the mirror cases draw two devices with separate gates. The deleted corner unit passed the check before the edge of the grid was held, because the flood fill reaches the empty corner only diagonally and the array's unit inside it is a dummy too. One case is a known miss listed in ``signoff/pending``: where one ring is declared over rows that share tap strips, removing a shared strip still leaves every row enclosed, so the check passes. The bands of ``lna_ota`` are declared this way, because their rows cannot be told apart by net. A ring declared for each row catches the same removal, which another case shows.
 
-The run of ``make layout-check`` on this revision passed all eighteen cells, ``lna_capacitors`` and ``lna_autozero`` among them. Every centroid offset was 0.0 nm, and in ``lna_ota`` M1 and MP1 both sit at (0.065, 77.145) um and MB, MR and MS at (-1.110, 8.915) um. The M2 and MC1 pair of ``lna_ota`` is not declared, because MC1 and the fingers of the VCASP stack share unlabelled nets that no selector can tell apart.
+The run of ``make layout-check`` on commit 86bc16c passed all eighteen cells, ``lna_capacitors`` and ``lna_autozero`` among them, and ``tests/test_layout_check.sh`` on commit eb5146d passed 38 cases and failed the listed one. Every centroid offset was 0.0 nm, and in ``lna_ota`` M1 and MP1 both sit at (0.065, 77.145) um and MB, MR and MS at (-1.110, 8.915) um. The M2 and MC1 pair of ``lna_ota`` is not declared, because MC1 and the fingers of the VCASP stack share unlabelled nets that no selector can tell apart.
 
 Sign-off
 --------

@@ -71,7 +71,7 @@ You need the tools of the `chip` machine: Magic, netgen, ngspice, KLayout, Pytho
 | `make` | builds every layout, netlist and table from source into `build/` |
 | `make test` | runs the project's own tests and the layout check, then `signoff run` on every configuration, then prints `signoff/pending` |
 | `make primitives` | draws the fifteen cells of the primitive library into `build/primitives/` |
-| `make layout-check` | checks the declared rings, pairs and dummies of every primitive cell, of `lna_ota` and of `lna_capacitors` |
+| `make layout-check` | checks the declared rings, pairs, mirrors and dummies of every primitive cell, of `lna_ota`, of `lna_capacitors` and of `lna_autozero` |
 | `make sizing` | reruns the hand sizing and rewrites `design/lna_sizes.tcl` |
 | `make tables` | reruns the gm/ID sweeps into `sizing/tables/` |
 | `make extracted-core` | runs the channel's `ac`, `noise`, `pole` and `loop_unity` benches with the extracted core at twelve corners and crossings, and prints Q of each half |
