@@ -996,7 +996,7 @@ Schematic split
 Layout
 ~~~~~~
 
-``layout/lna_autozero.tcl`` draws the cell into ``build/layout`` (``make layout``), every size from ``design/lna_sizes.tcl``. The rows are packed into shelves that span the cell. Each row sits in its own tap ring, and the rings share their strips with the rings beside, above and below them. A short row is widened where its shelf has room, so that its buses and gate lines offer the router at least 0.7 um for each net.
+``layout/lna_autozero.tcl`` draws the cell into ``build/layout`` (``make layout``), every size from ``design/lna_sizes.tcl``. The rows are packed into shelves that span the cell. Each row sits in its own tap ring, and the rings share their strips with the rings beside, above and below them. A short row is widened toward 0.7 um for each of its nets, as far as its shelf has room, and its buses and gate lines run on to the ring so that the router finds more columns over it.
 
 From the bottom, the cell holds these parts:
 
@@ -1007,7 +1007,7 @@ From the bottom, the cell holds these parts:
 
 A p-tap ring on VSS surrounds the whole cell.
 
-Every row is a ``mos_row`` whose strips join on metal2 buses above it and whose gates drop on metal1 to one metal2 line per gate net below it. The router drops a via2 from each bus or line to a metal3 column over the devices and joins the columns of a net on one metal4 spine. A net whose buses share a column needs no spine, and a net that stays inside one row is not routed at all. Tap rings reach their nets through a via1 on their lowest strip. Columns keep 1.45 um from the capacitor plates (capm.11 and capm.2b). Each routed net that is not a port carries a plain label on its first via2, so the extracted layout names it and the layout check can select devices by it.
+Every row is a ``mos_row`` whose strips join on metal2 buses above it and whose gates drop on metal1 to one metal2 line per gate net below it. The router drops a via2 from each bus or line to a metal3 column over the devices and joins the columns of a net on one metal4 spine. A net whose buses share a column needs no spine, and a net with a single bus and no port is not routed at all. Tap rings reach their nets through a via1 on their lowest strip. Columns keep 1.45 um from the capacitor plates (capm.11 and capm.2b). Each routed net that is not a port carries a plain label on its first via2, so the extracted layout names it and the layout check can select devices by it.
 
 .. list-table::
    :header-rows: 1
