@@ -150,13 +150,14 @@ proc layout_check::selectors {list where} {
 # blocks, each line of which is one of
 #   ring NAME -layer psubdiff|nsubdiff ?-net NET? ?-encloses SELECTORS? ?-excludes SELECTORS?
 #       ?-inside RING? ?-well nwell|dnwell|pwell?
-#   pair NAME SELECTOR SELECTOR
-#   mirror NAME SELECTOR SELECTOR
+#   pair NAME SELECTOR SELECTOR ?-fingers {COUNT COUNT}?
+#   mirror NAME SELECTOR SELECTOR ?-fingers {COUNT COUNT}?
 #   dummies NAME -devices SELECTORS ?-net NET?
 # A selector picks the devices, never a dummy, whose terminals match each
 # of its terms: gate, drain or source (either diffusion) of a transistor,
 # top or bottom of a capacitor, or model, a glob on the model name. A term
-# with a leading "!" must not match. The text is parsed, never evaluated.
+# with a leading "!" must not match. A net is a port of the subcircuit or a
+# net that a label names in the layout. The text is parsed, never evaluated.
 proc layout_check::declarations {path wanted} {
     variable tap_layers
     variable well_layers
@@ -234,11 +235,22 @@ proc layout_check::declarations {path wanted} {
                 }
             }
             pair - mirror {
-                if {[llength $words] != 4} {
-                    fatal "$where: expected '$kind NAME SELECTOR SELECTOR'"
+                if {[llength $words] < 4} {
+                    fatal "$where: expected '$kind NAME SELECTOR SELECTOR ?-fingers {COUNT COUNT}?'"
                 }
                 dict set structure first [parse_selector [lindex $words 2] $where]
                 dict set structure second [parse_selector [lindex $words 3] $where]
+                set given [options [lrange $words 4 end] {-fingers} $where]
+                set fingers {}
+                if {[dict exists $given -fingers]} {
+                    set fingers [dict get $given -fingers]
+                    if {[catch {llength $fingers} count] || $count != 2
+                            || ![string is integer -strict [lindex $fingers 0]] || [lindex $fingers 0] < 1
+                            || ![string is integer -strict [lindex $fingers 1]] || [lindex $fingers 1] < 1} {
+                        fatal "$where: -fingers of $kind $name must be two positive counts, not '$fingers'"
+                    }
+                }
+                dict set structure fingers $fingers
             }
             dummies {
                 set given [options [lrange $words 2 end] {-devices -net} $where]
@@ -320,16 +332,21 @@ proc layout_check::read_cell {path} {
                 [expr {$x2 * $factor}] [expr {$y2 * $factor}]]
         } elseif {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (.+)$} $line -> \
                 label_layer x1 y1 x2 y2 text]} {
-            lappend labels [list $text $label_layer [expr {$x1 * $factor}] [expr {$y1 * $factor}]]
+            lappend labels [list $text $label_layer [expr {$x1 * $factor}] [expr {$y1 * $factor}] 0]
         } elseif {[regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ -?\d+ -?\d+ (.+)$} $line -> \
                 label_layer x1 y1 x2 y2 text]} {
-            lappend labels [list $text $label_layer [expr {$x1 * $factor}] [expr {$y1 * $factor}]]
+            lappend labels [list $text $label_layer [expr {$x1 * $factor}] [expr {$y1 * $factor}] 0]
+        } elseif {[regexp {^port \d+ \S+$} $line]} {
+            if {![llength $labels]} {
+                fatal "$path:$number: port line before any label"
+            }
+            lset labels end 4 1
         } elseif {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
             if {($numerator * $session_denominator) % ($denominator * $session_numerator)} {
                 fatal "$path: magscale $numerator $denominator is finer than the internal grid"
             }
             set factor [expr {($numerator * $session_denominator) / ($denominator * $session_numerator)}]
-        } elseif {[regexp {^(magic|tech \S+|timestamp \d+|port \d+ \S+|string .*|)$} $line]} {
+        } elseif {[regexp {^(magic|tech \S+|timestamp \d+|string .*|)$} $line]} {
             continue
         } else {
             fatal "$path:$number: cannot parse '$line'"
@@ -884,6 +901,13 @@ proc layout_check::check_pair {structure devices} {
             return {}
         }
     }
+    set fingers [dict get $structure fingers]
+    if {[llength $fingers]} {
+        set found [list [llength $first] [llength $second]]
+        if {$found ne $fingers} {
+            problem "$kind $name has [join $found { and }] fingers, not the declared [join $fingers { and }]"
+        }
+    }
     lassign [centroid $devices $first] ax ay
     lassign [centroid $devices $second] bx by
     set dx [expr {abs($ax - $bx)}]
@@ -1041,9 +1065,16 @@ proc layout_check::check_dummies {structure devices} {
     }
 }
 
-# Compare the labelled ports with the subcircuit and check that they are distinct nets
+# Compare the port labels with the subcircuit and check that they are
+# distinct nets. A label is taken as a port where Magic marks it as one or
+# where it names a port of the subcircuit, because a point label loses its
+# port mark through GDS. Other labels only name internal nets, which
+# selectors can then pick.
 proc layout_check::check_ports {labels ports nodes} {
-    set labelled [lsort -unique [lmap label $labels {lindex $label 0}]]
+    set labelled [lsort -unique [lmap label $labels {
+        if {![lindex $label 4] && [lindex $label 0] ni $ports} continue
+        lindex $label 0
+    }]]
     foreach port $ports {
         if {$port ni $labelled} {
             problem "port $port of the netlist has no label in the layout"
