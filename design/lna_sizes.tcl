@@ -45,8 +45,8 @@ set size(decap,w) 11
 set size(decap,l) 11
 set size(decap,units) 4
 set size(refcap,units) 4
-set size(unit,w) 4.9
-set size(unit,l) 4.9
+set size(unit,w) 4.7
+set size(unit,l) 4.7
 set size(cip,units) 48
 set size(cfp,units) 3
 set size(cin,units) 16
@@ -110,9 +110,9 @@ set size(latch,w) 0.42
 set size(latch,l) 0.35
 set size(latch,count) 2
 set size(pole_p,w) 0.42
-set size(pole_p,l) 0.75
+set size(pole_p,l) 0.7
 set size(pole_n,w) 0.42
-set size(pole_n,l) 0.75
+set size(pole_n,l) 0.65
 set size(pole_n,count) 3
 set size(pole_diode,w) 0.42
 set size(pole_diode,l) 8

@@ -51,6 +51,17 @@ DECAP_SIDE = 11.0
 # MIM area capacitance and edge growth of the kit's model at each capacitor corner
 MIM = {"nominal": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 
+# Wiring of the drawn capacitor cell, fitted to signoff extract of layout/lna_capacitors.tcl (11 rows, 0.75 um
+# resistors) drawn at unit sides of 4.5, 4.7, 4.75, 4.9 and 5.1 um on commit 5cba638. Each unit adds wiring
+# between its top and bottom nets in proportion to its area, 0.1036 to 0.1069 fF/um2 over the five sides, and
+# each CI unit couples IN to VSS in proportion to its perimeter, 0.0874 to 0.0876 fF/um. Neither follows the
+# MIM corner. The search keeps to the split and the sides that were measured. By hand the 2 and 1 split with 5.5 um
+# units reaches 0.02% more loop gain at ss_hot than the drawn split, but no cell of it was drawn.
+UNIT_WIRING = 0.105e-15
+INPUT_GROUND = 0.0875e-15
+WIRING_SPLITS = ((3, 1),)
+WIRING_SIDES = (4.5, 5.1)
+
 # Bias currents
 IBIAS = 0.5e-6
 LEG_CURRENT = 0.5e-6
@@ -170,7 +181,7 @@ WINDOW_THRESHOLD_TOLERANCE = 0.5e-3
 PMOS_MISMATCH = 10.89e-3
 
 # Second-pole resistors, triode NMOS in series with each CF whose gate sits on the diode XMPOLED, so that each
-# has the diode's VGS. The GN side repeats the GP device once per CF unit ratio, for the same R CF.
+# has the diode's VGS. The GN side repeats the GP device once per CF unit ratio.
 POLE_WIDTH = MINIMUM_WIDTH
 POLE_LENGTHS = tuple(round(0.35 + 0.05 * step, 2) for step in range(54))
 POLE_DIODE_WIDTH = MINIMUM_WIDTH
@@ -182,6 +193,17 @@ POLE_MIRROR_LENGTH = 4.0
 POLE_SOURCE_COUNT = 2
 POLE_Q_RANGE = (0.6, 0.8)
 POLE_CORNER = "ss_hot"
+
+# Capacitance of each feedback net to VSS, IN and the far gate as offset plus slope times the unit side, fitted to
+# the same five extractions within 0.07 fF. It is mostly the collector under the west ring column and the tracks
+# to the units, so it holds for the drawn split of 3 and 1 feedback units and for the sides measured. The two
+# feedback nets couple by 5.8 fF at 4.9 um, which is left out, because both carry the same voltage when their
+# R CF match.
+FEEDBACK_WIRING = {"p": (4.41e-15, 3.695e-15), "n": (10.25e-15, 0.323e-15)}
+
+# The GN side's net carries more wiring for its CF than the GP side's, so its three devices are drawn shorter
+# than the GP device, on this grid, to give both halves the same f2
+POLE_MATCH_STEP = 0.01
 
 # Design margin under the 0.8 bound, because the cascode pole at XP adds peaking that the two-pole model leaves
 # out. On the schematic channel at ss_hot the ac sweep from 1 MHz to 40 MHz peaks 1.08 dB over the 4 MHz gain
@@ -323,18 +345,43 @@ def mim(side, corner="tt"):
 
 
 def capacitors(design, corner="tt"):
-    """Input and feedback capacitors of each half, in units of one size."""
-    unit = mim(design["unit_side"], corner)
+    """Input and feedback capacitors of each half, in units of one size that each carry their wiring."""
+    unit = mim(design["unit_side"], corner) + UNIT_WIRING * design["unit_side"] ** 2
     decap = mim(DECAP_SIDE)
     return {"unit": unit, "input_p": GAIN_RATIO * design["cf_p"] * unit, "feedback_p": design["cf_p"] * unit,
             "input_n": GAIN_RATIO * design["cf_n"] * unit, "feedback_n": design["cf_n"] * unit,
             "decap_units": round(DECOUPLING / decap), "reference_units": round(REFERENCE_DECOUPLING / decap)}
 
 
+def input_capacitance(units, side, passives):
+    """Capacitance on IN of a CI of square units at a capacitor corner: the MIM units, their wiring to the gates
+    and the IN plates' coupling to VSS."""
+    if not (side > 0 and units > 0):
+        raise DesignError(f"no input capacitance for {units} units of {side} um")
+    area, growth = MIM[passives]
+    return units * (area * (side + growth) ** 2 + UNIT_WIRING * side ** 2 + INPUT_GROUND * 4 * side)
+
+
+def largest_side(units, capacitance):
+    """Largest unit side on a 0.05 um grid whose input capacitance at the high capacitor corner stays within a
+    bound, from the quadratic in the side."""
+    area, growth = MIM["high"]
+    quadratic = area + UNIT_WIRING
+    linear = 2 * area * growth + 4 * INPUT_GROUND
+    constant = area * growth ** 2 - capacitance / units
+    side = (-linear + math.sqrt(linear ** 2 - 4 * quadratic * constant)) / (2 * quadratic)
+    side = math.floor(side * 20 + 1e-9) / 20
+    while side > 0 and input_capacitance(units, side, "high") > capacitance:
+        side = round(side - 0.05, 2)
+    return side
+
+
 def input_impedance(design, corner):
-    """Input impedance at 4 MHz taken as that of CI alone, which the finite loop gain only raises."""
-    caps = capacitors(design, corner)
-    return 1 / (2 * math.pi * SIGNAL_FREQUENCY * (caps["input_p"] + caps["input_n"]))
+    """Input impedance at 4 MHz taken as that of the capacitance on IN alone, which the finite loop gain only
+    raises."""
+    units = GAIN_RATIO * (design["cf_p"] + design["cf_n"])
+    capacitance = input_capacitance(units, design["unit_side"], CORNERS[corner][3])
+    return 1 / (2 * math.pi * SIGNAL_FREQUENCY * capacitance)
 
 
 def stack_vgs(device, current, width, count):
@@ -569,25 +616,24 @@ def trim_current(devices, design):
 
 def capacitor_search(devices, design):
     """Feedback units of each half and the unit side with the most loop gain at ss_hot, CI being the largest
-    that keeps the input impedance target at the high capacitor corner."""
+    that keeps the input impedance target at the high capacitor corner with the cell's wiring on IN."""
     best = None
-    for cf_p in range(1, 5):
-        for cf_n in range(1, 5):
-            units = GAIN_RATIO * (cf_p + cf_n)
-            area, growth = MIM["high"]
-            largest = 1 / (2 * math.pi * SIGNAL_FREQUENCY * INPUT_IMPEDANCE_TARGET * units)
-            side = math.floor((math.sqrt(largest / area) - growth) * 20) / 20
-            if side < 2.0:
+    largest = 1 / (2 * math.pi * SIGNAL_FREQUENCY * INPUT_IMPEDANCE_TARGET)
+    low, high = WIRING_SIDES
+    for cf_p, cf_n in WIRING_SPLITS:
+        units = GAIN_RATIO * (cf_p + cf_n)
+        side = min(largest_side(units, largest), high)
+        if side < low:
+            continue
+        for m4_nf in range(4, 41, 2):
+            trial = {**design, "cf_p": cf_p, "cf_n": cf_n, "unit_side": side, "m4_nf": m4_nf}
+            if evaluate(devices, trial, "tt")["gm_id_m4"] < GM_ID_TARGET:
                 continue
-            for m4_nf in range(4, 41, 2):
-                trial = {**design, "cf_p": cf_p, "cf_n": cf_n, "unit_side": side, "m4_nf": m4_nf}
-                if evaluate(devices, trial, "tt")["gm_id_m4"] < GM_ID_TARGET:
-                    continue
-                loop_gain = evaluate(devices, trial, "ss_hot")["loop_gain"]
-                if best is None or loop_gain > best[0] + 1e-9:
-                    best = (loop_gain, {"cf_p": cf_p, "cf_n": cf_n, "unit_side": side, "m4_nf": m4_nf})
+            loop_gain = evaluate(devices, trial, "ss_hot")["loop_gain"]
+            if best is None or loop_gain > best[0] + 1e-9:
+                best = (loop_gain, {"cf_p": cf_p, "cf_n": cf_n, "unit_side": side, "m4_nf": m4_nf})
     if best is None:
-        raise DesignError("no capacitor split and M4 width meet the gm/ID and input impedance targets")
+        raise DesignError("no measured capacitor split and M4 width meet the gm/ID and input impedance targets")
     return best[1]
 
 
@@ -687,7 +733,7 @@ def pole_current():
 
 
 def pole_count(design):
-    """GN-side resistor devices in series, so that both halves have the same R CF."""
+    """GN-side resistor devices in series, one for each GP-side device's share of CF."""
     if design["cf_p"] % design["cf_n"]:
         raise DesignError(f"CF of {design['cf_p']} units on GP is not a whole multiple of the {design['cf_n']} on GN, "
                           f"so no series count of GP-side devices matches R CF")
@@ -713,55 +759,103 @@ def pole_resistance(devices, corner, length):
     return 1 / (ratio * slope * gm_id * current)
 
 
-def closed_loop_db(figures, pole, frequency):
+def closed_loop_db(figures, pole, frequency, pole_n=None):
     """Closed-loop gain with the second pole and the zero of the series resistor (review L4).
 
     The loop keeps the finite DC gain of the output resistance, so that with no resistor this is the single-pole
-    estimate of evaluate."""
+    estimate of evaluate. Given a GN-side pole, each half feeds back through its own zero, weighted by its share
+    of the feedback."""
     s = 2j * math.pi * frequency
     zero = 1 + s / (2 * math.pi * pole)
-    loop = figures["beta"] / (1 / figures["output_resistance"] + s * figures["output_capacitance"])
-    return 20 * math.log10(abs(figures["forward"] / figures["beta"] * zero / (1 + zero / loop)))
+    if pole_n is None:
+        beta = figures["beta"] / zero
+    else:
+        zero_n = 1 + s / (2 * math.pi * pole_n)
+        beta = (figures["forward_p"] / zero + figures["forward_n"] / zero_n) / GAIN_RATIO
+    load = 1 / figures["output_resistance"] + s * figures["output_capacitance"]
+    return 20 * math.log10(abs(figures["forward"] / (beta + load)))
 
 
-def second_pole(design, figures, resistance):
-    """Second-pole figures at one corner for a GP-side resistance."""
+def feedback_capacitance(design, corner, wiring=True):
+    """Capacitance that each half's resistor drives, by half: CF, and with wiring the units' own wiring and the
+    feedback net's capacitance to VSS, IN and the far gate in the drawn cell."""
+    caps = capacitors(design, corner)
+    found = {"p": caps["feedback_p"], "n": caps["feedback_n"]}
+    if not wiring:
+        bare = UNIT_WIRING * design["unit_side"] ** 2
+        return {half: value - design[f"cf_{half}"] * bare for half, value in found.items()}
+    side = design["unit_side"]
+    if (design["cf_p"], design["cf_n"]) not in WIRING_SPLITS:
+        raise DesignError(f"the feedback wiring was measured on splits of {WIRING_SPLITS} units, not "
+                          f"{design['cf_p']} and {design['cf_n']}, so the cell must be extracted again")
+    low, high = WIRING_SIDES
+    if not low <= side <= high:
+        raise DesignError(f"the feedback wiring was measured from {low:g} um to {high:g} um units, not {side:g} um")
+    for half, (offset, slope) in FEEDBACK_WIRING.items():
+        found[half] += offset + slope * side
+    return found
+
+
+def pole_match_length(design, length):
+    """GN-side device length on a 0.01 um grid whose series stack gives the GN half the R C of the GP half, with
+    the cell's wiring at POLE_CORNER. R is taken to follow the length, as in pole_resistance."""
+    capacitance = feedback_capacitance(design, POLE_CORNER)
+    exact = length * capacitance["p"] / (pole_count(design) * capacitance["n"])
+    return round(round(exact / POLE_MATCH_STEP) * POLE_MATCH_STEP, 2)
+
+
+def second_pole(design, figures, resistance, resistance_n=None, wiring=True):
+    """Second-pole figures of both halves at one corner for a GP-side resistance and the GN side's series
+    resistance, three times the GP side's unless given, with the drawn cell's wiring on the feedback nets or,
+    for the schematic, without it."""
     corner = figures["corner"]
-    count = pole_count(design)
-    pole = 1 / (2 * math.pi * resistance * capacitors(design, corner)["feedback_p"])
+    if resistance_n is None:
+        resistance_n = pole_count(design) * resistance
+    capacitance = feedback_capacitance(design, corner, wiring)
+    pole_p = 1 / (2 * math.pi * resistance * capacitance["p"])
+    pole_n = 1 / (2 * math.pi * resistance_n * capacitance["n"])
     unity = figures["bandwidth"]
+    quality_p, quality_n = math.sqrt(unity / pole_p), math.sqrt(unity / pole_n)
 
     # Each resistor reaches the input of its own half through CI/CF, weighted by that half's forward share
     forward = figures["forward_p"] + figures["forward_n"]
     share_p, share_n = figures["forward_p"] / forward, figures["forward_n"] / forward
-    thermal = 4 * BOLTZMANN * (CORNERS[corner][1] + 273.15) * resistance
-    added = math.sqrt(thermal * (share_p ** 2 + count * share_n ** 2)) / GAIN_RATIO
-    return {"corner": corner, "resistance": resistance, "resistance_n": count * resistance, "pole": pole,
-            "unity": unity, "quality": math.sqrt(unity / pole),
-            "gain_4": closed_loop_db(figures, pole, SIGNAL_FREQUENCY),
-            "gain_8": closed_loop_db(figures, pole, 2 * SIGNAL_FREQUENCY),
+    thermal = 4 * BOLTZMANN * (CORNERS[corner][1] + 273.15)
+    added = math.sqrt(thermal * (resistance * share_p ** 2 + resistance_n * share_n ** 2)) / GAIN_RATIO
+    return {"corner": corner, "resistance": resistance, "resistance_n": resistance_n,
+            "capacitance_p": capacitance["p"], "capacitance_n": capacitance["n"], "pole_p": pole_p,
+            "pole_n": pole_n, "unity": unity, "quality_p": quality_p, "quality_n": quality_n,
+            "quality": max(quality_p, quality_n),
+            "gain_4": closed_loop_db(figures, pole_p, SIGNAL_FREQUENCY, pole_n),
+            "gain_8": closed_loop_db(figures, pole_p, 2 * SIGNAL_FREQUENCY, pole_n),
             "added_noise": added, "noise": math.sqrt(figures["noise"] ** 2 + added ** 2)}
 
 
-def pole_figures(devices, design, results, length):
-    """Second-pole figures at every corner for a resistor length, a corner out of the tables kept as its error."""
+def pole_figures(devices, design, results, length, length_n):
+    """Second-pole figures at every corner for the GP-side and GN-side device lengths, a corner out of the
+    tables kept as its error."""
     found = {}
+    count = pole_count(design)
     for corner, figures in results.items():
         if "error" in figures:
             found[corner] = {"corner": corner, "error": figures["error"]}
             continue
-        found[corner] = second_pole(design, figures, pole_resistance(devices, corner, length))
+        found[corner] = second_pole(design, figures, pole_resistance(devices, corner, length),
+                                    count * pole_resistance(devices, corner, length_n))
     return found
 
 
 def pole_length(devices, design, results, limit=POLE_Q_SS_HOT):
-    """Longest resistor length whose Q at POLE_CORNER is at most the limit."""
+    """Longest GP-side resistor length whose Q of either half at POLE_CORNER, with the cell's wiring and the
+    matched GN-side length, is at most the limit."""
     figures = results[POLE_CORNER]
     if "error" in figures:
         raise DesignError(f"no loop at {POLE_CORNER} to place the second pole: {figures['error']}")
     chosen = None
+    count = pole_count(design)
     for length in POLE_LENGTHS:
-        if second_pole(design, figures, pole_resistance(devices, POLE_CORNER, length))["quality"] <= limit:
+        resistance_n = count * pole_resistance(devices, POLE_CORNER, pole_match_length(design, length))
+        if second_pole(design, figures, pole_resistance(devices, POLE_CORNER, length), resistance_n)["quality"] <= limit:
             chosen = length
     if chosen is None:
         raise DesignError(f"no resistor from L = {POLE_LENGTHS[0]:g} um keeps Q at {POLE_CORNER} at {limit:g} or less")
@@ -769,29 +863,32 @@ def pole_length(devices, design, results, limit=POLE_Q_SS_HOT):
 
 
 def quality_extremes(pole):
-    """Corners of least and greatest Q with their values, leaving out corners out of the tables."""
+    """Corners of least and greatest Q of either half with their values, leaving out corners out of the tables."""
     placed = {corner: figures for corner, figures in pole.items() if "error" not in figures}
     if not placed:
         raise DesignError("no corner places the second pole")
-    pick = lambda figures: figures["quality"]
-    return worst(placed, pick), worst(placed, pick, max)
+    least = lambda figures: min(figures["quality_p"], figures["quality_n"])
+    greatest = lambda figures: max(figures["quality_p"], figures["quality_n"])
+    return worst(placed, least), worst(placed, greatest, max)
 
 
 def pole_violations(pole):
-    """Each second-pole limit broken at a corner, as a sentence."""
+    """Each second-pole limit broken at a corner by either half, as a sentence."""
     found = []
     low, high = POLE_Q_RANGE
     for corner, figures in pole.items():
         if "error" in figures:
             found.append(f"the tables cannot place the second pole at {corner}: {figures['error']}")
             continue
-        if figures["quality"] < low:
-            found.append(f"second-pole Q {figures['quality']:.3f} at {corner} is under {low:g}")
-        if figures["quality"] > high:
-            found.append(f"second-pole Q {figures['quality']:.3f} at {corner} is over {high:g}")
-        if figures["pole"] <= figures["unity"]:
-            found.append(f"second pole {figures['pole'] / 1e6:.2f} MHz at {corner} is not above the loop's "
-                         f"unity-gain frequency {figures['unity'] / 1e6:.2f} MHz")
+        for half, gate in (("p", "GP"), ("n", "GN")):
+            quality = figures[f"quality_{half}"]
+            if quality < low:
+                found.append(f"second-pole Q {quality:.3f} of the {gate} half at {corner} is under {low:g}")
+            if quality > high:
+                found.append(f"second-pole Q {quality:.3f} of the {gate} half at {corner} is over {high:g}")
+            if figures[f"pole_{half}"] <= figures["unity"]:
+                found.append(f"second pole {figures[f'pole_{half}'] / 1e6:.2f} MHz of the {gate} half at {corner} "
+                             f"is not above the loop's unity-gain frequency {figures['unity'] / 1e6:.2f} MHz")
     return found
 
 
@@ -827,8 +924,9 @@ def size_channel(devices, design, results):
 
     # Second-pole resistors at every corner
     length = pole_length(devices, design, results)
+    length_n = pole_match_length(design, length)
     count = pole_count(design)
-    pole = pole_figures(devices, design, results, length)
+    pole = pole_figures(devices, design, results, length, length_n)
 
     minimum = {"w": MINIMUM_WIDTH, "l": MINIMUM_LENGTH}
     sizes = {
@@ -854,7 +952,7 @@ def size_channel(devices, design, results):
         "window_logic": {**minimum, "count": 2},
         "latch": {**minimum, "count": 2},
         "pole_p": {"w": POLE_WIDTH, "l": length},
-        "pole_n": {"w": POLE_WIDTH, "l": length, "count": count},
+        "pole_n": {"w": POLE_WIDTH, "l": length_n, "count": count},
         "pole_diode": {"w": POLE_DIODE_WIDTH, "l": POLE_DIODE_LENGTH},
         "pole_sink": {"w": FINGER["sink"], "l": SINK_LENGTH, "count": POLE_SINK_COUNT},
         "pole_mirror": {"w": POLE_MIRROR_WIDTH, "l": POLE_MIRROR_LENGTH},
@@ -1008,6 +1106,10 @@ def report(design, results):
     caps = capacitors(design)
     print(f"CI {caps['input_p'] * 1e12:.3f} pF on GP and {caps['input_n'] * 1e12:.3f} pF on GN, CF {caps['feedback_p'] * 1e15:.1f} "
           f"and {caps['feedback_n'] * 1e15:.1f} fF, in units of {caps['unit'] * 1e15:.2f} fF ({design['unit_side']:g} um square)")
+    units = GAIN_RATIO * (design["cf_p"] + design["cf_n"])
+    print(f"IN carries {input_capacitance(units, design['unit_side'], 'high') * 1e12:.3f} pF at the high capacitor "
+          f"corner with the cell's wiring, {units} units of {UNIT_WIRING * design['unit_side'] ** 2 * 1e15:.2f} fF "
+          f"to the gates and {INPUT_GROUND * 4 * design['unit_side'] * 1e15:.2f} fF to VSS each")
     print(f"M1 {design['m1_nf']} x {FINGER['input']:g} um L {design['l1']:g}, M4 {design['m4_nf']} x {FINGER['input']:g} um "
           f"L {design['l4']:g}, M2 {design['m2_nf']} x {FINGER['cascode']:g} um L {design['m2_l']:g}, "
           f"M3 {design['m3_nf']} x {FINGER['cascode']:g} um L {design['m3_l']:g}, "
@@ -1069,19 +1171,22 @@ def report_pole(sizes, figures):
     size = lambda name: f"{sizes[name]['w']:g}/{sizes[name]['l']:g}"
     current = figures["pole_current"]
     print("second pole")
-    print(f"resistors {size('pole_p')} on GP and {sizes['pole_n']['count']} x {size('pole_n')} in series on GN, the "
-          f"longest whose Q at {POLE_CORNER} is at most {POLE_Q_SS_HOT:g}")
+    print(f"resistors {size('pole_p')} on GP, the longest whose Q of either half at {POLE_CORNER} is at most "
+          f"{POLE_Q_SS_HOT:g}, and {sizes['pole_n']['count']} x {size('pole_n')} in series on GN for the same f2 there")
     print(f"diode {size('pole_diode')} at {current * 1e6:.3f} uA from {sizes['pole_sink']['count']} sinks of "
           f"{size('pole_sink')}, mirror {size('pole_mirror')} and {sizes['pole_source']['count']} sources of "
           f"{size('pole_source')}, {current * (1 + 1 / POLE_SOURCE_COUNT) * 1e6:.3f} uA from VDDH")
-    header = ("corner", "R_P kOhm", "f2 MHz", "f_u MHz", "Q", "G4 dB", "G8 dB", "vn_R nV", "vn nV")
+    print("each resistor drives CF with its wiring and the feedback net's own capacitance in the drawn cell")
+    header = ("corner", "R_P kOhm", "C_P fF", "C_N fF", "f2_P MHz", "f2_N MHz", "f_u MHz", "Q_P", "Q_N", "G4 dB",
+              "G8 dB", "vn_R nV", "vn nV")
     print(" ".join(f"{name:>9}" for name in header))
     for corner, pole in figures["pole"].items():
         if "error" in pole:
             print(f"{corner:>9} out of the tables: {pole['error']}")
             continue
-        row = [pole["resistance"] / 1e3, pole["pole"] / 1e6, pole["unity"] / 1e6, pole["quality"], pole["gain_4"],
-               pole["gain_8"], pole["added_noise"] * 1e9, pole["noise"] * 1e9]
+        row = [pole["resistance"] / 1e3, pole["capacitance_p"] * 1e15, pole["capacitance_n"] * 1e15,
+               pole["pole_p"] / 1e6, pole["pole_n"] / 1e6, pole["unity"] / 1e6, pole["quality_p"],
+               pole["quality_n"], pole["gain_4"], pole["gain_8"], pole["added_noise"] * 1e9, pole["noise"] * 1e9]
         print(f"{corner:>9} " + " ".join(f"{value:9.3f}" for value in row))
     (least_corner, least), (greatest_corner, greatest) = quality_extremes(figures["pole"])
     print(f"least Q {least:.3f} at {least_corner}, greatest Q {greatest:.3f} at {greatest_corner}")

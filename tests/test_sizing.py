@@ -19,9 +19,10 @@ import lna_sizing  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "sizing"
 failures = 0
 
-# Band of the hand-against-simulation test. At tt the ac bench on the schematic of commit 55eb6a9 gives 23.93 dB,
-# and the hand gain is 23.91 dB with the sized resistor, 23.68 dB with it halved and 24.51 dB with it doubled, so
-# 0.12 dB holds the first and refuses the other two by 0.13 dB or more.
+# Band of the hand-against-simulation test. At tt the ac bench on the schematic with 4.7 um units and 0.7 um and
+# 0.65 um resistors gives 23.82 dB, and the hand gain without the cell's wiring is 23.80 dB with the sized
+# resistors, 23.62 dB with them halved and 24.21 dB with them doubled, so 0.12 dB holds the first and refuses the
+# other two by 0.07 dB or more.
 POLE_GAIN_TOLERANCE = 0.12
 
 
@@ -51,9 +52,17 @@ def channel_figures(**changes):
             "pair_offset": 1.6e-3, "window_threshold": 10.05e-3, "window_offset": 1.42e-3, **changes}
 
 
-def pole_entry(corner="tt", quality=0.7, unity=11e6):
-    """Second-pole figures of one corner at a Q, f2 following from f_u."""
-    return {"corner": corner, "resistance": 40e3, "pole": unity / quality ** 2, "unity": unity, "quality": quality}
+def pole_entry(corner="tt", quality=0.7, unity=11e6, quality_n=None):
+    """Second-pole figures of one corner at a Q of each half, the GN half's that of the GP half unless given, f2
+    following from f_u."""
+    quality_n = quality if quality_n is None else quality_n
+    return {"corner": corner, "resistance": 40e3, "pole_p": unity / quality ** 2, "pole_n": unity / quality_n ** 2,
+            "unity": unity, "quality_p": quality, "quality_n": quality_n, "quality": max(quality, quality_n)}
+
+
+def design_at(side, cf_p=3, cf_n=1):
+    """A capacitor split and unit side, the rest of the design left out."""
+    return {"unit_side": side, "cf_p": cf_p, "cf_n": cf_n}
 
 
 def weak_inversion_diode(drains=(0.3, 0.6), slope=1.3, temperature=27):
@@ -186,23 +195,29 @@ case("pair count is 17 with the limit at 17 instances' offset", lna_sizing.pair_
 case("amplifier sink of 3 fingers for a 0.1875 uA tail",
      lna_sizing.sink_fingers() == 3 and abs(lna_sizing.IBIAS * 3 / lna_sizing.SINK_DIODE_FINGERS - 0.1875e-6) < 1e-15)
 
-# Second-pole limits just inside and just past
+# Second-pole limits just inside and just past, on each half
 print("== second-pole limits")
 for corner in lna_sizing.CORNERS:
-    inside = [lna_sizing.pole_violations({corner: pole_entry(corner, quality)}) for quality in (0.601, 0.799)]
-    past = [lna_sizing.pole_violations({corner: pole_entry(corner, quality)}) for quality in (0.599, 0.801)]
-    case(f"second-pole Q at {corner} of 0.601 and 0.799 passes, of 0.599 and 0.801 fails",
-         not any(inside) and said("under 0.6", past[0]) and said("over 0.8", past[1]), "; ".join(sum(past, [])))
+    for half, gate in (("p", "GP"), ("n", "GN")):
+        entry = lambda quality: pole_entry(corner, *((quality,) if half == "p" else (0.7, 11e6, quality)))
+        inside = [lna_sizing.pole_violations({corner: entry(quality)}) for quality in (0.601, 0.799)]
+        past = [lna_sizing.pole_violations({corner: entry(quality)}) for quality in (0.599, 0.801)]
+        case(f"second-pole Q of the {gate} half at {corner} of 0.601 and 0.799 passes, of 0.599 and 0.801 fails",
+             not any(inside) and said(f"{gate} half at {corner} is under 0.6", past[0])
+             and said(f"{gate} half at {corner} is over 0.8", past[1]), "; ".join(sum(past, [])))
 above = lna_sizing.pole_violations({"tt": pole_entry(quality=math.sqrt(1 / 1.001))})
 below = lna_sizing.pole_violations({"tt": pole_entry(quality=math.sqrt(1 / 0.999))})
 case("f2 at 1.001 f_u is above f_u and at 0.999 f_u is not", not said("not above", above) and said("not above", below),
      "; ".join(above + below))
+below = lna_sizing.pole_violations({"tt": pole_entry(quality=0.7, quality_n=math.sqrt(1 / 0.999))})
+case("f2 of the GN half at 0.999 f_u is not above f_u", said("GN half at tt is not above", below), "; ".join(below))
 both = lna_sizing.pole_violations({"tt": pole_entry("tt", 0.55), "ff_cold": pole_entry("ff_cold", 0.85)})
-case("Q missed at two corners names both", said("0.550 at tt", both) and said("0.850 at ff_cold", both), "; ".join(both))
+case("Q missed at two corners names both", said("0.550 of the GP half at tt", both) and said("0.850 of the GP half at ff_cold", both),
+     "; ".join(both))
 case("a corner out of the tables is a second-pole violation",
      said("cannot place the second pole at ff_hot", lna_sizing.pole_violations({"ff_hot": {"corner": "ff_hot", "error": "outside"}})))
 
-# Least and greatest Q in both orders
+# Least and greatest Q in both orders, of corners and of halves
 print("== second-pole worst corner")
 first = {"tt": pole_entry("tt", 0.62), "ss_hot": pole_entry("ss_hot", 0.72)}
 second = {"tt": pole_entry("tt", 0.72), "ss_hot": pole_entry("ss_hot", 0.62)}
@@ -210,6 +225,14 @@ least, greatest = lna_sizing.quality_extremes(first)
 case("least Q found in the first corner and greatest in the second", least == ("tt", 0.62) and greatest == ("ss_hot", 0.72))
 least, greatest = lna_sizing.quality_extremes(second)
 case("least Q found in the second corner and greatest in the first", least == ("ss_hot", 0.62) and greatest == ("tt", 0.72))
+least, greatest = lna_sizing.quality_extremes({"tt": pole_entry("tt", 0.66, quality_n=0.61),
+                                               "ss_hot": pole_entry("ss_hot", 0.70, quality_n=0.74)})
+case("least Q found on the GN half of the first corner and greatest on the GN half of the second",
+     least == ("tt", 0.61) and greatest == ("ss_hot", 0.74))
+least, greatest = lna_sizing.quality_extremes({"tt": pole_entry("tt", 0.61, quality_n=0.66),
+                                               "ss_hot": pole_entry("ss_hot", 0.74, quality_n=0.70)})
+case("least Q found on the GP half of the first corner and greatest on the GP half of the second",
+     least == ("tt", 0.61) and greatest == ("ss_hot", 0.74))
 least, greatest = lna_sizing.quality_extremes({**first, "ff_hot": {"corner": "ff_hot", "error": "outside"}})
 case("least and greatest Q leave out a corner out of the tables", least == ("tt", 0.62) and greatest == ("ss_hot", 0.72))
 try:
@@ -254,6 +277,66 @@ for frequency in (4e6, 8e6):
 gain = lna_sizing.closed_loop_db(loop, math.inf, 4e6)
 case("closed-loop gain with no resistor is the single pole's", abs(gain - 20 * math.log10(16 / abs(1 + 0.4j))) < 1e-9,
      f"{gain:.6f} dB")
+
+# Closed-loop gain with a pole on each half, against the two halves' feedback summed by hand
+halves = {**loop, "forward_p": 12e-3, "forward_n": 4e-3}
+case("closed-loop gain with both halves' poles at 20 MHz is the single pole's",
+     abs(lna_sizing.closed_loop_db(halves, 20e6, 4e6, 20e6) - lna_sizing.closed_loop_db(loop, 20e6, 4e6)) < 1e-9)
+s = 2j * math.pi * 4e6
+feedback = (12e-3 / (1 + s / (2 * math.pi * 20e6)) + 4e-3 / (1 + s / (2 * math.pi * 15e6))) / 16
+expected = 20 * math.log10(abs(16e-3 / (feedback + s * loop["output_capacitance"])))
+for first_pole, second_pole in ((20e6, 15e6), (15e6, 20e6)):
+    gain = lna_sizing.closed_loop_db({**halves, "forward_p": 12e-3 if first_pole == 20e6 else 4e-3,
+                                      "forward_n": 4e-3 if first_pole == 20e6 else 12e-3}, first_pole, 4e6, second_pole)
+    case(f"closed-loop gain at 4 MHz with poles of {first_pole / 1e6:g} and {second_pole / 1e6:g} MHz on the halves is "
+         f"{expected:.4f} dB", abs(gain - expected) < 1e-9, f"{gain:.6f} dB")
+
+# Wiring of the drawn capacitor cell against hand figures
+print("== capacitor cell wiring")
+area, growth = lna_sizing.MIM["high"]
+unit = area * (4.9 + growth) ** 2 + 0.105e-15 * 4.9 ** 2 + 0.0875e-15 * 4 * 4.9
+capacitance = lna_sizing.input_capacitance(64, 4.9, "high")
+case("IN of 64 units of 4.9 um at the high corner carries 64 x 63.27 fF", abs(capacitance - 64 * unit) < 1e-18
+     and abs(capacitance - 4049.05e-15) < 0.05e-15, f"{capacitance * 1e15:.2f} fF")
+impedance = lna_sizing.input_impedance({"unit_side": 4.9, "cf_p": 3, "cf_n": 1}, "ss_hot")
+case("input impedance of the 4.9 um cell at ss_hot is 9.83 kOhm, under the 9.90 kOhm of its extracted ac run",
+     abs(impedance - 9.826e3) < 5, f"{impedance / 1e3:.3f} kOhm")
+bound = lna_sizing.input_capacitance(64, 4.7, "high")
+case("largest side is 4.7 um with the bound at its own capacitance", lna_sizing.largest_side(64, bound) == 4.7)
+case("largest side is 4.65 um with the bound just under the capacitance of 4.7 um",
+     lna_sizing.largest_side(64, 0.9999 * bound) == 4.65)
+case("largest side is 4.7 um with the bound just under the capacitance of 4.75 um",
+     lna_sizing.largest_side(64, 0.9999 * lna_sizing.input_capacitance(64, 4.75, "high")) == 4.7)
+for side in (0.0, -4.7, float("nan")):
+    try:
+        lna_sizing.input_capacitance(64, side, "high")
+        case(f"input capacitance of units of {side} um fails", False, "gave a capacitance")
+    except lna_sizing.DesignError as error:
+        case(f"input capacitance of units of {side} um fails", "no input capacitance" in str(error), str(error))
+
+# Feedback wiring within the split and the sides measured
+for side in (4.5, 5.1):
+    found = lna_sizing.feedback_capacitance(design_at(side), "tt", wiring=True)
+    bare = lna_sizing.feedback_capacitance(design_at(side), "tt", wiring=False)
+    offset_p, slope_p = lna_sizing.FEEDBACK_WIRING["p"]
+    offset_n, slope_n = lna_sizing.FEEDBACK_WIRING["n"]
+    added_p = found["p"] - bare["p"] - 3 * 0.105e-15 * side ** 2
+    added_n = found["n"] - bare["n"] - 0.105e-15 * side ** 2
+    case(f"feedback wiring at {side:g} um is the fit plus the units' own wiring",
+         abs(added_p - (offset_p + slope_p * side)) < 1e-20 and abs(added_n - (offset_n + slope_n * side)) < 1e-20,
+         f"{added_p * 1e15:.3f} and {added_n * 1e15:.3f} fF")
+found = lna_sizing.feedback_capacitance(design_at(4.7), "tt")
+case("feedback wiring at 4.7 um is 21.78 and 11.77 fF, against 21.76 and 11.66 fF extracted on the redrawn cell",
+     abs(found["p"] - lna_sizing.capacitors(design_at(4.7))["feedback_p"] - 21.78e-15) < 0.01e-15
+     and abs(found["n"] - lna_sizing.capacitors(design_at(4.7))["feedback_n"] - 11.77e-15) < 0.01e-15)
+for label, trial, expected in (("side of 4.49 um", design_at(4.49), "not 4.49 um"), ("side of 5.11 um", design_at(5.11), "not 5.11 um"),
+                               ("split of 2 and 1 units", design_at(4.7, 2, 1), "not 2 and 1"),
+                               ("side that is not a number", design_at(float("nan")), "not nan um")):
+    try:
+        lna_sizing.feedback_capacitance(trial, "tt")
+        case(f"feedback wiring of a {label} fails", False, "gave a capacitance")
+    except lna_sizing.DesignError as error:
+        case(f"feedback wiring of a {label} fails", expected in str(error), str(error))
 
 # Missing and garbled tables
 print("== tables")
@@ -349,17 +432,22 @@ found = [text for text in missed if "Q" in text]
 case("sized design keeps Q between 0.6 and 0.8 at every corner", not found, "; ".join(found))
 found = [text for text in missed if "not above" in text]
 case("sized design keeps f2 above f_u at every corner", not found, "; ".join(found))
-case("GN-side resistor is three GP-side devices in series",
-     channel["pole_n"]["count"] == 3 and channel["pole_n"]["l"] == channel["pole_p"]["l"])
-case("both halves have the same R CF at tt", math.isclose(
-    pole["tt"]["resistance"] * lna_sizing.capacitors(design)["feedback_p"],
-    pole["tt"]["resistance_n"] * lna_sizing.capacitors(design)["feedback_n"], rel_tol=1e-12))
+case("GN-side resistor is three devices in series, as wide as the GP-side device",
+     channel["pole_n"]["count"] == 3 and channel["pole_n"]["w"] == channel["pole_p"]["w"])
+for corner in lna_sizing.SIGNOFF_CORNERS:
+    ratio = pole[corner]["pole_n"] / pole[corner]["pole_p"]
+    case(f"both halves have the same f2 with the cell's wiring at {corner} within 2%", abs(ratio - 1) <= 0.02,
+         f"GN over GP {ratio:.4f}")
+case("GN-side length of 0.65 um for a GP side of 0.7 um, 0.7 x 192.3 fF / (3 x 68.6 fF) = 0.654 um at ss_hot",
+     lna_sizing.pole_match_length(design, 0.7) == 0.65)
+case("GN-side length of 0.75 um for a GP side of 0.8 um", lna_sizing.pole_match_length(design, 0.8) == 0.75)
 case("closed-loop gain with no resistor at tt is the single-pole estimate",
      abs(lna_sizing.closed_loop_db(results["tt"], math.inf, 4e6) - results["tt"]["gain_db"]) < 1e-9)
 
 # Longest resistor either side of the Q limit at ss_hot
-quality = lambda length: lna_sizing.second_pole(design, results["ss_hot"],
-                                                lna_sizing.pole_resistance(devices, "ss_hot", length))["quality"]
+quality = lambda length: lna_sizing.second_pole(
+    design, results["ss_hot"], lna_sizing.pole_resistance(devices, "ss_hot", length),
+    3 * lna_sizing.pole_resistance(devices, "ss_hot", lna_sizing.pole_match_length(design, length)))["quality"]
 case("resistor of 0.8 um with the limit at its own Q", lna_sizing.pole_length(devices, design, results, quality(0.8)) == 0.8)
 case("resistor of 0.75 um with the limit just under the Q of 0.8 um",
      lna_sizing.pole_length(devices, design, results, 0.999 * quality(0.8)) == 0.75)
@@ -392,10 +480,10 @@ try:
 except compare_bench.BenchError as error:
     problem = str(error)
 case("ac bench at tt gives the gain at 4 MHz", problem is None, problem or f"{simulated:.3f} dB")
-sized = pole["tt"]["resistance"]
+sized, sized_n = pole["tt"]["resistance"], pole["tt"]["resistance_n"]
 for label, scale, agrees in (("the sized resistor", 1.0, True), ("the resistor doubled", 2.0, False),
                              ("the resistor halved", 0.5, False)):
-    hand = lna_sizing.second_pole(design, results["tt"], scale * sized)["gain_4"]
+    hand = lna_sizing.second_pole(design, results["tt"], scale * sized, scale * sized_n, wiring=False)["gain_4"]
     verdict = "within" if agrees else "outside"
     if simulated is None:
         case(f"hand gain at 4 MHz with {label} {verdict} {POLE_GAIN_TOLERANCE:g} dB of the ac bench at tt", False,
