@@ -8,12 +8,12 @@ ibias vdd ibias 0.5u
 * Channel capacitor units with the loop broken at the far plates of CF. The unit counts are those of
 * design/lna_sizes.tcl, and a copy of each CF loads OUT.
 vtest test 0 dc {vdd/2} ac 1
-xcip gp 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=48
-xcfp gp test sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=3
-xcin gn 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=16
-xcfn gn test sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=1
-xcfp_load out 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=3
-xcfn_load out 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 m=1
+xcip gp 0 sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7 m=48
+xcfp gp test sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7 m=3
+xcin gn 0 sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7 m=16
+xcfn gn test sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7 m=1
+xcfp_load out 0 sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7 m=3
+xcfn_load out 0 sky130_fd_pr__cap_mim_m3_1 W=4.7 L=4.7 m=1
 cload out 0 0.5p
 
 * GP biased from VREFP, and a slow servo on GN that holds OUT at mid-supply

@@ -10,6 +10,8 @@ ibias vdd ibias 0.5u
 vazh azh 0 0
 vhold hold 0 {vddh}
 vazn azn 0 {vdd}
+vcoarse coarse 0 0
+vclock clock 0 0
 
 * transducer side and load
 vin in 0 dc 0.6 ac 1
@@ -20,7 +22,7 @@ vservo offset 0 0
 eservo servo offset out xdut.vref 10
 rservo servo xdut.gn 1e12
 
-xdut in out ibias azh azn hold settled vddh vdd vss lna_channel
+xdut in out ibias azh azn hold coarse clock settled vddh vdd vss lna_channel
 
 .control
 * Trim the servo's output level, as in the ac bench
