@@ -80,7 +80,7 @@ The sizes of the first table come from ``design/lna_sizes.tcl``, which ``sizing/
      - note
    * - input capacitors
      - XCIP on GP, XCIN on GN
-     - 48 and 16 MIM units of 4.9 um square
+     - 48 and 16 MIM units of 4.7 um square
      - top plate on the gate node
    * - feedback capacitors
      - XCFP on GP, XCFN on GN
@@ -88,8 +88,8 @@ The sizes of the first table come from ``design/lna_sizes.tcl``, which ``sizing/
      - CI/CF = 16 on each half
    * - second-pole resistors
      - XMPOLEP on GP, XMPOLEN1 to 3 on GN
-     - NMOS 0.42/0.75 um, one on GP and three in series on GN
-     - in series with CF on the OUT side, about 41 kOhm and 124 kOhm at tt by simulation
+     - NMOS 0.42/0.7 um on GP, three of 0.42/0.65 um in series on GN
+     - in series with CF on the OUT side, 31.0 kOhm and 86.4 kOhm at tt by hand
    * - second-pole bias
      - XMPOLED, XMPOLEB1 and 2, XMPOLEM, XMPOLES1 and 2
      - NMOS diode 0.42/8 um from OUT, NMOS 5/2 um sinks on IBIAS, PMOS 1/4 um mirror on VDDH
@@ -210,11 +210,11 @@ Note that the kit's mismatch model draws one value for each instance, whatever i
 Second pole
 -----------
 
-A triode NMOS in series with each CF gives the feedback a zero and the loop a second pole at f2 = 1 / (2 pi R CF), so the closed-loop gain is 16 (1 + s/w2) / (1 + s/w_u + s^2/(w_u w2)) with Q = sqrt(f_u / f2). This lifts the gain at 4 MHz by the 0.5 dB to 0.9 dB that the loop gain of about 2 to 3 takes from a single-pole response (review D2). The GN side is three GP-side devices in series for its third of the capacitance, so both halves have the same f2. All resistors share the gate RESISTOR_GATE, which the diode XMPOLED holds one diode drop above OUT. The resistors therefore keep the diode's gate-source voltage when OUT swings, and the body effect of diode and resistors cancels. The diode current comes from IBIAS, so R follows one over the root of mobility and current, which tracks the loop's unity-gain frequency over process and temperature. Its 0.25 uA flows into OUT and the OTA takes it, so the auto-zero loop trims it out with the rest of the offset.
+A triode NMOS in series with each CF gives the feedback a zero and the loop a second pole at f2 = 1 / (2 pi R CF), so the closed-loop gain is 16 (1 + s/w2) / (1 + s/w_u + s^2/(w_u w2)) with Q = sqrt(f_u / f2). This lifts the gain at 4 MHz by the 0.5 dB to 0.9 dB that the loop gain of about 2 to 3 takes from a single-pole response (review D2). The GN side is three devices in series for its third of the capacitance. They are drawn a little shorter than the GP-side device, because the GN side's feedback net carries more wiring for its capacitance (see Capacitor cell), so both halves keep the same f2. All resistors share the gate RESISTOR_GATE, which the diode XMPOLED holds one diode drop above OUT. The resistors therefore keep the diode's gate-source voltage when OUT swings, and the body effect of diode and resistors cancels. The diode current comes from IBIAS, so R follows one over the root of mobility and current, which tracks the loop's unity-gain frequency over process and temperature. Its 0.25 uA flows into OUT and the OTA takes it, so the auto-zero loop trims it out with the rest of the offset.
 
-The resistor length comes from ``sizing/lna_sizing.py``, which picks the longest resistor whose hand Q at ss_hot stays at 0.71 or less. The limit sits under the review's 0.8 because the cascode pole at XP adds peaking that the two-pole model leaves out. With 0.8 um the schematic core peaked 1.08 dB over its 4 MHz gain at ss_hot, against the ``peaking_db`` row of 1.0 dB.
+The resistor length comes from ``sizing/lna_sizing.py``, which picks the longest GP-side resistor whose hand Q at ss_hot stays at 0.71 or less on either half, with the capacitor cell's wiring counted, and then the GN-side length on a 0.01 um grid that matches the GN half's R C to the GP half's at ss_hot. The limit sits under the review's 0.8 because the cascode pole at XP adds peaking that the two-pole model leaves out. With 0.8 um the schematic core peaked 1.08 dB over its 4 MHz gain at ss_hot, against the ``peaking_db`` row of 1.0 dB.
 
-The table gives Q by hand from the sizing code and by simulation from ``make extracted-core`` on commit 59b42ac, where the ``pole`` bench finds f2 of each half from the node voltages at 1 MHz and the ``loop_unity`` bench finds f_u of the core with the channel's capacitor units and the 0.5 pF load. The simulated f2 of the two halves agree within 0.5%.
+The table gives Q of the earlier 0.75 um resistors on the 4.9 um units, by hand from the sizing code of that revision, which left the cell's wiring out, and by simulation from ``make extracted-core`` on commit 59b42ac, where the ``pole`` bench finds f2 of each half from the node voltages at 1 MHz and the ``loop_unity`` bench finds f_u of the core with the channel's capacitor units and the 0.5 pF load. The simulated f2 of the two halves agree within 0.5%.
 
 .. list-table::
    :header-rows: 1
@@ -284,14 +284,14 @@ The table gives Q by hand from the sizing code and by simulation from ``make ext
      - 0.619
      - 0.669
 
-Q lies between 0.6 and 0.8 at every point of the extracted-core table but ff_cold, where it is 0.593 by simulation and 0.523 by hand. The MIM corners alone move Q by about 8% either way, because no MOS resistor follows the MIM capacitance, and the peaking row caps Q at ss_hot. Three recorded attempts in ``doc/attempts/second_pole_1.rst`` to ``second_pole_3.rst`` show the spread, and the sizing test that holds the hand Q is listed in ``signoff/pending``.
+Q lies between 0.6 and 0.8 at every point of the extracted-core table but ff_cold, where it is 0.593 by simulation and 0.523 by hand. The MIM corners alone move Q by about 8% either way, because no MOS resistor follows the MIM capacitance, and the peaking row caps Q at ss_hot. Three recorded attempts in ``doc/attempts/second_pole_1.rst`` to ``second_pole_3.rst`` show the spread, and the sizing test that holds the hand Q is listed in ``signoff/pending``. The figures of the present resistors with both cells extracted are given under Capacitor cell.
 
 The resistors add thermal noise, which reaches the input of each half through CF over CI. On the schematic at tt the ``noise`` bench gives 5.09 nV/rtHz with the resistors and 4.73 nV/rtHz with both CF halves tied to OUT, so they add 1.88 nV/rtHz in power, against 1.80 nV/rtHz by hand. At ss_hot they add 2.20 nV/rtHz (5.80 against 5.37), against 2.13 nV/rtHz by hand. The bias adds 0.47 uA from VDDH at tt, which the ``az`` bench now counts in ``idd_ua``.
 
 Extracted core
 ~~~~~~~~~~~~~~
 
-``make extracted-core`` runs the ``ac``, ``noise``, ``pole`` and ``loop_unity`` benches with the extracted ``lna_ota`` in place of its schematic, at the three corners, the five crossings and the four capacitor corners against the slow and fast transistor corners. The table below is its run on commit 59b42ac. The channel's capacitor array, resistors and wiring are still schematic, so their parasitics are not in it.
+``make extracted-core`` runs the ``ac``, ``noise``, ``pole`` and ``loop_unity`` benches with the extracted ``lna_ota`` in place of its schematic, at the three corners, the five crossings and the four capacitor corners against the slow and fast transistor corners. The table below is its run on commit 59b42ac, with the earlier 4.9 um units and 0.75 um resistors. The channel's capacitor array, resistors and wiring are schematic there, so their parasitics are not in it.
 
 .. list-table::
    :header-rows: 1
@@ -750,13 +750,13 @@ The cell is meant to sit east of ``lna_ota``. GP, GN and OUT then leave toward t
      - size
      - place
    * - XCIP, XCFP, XCIN, XCFN
-     - 48, 3, 16 and 1 MIM units of 4.9 um square
-     - common centroid in a 7 by 11 active grid, pitch 6.7 um
+     - 48, 3, 16 and 1 MIM units of 4.7 um square
+     - common centroid in a 7 by 11 active grid, pitch 6.5 um
    * - XCD1 to XCD49
-     - MIM units of 4.9 um square
+     - MIM units of 4.7 um square
      - a ring of 40 and 9 places inside the active grid
    * - XMPOLEP, XMPOLEN1 to 3, XMPOLED
-     - NMOS 0.42/0.75 um and 0.42/8 um
+     - NMOS 0.42/0.7 um, 0.42/0.65 um and 0.42/8 um
      - one row under the array, with dummies at each island end
    * - XMPOLEB1, XMPOLEB2
      - NMOS 5/2 um
@@ -768,14 +768,57 @@ The cell is meant to sit east of ``lna_ota``. GP, GN and OUT then leave toward t
 Layout
 ~~~~~~
 
-``layout/lna_capacitors.tcl`` draws the cell into ``build/layout`` (``make layout``). The array comes from ``mim_array`` with two bottom nets on its west side, so that FEEDBACK_P and FEEDBACK_N each have their own collector under the west ring column. Both collectors leave through the south edge and drop onto the resistor row below, the GP-side resistor sitting straight under its collector. The top plates join on the metal4 lines between columns, and the GP and GN lines leave through the west ring column on metal4. IN collects on the east side. The only OUT wiring is the resistor row's metal2 bus and its strap to the west edge, more than 6 um below the lowest GP and GN metal4, so the extraction finds 0.014 fF between OUT and GP and none between OUT and GN. A p-tap strip runs under the resistor row, because the PMOS n-well would otherwise keep the diode's drain beyond the 15 um latch-up reach of the outer ring (LU.2). The outer p-tap ring surrounds everything.
+``layout/lna_capacitors.tcl`` draws the cell into ``build/layout`` (``make layout``). The array comes from ``mim_array`` with two bottom nets on its west side, so that FEEDBACK_P and FEEDBACK_N each have their own collector under the west ring column. Both collectors leave through the south edge and drop onto the resistor row below, the GP-side resistor sitting straight under its collector. The top plates join on the metal4 lines between columns, and the GP and GN lines leave through the west ring column on metal4. IN collects on the east side. The only OUT wiring is the resistor row's metal2 bus and its strap to the west edge, more than 6 um below the lowest GP and GN metal4, so the extraction finds 0.016 fF between OUT and GP and none between OUT and GN. A p-tap strip runs under the resistor row, because the PMOS n-well would otherwise keep the diode's drain beyond the 15 um latch-up reach of the outer ring (LU.2). The outer p-tap ring surrounds everything.
 
-The cell is 63.52 um by 98.48 um as Magic writes it, and 6,296 um2 by the sign-off outline, which the implant around the outer ring grows a little. It stays under the core's height of 100.7 um, so the core and the cell side by side take 159.7 um by 100.7 um (16,080 um2) before the auto-zero cell is added.
+The cell is 61.67 um by 95.88 um as Magic writes it, and 5,952 um2 by the sign-off outline, which the implant around the outer ring grows a little. With 4.9 um units it was 63.52 um by 98.48 um and 6,296 um2. It stays under the core's height of 100.7 um, so the core and the cell side by side take 157.9 um by 100.7 um (15,896 um2) before the auto-zero cell is added.
+
+Wiring in the sizing
+~~~~~~~~~~~~~~~~~~~~
+
+``sizing/lna_sizing.py`` counts the cell's wiring in the input impedance, the capacitor search and the second pole. The rules come from ``signoff extract`` of this layout drawn with 11 rows and 0.75 um resistors at five unit sides, on copies of commit 5cba638 with only the unit side changed in the size table and the schematic. The table gives the extracted capacitances that the rules are fitted to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit side (um)
+     - IN to GP and GN (fF)
+     - IN to VSS (fF)
+     - FEEDBACK_P to VSS, IN and GN (fF)
+     - FEEDBACK_N to VSS, IN and GP (fF)
+   * - 4.5
+     - 138.55
+     - 100.84
+     - 21.05
+     - 11.77
+   * - 4.7
+     - 149.42
+     - 105.14
+     - 21.77
+     - 11.73
+   * - 4.75
+     - 152.21
+     - 106.27
+     - 21.95
+     - 11.74
+   * - 4.9
+     - 160.72
+     - 109.73
+     - 22.51
+     - 11.81
+   * - 5.1
+     - 172.45
+     - 114.41
+     - 23.26
+     - 11.95
+
+The wiring between the plates' nets follows the unit's area, 0.105 fF/um2 of each unit (0.1036 to 0.1069 fF/um2 over the five sides), and the sizing adds it to every CI and CF unit, because it lies in parallel with the unit. The IN plates' coupling to VSS follows the unit's perimeter, 0.0875 fF/um of each CI unit. Neither follows the MIM corner. Each feedback net's capacitance to VSS, IN and the far gate is fitted as 4.41 fF + 3.695 fF/um times the side (FEEDBACK_P) and 10.25 fF + 0.323 fF/um times the side (FEEDBACK_N), within 0.07 fF. It is mostly the collectors under the west ring column and the tracks to the units, so the fit holds only for the drawn split of 3 and 1 feedback units, and the sizing refuses another split or a side outside 4.5 um to 5.1 um. The 5.8 fF between the two feedback nets is left out, because both nets carry the same voltage when their R C match.
+
+With these rules the capacitor search takes the largest side whose 64 CI units keep 10.5 kOhm at the high MIM corner, 4.7 um. The redrawn cell extracts 149.42 fF, 105.14 fF, 21.76 fF and 11.66 fF for the four columns above, against 148.4 fF, 105.3 fF, 21.78 fF and 11.77 fF by the rules. At tt the GN half's resistor drives 30% more than its CF in wiring and the GP half's 20%, so the GN-side devices are drawn 0.65 um long beside a 0.7 um GP-side device, which matches f2 of the halves by hand within 0.6% at ss_hot and within 1.3% at ff_cold, where the MIM units are smallest. By hand the 2 and 1 split with 5.5 um units reaches 0.02% more loop gain at ss_hot, but no cell of it was drawn, so the search keeps to the drawn split. The search also keeps M4 at 14 fingers.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/lna.toml`` on commit 3e9dbb7 found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 63 devices and 7 ports in LVS and extracted 459.3 fF of wiring. A copy of the layout script with both CF groups doubled, run once through ``signoff extract``, failed the match on XCFP and XCFN, because the schematic is written apart from the layout (review R6). The ``capacitors`` bench runs on the extracted cell, with IBIAS pushed into an NMOS diode like the core's XMB. It reads CI with IN driven at 100 kHz and CF with OUT driven through the resistors, so CF holds every OUT-side wire, and reads the OUT-to-gate coupling with both feedback plates held by the bench. The table gives that run.
+``signoff run signoff/lna.toml --only drc,lvs,pex`` on commit daea702 found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 63 devices and 7 ports in LVS and extracted 438.3 fF of wiring (459.3 fF with the 4.9 um units of commit 3e9dbb7). A copy of the layout script with both CF groups doubled, run once through ``signoff extract``, failed the match on XCFP and XCFN, because the schematic is written apart from the layout (review R6). The ``capacitors`` bench runs on the extracted cell, with IBIAS pushed into an NMOS diode like the core's XMB. It reads CI with IN driven at 100 kHz and CF with OUT driven through the resistors, so CF holds every OUT-side wire, and reads the OUT-to-gate coupling with both feedback plates held by the bench. The table gives its runs through ``signoff sim signoff/lna.toml capacitors`` at each corner on commit daea702.
 
 .. list-table::
    :header-rows: 1
@@ -786,49 +829,49 @@ Results
      - ff_cold
      - limit
    * - CI on GP (fF)
-     - 2564.8
-     - 2950.1
-     - 2214.3
+     - 2366.4
+     - 2725.7
+     - 2040.1
      -
    * - CF on GP (fF)
-     - 160.39
-     - 184.46
-     - 138.49
+     - 147.99
+     - 170.45
+     - 127.60
      -
    * - CI/CF on GP
-     - 15.991
-     - 15.993
      - 15.990
+     - 15.992
+     - 15.988
      -
    * - error against 16 on GP (%)
-     - 0.055
-     - 0.045
-     - 0.065
+     - 0.063
+     - 0.053
+     - 0.074
      - at most 0.5
    * - CI on GN (fF)
-     - 860.20
-     - 988.60
-     - 743.36
+     - 793.89
+     - 913.65
+     - 685.10
      -
    * - CF on GN (fF)
-     - 53.774
-     - 61.798
-     - 46.473
+     - 49.632
+     - 57.116
+     - 42.834
      -
    * - CI/CF on GN
+     - 15.995
      - 15.996
-     - 15.997
-     - 15.996
+     - 15.995
      -
    * - error against 16 on GN (%)
+     - 0.029
      - 0.023
-     - 0.017
-     - 0.028
+     - 0.034
      - at most 0.5
    * - OUT to GP (fF)
-     - 0.0138
-     - 0.0138
-     - 0.0138
+     - 0.0155
+     - 0.0155
+     - 0.0155
      -
    * - OUT to GN (fF)
      - 0.0000
@@ -836,89 +879,145 @@ Results
      - 0.0000
      -
 
-``tests/test_capacitors.sh`` compares the tt run with a hand figure from the kit's camimc and cpmimc, 51.74 fF for a 4.9 um unit. The four capacitances read 3.3% to 3.9% above their unit counts, which is the unit's own wiring, against a 15% allowance, and both ratios fall within 0.5% of 16. The test also holds the bench's OUT-to-gate coupling to the capacitors between OUT and each gate in the netlist the bench ran on (0.01377 fF and none), and prints the gain that the coupling costs, 0.0007 dB on GP. It refuses ratios 0.6% off 16, a doubled or halved CF, a ratio that does not follow from the printed capacitances, a doubled coupling and garbled or missing inputs.
+``tests/test_capacitors.sh`` compares the tt run with a hand figure from the kit's camimc and cpmimc, 47.75 fF for a 4.7 um unit. The four capacitances read 3.2% to 3.9% above their unit counts, which is the unit's own wiring, against a 15% allowance, and both ratios fall within 0.5% of 16. The test also holds the bench's OUT-to-gate coupling to the capacitors between OUT and each gate in the netlist the bench ran on (0.0155 fF and none), and prints the gain that the coupling costs, 0.0009 dB on GP. It refuses ratios 0.6% off 16, a doubled or halved CF, a ratio that does not follow from the printed capacitances, a doubled coupling and garbled or missing inputs.
 
-The layout check holds the cell to its declarations in ``checks/structures.tcl``: the outer p-tap ring on VSS closed around all 78 devices, the n-tap ring on VDDH around the three PMOS devices and inside the outer ring with the n-well under them, the four centroid pairs of the array (all at (29.890, 43.450) um, offset 0.0 nm), the dummy ring of 49 units on a 9 by 13 grid around the 68 active units, and dummies at both ends of the four transistor rows. The cell passed in ``make layout-check`` on this revision. Copies of the cell with one planted fault each, run through the check outside the tests, all failed on the expected structure: the lower left unit of the dummy ring left out, every p-tap removed, a 2 um gap in the outer ring, the n-tap ring removed, and the end dummy of the resistor row or of the sinks removed. The dummy ring copy passed before this revision, because its neighbour inside the ring is a dummy too, and it now fails on the empty place at the edge of the grid.
+The layout check holds the cell to its declarations in ``checks/structures.tcl``: the outer p-tap ring on VSS closed around all 78 devices, the n-tap ring on VDDH around the three PMOS devices and inside the outer ring with the n-well under them, the four centroid pairs of the array (all at (28.990, 42.150) um, offset 0.0 nm), the dummy ring of 49 units on a 9 by 13 grid around the 68 active units, and dummies at both ends of the four transistor rows. The cell passed in ``make layout-check`` on commit daea702. Copies of the 4.9 um cell of commit 3e9dbb7 with one planted fault each, run through the check outside the tests, all failed on the expected structure: the lower left unit of the dummy ring left out, every p-tap removed, a 2 um gap in the outer ring, the n-tap ring removed, and the end dummy of the resistor row or of the sinks removed. The dummy ring copy passed before that revision, because its neighbour inside the ring is a dummy too, and it now fails on the empty place at the edge of the grid.
 
 Channel with the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives runs of ``benches/crossings.sh`` on commit 3e9dbb7, with the extracted ``lna_ota`` and ``cells/lna_channel.spice`` and either the extracted ``lna_capacitors`` or its schematic (``build/extracted_cells`` and ``build/extracted_core_only``). Q is the root of f_u from ``loop_unity`` over f2 from ``pole``.
+The table gives runs of ``benches/crossings.sh`` on commit 0cca342, with the extracted ``lna_ota``, the extracted ``lna_capacitors`` (both from ``signoff extract signoff/lna.toml lna_ota lna_capacitors``) and ``cells/lna_channel.spice``, at the three corners, the five crossings and the four capacitor corners against the other transistor corner (``build/capzin/extracted_cells``). Q is the root of f_u from ``loop_unity`` over f2 from ``pole``. Note that ``loop_unity`` holds the core with schematic units of 4.7 um, so its f_u leaves out the cell's wiring.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt, extracted cell
-     - tt, schematic
-     - ss_hot, extracted cell
-     - ss_hot, schematic
-     - ff_cold, extracted cell
-     - ff_cold, schematic
-     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss -40 C
+     - ff 85 C
+     - sf
+     - fs
+     - fs -40 C
+     - ss 85 C, low C
+     - ff -40 C, high C
+     - ss -40 C, low C
+     - ff 85 C, high C
+     - bound
    * - gain at 4 MHz (dB)
-     - 23.92
-     - 23.85
-     - 24.06
-     - 23.92
+     - 23.79
+     - 23.86
+     - 23.61
+     - 23.82
+     - 23.49
+     - 23.63
+     - 23.64
+     - 23.79
+     - 23.52
+     - 23.80
      - 23.70
-     - 23.66
-     - 23 to 25
+     - 23.64
+     - 23.3 to 24.7
    * - ripple, 2 to 8 MHz (dB)
-     - 0.30
-     - 0.13
-     - 0.68
-     - 0.44
+     - 0.04
+     - 0.31
+     - 0.22
+     - 0.16
+     - 0.23
+     - 0.08
+     - 0.08
+     - 0.16
+     - 0.19
+     - 0.07
      - 0.03
-     - 0.14
-     - at most 3
+     - 0.03
+     - under 3
    * - peaking over the 4 MHz gain (dB)
-     - 0.34
-     - 0.13
-     - 0.75
-     - 0.48
-     - 0.02
+     - 0.04
+     - 0.32
+     - 0.10
+     - 0.18
      - 0.06
+     - 0.02
+     - 0.08
+     - 0.17
+     - 0.04
+     - 0.07
+     - 0.02
+     - 0.02
      - at most 1.0
    * - input impedance (kOhm)
-     - 11.23
-     - 12.52
-     - 9.90
-     - 10.89
-     - 12.92
-     - 14.65
+     - 12.18
+     - 10.75
+     - 14.02
+     - 12.15
+     - 12.39
+     - 12.28
+     - 12.28
+     - 12.16
+     - 14.22
+     - 10.64
+     - 13.99
+     - 10.81
      - at least 10
    * - noise (nV/rtHz)
-     - 5.26
-     - 5.24
-     - 5.98
-     - 5.97
-     - 4.42
-     - 4.40
+     - 5.35
+     - 6.08
+     - 4.50
+     - 4.36
+     - 6.24
+     - 5.33
+     - 5.41
+     - 4.37
+     - 6.63
+     - 4.14
+     - 4.56
+     - 5.99
      - at most 8
-   * - f2 of the GP half (MHz)
-     - 20.85
-     - 25.08
-     - 14.92
-     - 17.55
-     - 28.12
-     - 34.76
+   * - f2 of the GP and GN halves (MHz)
+     - 23.70, 23.16
+     - 16.93, 16.62
+     - 32.01, 31.03
+     - 22.94, 22.19
+     - 23.10, 22.71
+     - 24.29, 23.92
+     - 21.38, 20.66
+     - 23.39, 22.48
+     - 21.75, 20.93
+     - 24.91, 24.61
+     - 26.05, 24.93
+     - 20.42, 20.25
      -
-   * - f2 of the GN half (MHz)
-     - 19.38
-     - 25.03
-     - 13.96
-     - 17.50
-     - 25.94
-     - 34.69
+   * - f_u (MHz)
+     - 11.20
+     - 9.25
+     - 12.12
+     - 12.22
+     - 8.74
+     - 10.98
+     - 10.11
+     - 12.06
+     - 8.89
+     - 12.50
+     - 11.99
+     - 8.90
      -
    * - Q of the GP and GN halves
-     - 0.735, 0.763
-     - 0.670, 0.671
-     - 0.789, 0.816
-     - 0.728, 0.729
-     - 0.660, 0.687
-     - 0.593, 0.594
-     - 0.6 to 0.8 (sizing)
+     - 0.687, 0.695
+     - 0.739, 0.746
+     - 0.615, 0.625
+     - 0.730, 0.742
+     - 0.615, 0.620
+     - 0.672, 0.678
+     - 0.688, 0.700
+     - 0.718, 0.733
+     - 0.639, 0.652
+     - 0.708, 0.713
+     - 0.678, 0.693
+     - 0.660, 0.663
+     - 0.6 to 0.8
 
-Two figures move against the channel. The input impedance at ss_hot falls to 9.90 kOhm, under the 10 kOhm row, because the extraction adds the units' own wiring to CI (161 fF between IN and the gates) and 110 fF from the IN plates and tracks to VSS. The feedback plates carry 22 fF (GP side) and 11 fF (GN side) to VSS and IN, from the plates, their tracks and the collectors under the ring column, which lowers f2 by 15% to 25% and raises Q above 0.8 on the GN half at ss_hot. The peaking stays under its 1.0 dB row at all three corners. The channel rows are judged on the schematic until the channel layout is drawn, so neither figure fails a sign-off item yet.
+Every figure meets its bound at all twelve points. The least gain is 23.49 dB at ff 85 C, the least input impedance 10.64 kOhm at ff -40 C with high capacitors and 10.75 kOhm at ss_hot, and the most noise 6.63 nV/rtHz at ss 85 C with low capacitors. Q of the two halves lies within 0.015 of each other and between 0.615 and 0.746. The hand Q of the sizing code is 0.708 and 0.706 at ss_hot and 0.539 and 0.542 at ff_cold, so it runs under the simulated Q, most at the cold corners, as it did on the schematic.
+
+With the 4.9 um units and 0.75 um resistors of commit 3e9dbb7 the same channel gave 9.90 kOhm at ss_hot, under the 10 kOhm row, and Q of 0.789 and 0.816 there, because the extraction adds 161 fF between IN and the gates, 110 fF from IN to VSS and 22 fF and 12 fF on the feedback nets, which the sizing then left out. The channel rows are judged on the schematic until the channel layout is drawn, so these figures fail no sign-off item yet.
