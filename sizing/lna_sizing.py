@@ -198,7 +198,7 @@ POLE_CORNER = "ss_hot"
 # the same five extractions within 0.07 fF. It is mostly the collector under the west ring column and the tracks
 # to the units, so it holds for the drawn split of 3 and 1 feedback units and for the sides measured. The two
 # feedback nets couple by 5.8 fF at 4.9 um, which is left out, because both carry the same voltage when their
-# R CF match.
+# R C match.
 FEEDBACK_WIRING = {"p": (4.41e-15, 3.695e-15), "n": (10.25e-15, 0.323e-15)}
 
 # The GN side's net carries more wiring for its CF than the GP side's, so its three devices are drawn shorter

@@ -518,6 +518,18 @@ with tempfile.TemporaryDirectory() as folder:
         except lna_sizing.TableError as error:
             case(f"{name} fails", expected in str(error), str(error))
 
+    # Unit side of the capacitor cell missing, then garbled
+    for name, edit, expected in (("missing unit side", lambda line: None if line.startswith("set size(unit,w)") else line,
+                                  "no size unit,w"),
+                                 ("garbled unit side", lambda line: line.replace("unit,w) 4.7", "unit,w) 4.7x"), "not a number")):
+        broken = Path(folder) / "broken.tcl"
+        broken.write_text("\n".join(line for line in map(edit, lines) if line is not None) + "\n")
+        try:
+            lna_sizing.read_sizes(broken)
+            case(f"{name} fails", False, "read without error")
+        except lna_sizing.TableError as error:
+            case(f"{name} fails", expected in str(error), str(error))
+
 # Committed table against a fresh run
 print("== committed sizes")
 with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()):
