@@ -51,6 +51,12 @@ if ! [[ "$pole_length" =~ ^[0-9.]+$ ]]; then
     echo "FAIL pole size: no pole_n length in $sizes"
     exit 1
 fi
+side=$(sed -n 's/^set size(unit,w) //p' "$sizes")
+if ! [[ "$side" =~ ^[0-9.]+$ ]]; then
+    echo "FAIL unit size: no unit side in $sizes"
+    exit 1
+fi
+wide=$(awk -v side="$side" 'BEGIN { print side + 0.05 }')
 
 edit "$channel" extra_pair.spice -e "s/^XMAP$pair \\(.*\\)\$/XMAP$pair \\1\\nXMAP$((pair + 1)) \\1/"
 edit "$channel" pair_missing.spice -e '/^XMAP5 /d'
@@ -61,9 +67,9 @@ edit "$channel" continued.spice -e "s/^\\(XMAP1 .*_lvt\\) \\(W=5 L=$pair_length\
 edit "$channel" named_twice.spice -e '/^XMAP5 /d' -e 's/^\(XMAP3 .*\)$/\1\n\1/'
 edit "$channel" stray_device.spice -e 's/^\(XMAL2 \(.*\)\)$/\1\nXMX1 \2/'
 edit "$capacitors" pole_long.spice -e "s/^\\(XMPOLEN2 .*\\) L=$pole_length\$/\\1 L=1.5/"
-edit "$capacitors" dummy_wide.spice -e 's/^\(XCD7 .*\) W=4.9 /\1 W=4.95 /'
+edit "$capacitors" dummy_wide.spice -e "s/^\\(XCD7 .*\\) W=$side /\\1 W=$wide /"
 edit "$capacitors" dummy_split.spice -e 's/^XCD7 VSS VSS /XCD7 VSS IN /'
-edit "$capacitors" dummy_stray.spice -e 's/^\(XCD7 .*\)$/\1\nXCX1 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9/'
+edit "$capacitors" dummy_stray.spice -e "s/^\\(XCD7 .*\\)\$/\\1\\nXCX1 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=$side L=$side/"
 edit "$channel" no_capacitors.spice -e '/^XCAPACITORS /d'
 edit "$channel" capacitors_twice.spice -e 's/^\(XCAPACITORS\) \(.*\)$/\1 \2\nXCAPACITORS2 \2/'
 edit "$core" input_off.spice -e 's/^\(XM1 .*\) m=600$/\1 m=599/'
@@ -82,7 +88,7 @@ expect "pair instance named twice" fail "XMAP3 (amplifier_pair) is named twice" 
 expect "device of no key" fail "FAIL unlisted: XMX1" --schematic "$work/stray_device.spice"
 expect "input capacitor one unit short" fail "FAIL cip: XCIP holds 47 units against 48" --capacitors "$work/unit_short.spice"
 expect "real dummy units" pass "PASS dummy units: 49 units of the unit's side, both plates on VSS"
-expect "dummy unit 4.95 um wide" fail "FAIL dummy units: XCD7 W 4.95 L 4.9 against 4.9 x 4.9" --capacitors "$work/dummy_wide.spice"
+expect "dummy unit 0.05 um wider than the unit" fail "FAIL dummy units: XCD7 W $wide L $side against $side x $side" --capacitors "$work/dummy_wide.spice"
 expect "dummy unit across two nets" fail "FAIL dummy units: XCD7 has its plates on VSS and IN" --capacitors "$work/dummy_split.spice"
 expect "unit of no key in the capacitors" fail "FAIL unlisted: XCX1" --capacitors "$work/dummy_stray.spice"
 expect "channel without the capacitors" fail "FAIL lna_capacitors: .* calls it 0 times, not once" --schematic "$work/no_capacitors.spice"
