@@ -58,6 +58,12 @@ if ! [[ "$fine_pair" =~ ^[0-9]+$ && "$store" =~ ^[0-9]+$ ]]; then
     echo "FAIL loop sizes: no whole fine_pair count and filter_store units in $sizes"
     exit 1
 fi
+side=$(sed -n 's/^set size(unit,w) //p' "$sizes")
+if ! [[ "$side" =~ ^[0-9.]+$ ]]; then
+    echo "FAIL unit size: no unit side in $sizes"
+    exit 1
+fi
+wide=$(awk -v side="$side" 'BEGIN { print side + 0.05 }')
 
 edit "$autozero" extra_pair.spice -e "s/^XMAP$pair \\(.*\\)\$/XMAP$pair \\1\\nXMAP$((pair + 1)) \\1/"
 edit "$autozero" pair_missing.spice -e '/^XMAP5 /d'
@@ -68,9 +74,9 @@ edit "$autozero" continued.spice -e "s/^\\(XMAP1 .*_lvt\\) \\(W=5 L=$pair_length
 edit "$autozero" named_twice.spice -e '/^XMAP5 /d' -e 's/^\(XMAP3 .*\)$/\1\n\1/'
 edit "$autozero" stray_device.spice -e 's/^\(XMAL2 \(.*\)\)$/\1\nXMX1 \2/'
 edit "$capacitors" pole_long.spice -e "s/^\\(XMPOLEN2 .*\\) L=$pole_length\$/\\1 L=1.5/"
-edit "$capacitors" dummy_wide.spice -e 's/^\(XCD7 .*\) W=4.9 /\1 W=4.95 /'
+edit "$capacitors" dummy_wide.spice -e "s/^\\(XCD7 .*\\) W=$side /\\1 W=$wide /"
 edit "$capacitors" dummy_split.spice -e 's/^XCD7 VSS VSS /XCD7 VSS IN /'
-edit "$capacitors" dummy_stray.spice -e 's/^\(XCD7 .*\)$/\1\nXCX1 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9/'
+edit "$capacitors" dummy_stray.spice -e "s/^\\(XCD7 .*\\)\$/\\1\\nXCX1 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=$side L=$side/"
 edit "$channel" no_capacitors.spice -e '/^XCAPACITORS /d'
 edit "$channel" capacitors_twice.spice -e 's/^\(XCAPACITORS\) \(.*\)$/\1 \2\nXCAPACITORS2 \2/'
 edit "$channel" no_autozero.spice -e '/^XAUTOZERO /d'
@@ -88,7 +94,7 @@ edit "$autozero" store_over.spice -e "s/^\\(XCRS2 .*\\) m=$store\$/\\1 m=$((stor
 edit "$autozero" sample_wide.spice -e 's/^\(XCFS1 .*\) W=4.9 /\1 W=4.95 /'
 edit "$autozero" fine_pair_missing.spice -e '/^XMFM7 /d'
 edit "$autozero" clock_gate_extra.spice -e 's/^\(XMGBN3 \(.*\)\)$/\1\nXMGBN4 \2/'
-edit "$sizes" unit_moved.tcl -e 's/^set size(unit,\([wl]\)) 4.9$/set size(unit,\1) 5.2/'
+edit "$sizes" unit_moved.tcl -e "s/^set size(unit,\\([wl]\\)) $side\$/set size(unit,\\1) 5.2/"
 edit "$sizes" no_loop_unit.tcl -e '/^set size(loop_unit,w) /d'
 edit "$sizes" no_pair_count.tcl -e '/^set size(amplifier_pair,count) /d'
 edit "$sizes" garbled.tcl -e 's/^set size(amplifier_pair,w) 5$/set size(amplifier_pair,w) 5x/'
@@ -103,7 +109,7 @@ expect "pair instance named twice" fail "XMAP3 (amplifier_pair) is named twice" 
 expect "device of no key" fail "FAIL unlisted: XMX1" --autozero "$work/stray_device.spice"
 expect "input capacitor one unit short" fail "FAIL cip: XCIP holds 47 units against 48" --capacitors "$work/unit_short.spice"
 expect "real dummy units" pass "PASS dummy units: 49 units of the unit's side, both plates on VSS"
-expect "dummy unit 4.95 um wide" fail "FAIL dummy units: XCD7 W 4.95 L 4.9 against 4.9 x 4.9" --capacitors "$work/dummy_wide.spice"
+expect "dummy unit 0.05 um wider than the unit" fail "FAIL dummy units: XCD7 W $wide L $side against $side x $side" --capacitors "$work/dummy_wide.spice"
 expect "dummy unit across two nets" fail "FAIL dummy units: XCD7 has its plates on VSS and IN" --capacitors "$work/dummy_split.spice"
 expect "unit of no key in the capacitors" fail "FAIL unlisted: XCX1" --capacitors "$work/dummy_stray.spice"
 expect "channel without the capacitors" fail "FAIL lna_capacitors: .* calls it 0 times, not once" --schematic "$work/no_capacitors.spice"
@@ -127,7 +133,7 @@ expect "filter sample unit 4.95 um wide" fail "FAIL filter_sample: XCFS1 W 4.95 
 expect "fine pair instance missing" fail "FAIL fine_pair: XMFM has $((fine_pair - 1)) instances against $fine_pair" --autozero "$work/fine_pair_missing.spice"
 expect "extra clock gate device" fail "FAIL clock_gate: XMGBN has 4 instances against 3" --autozero "$work/clock_gate_extra.spice"
 expect "loop units keep their side when the unit moves" fail "PASS fine_integrator: schematic XCFI 1 x W 4.9 L 4.9 m 8" --sizes "$work/unit_moved.tcl"
-expect "channel units follow the unit when it moves" fail "FAIL cip: XCIP W 4.9 against 5.2" --sizes "$work/unit_moved.tcl"
+expect "channel units follow the unit when it moves" fail "FAIL cip: XCIP W $side against 5.2" --sizes "$work/unit_moved.tcl"
 expect "missing loop unit side" fail "FAIL filter_sample: no size loop_unit,w" --sizes "$work/no_loop_unit.tcl"
 expect "missing table" fail "no size table" --sizes "$work/no_such.tcl"
 expect "missing pair count" fail "FAIL amplifier_pair: no size amplifier_pair,count" --sizes "$work/no_pair_count.tcl"
