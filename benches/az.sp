@@ -38,11 +38,13 @@ let iddh_slot_ua = -1e6*iddh_slot
 let iddh_receive_ua = -1e6*iddh_receive
 let idd_slot = idd_slot + iddh_slot
 let idd_receive = idd_receive + iddh_receive
+let idd_slot_ua = -1e6*idd_slot
+let idd_receive_ua = -1e6*idd_receive
 let idd_ua = -1e6*min(idd_slot, idd_receive)
 meas tran gn_end find v(xdut.gn) at=10.5u
 meas tran out_receive find v(out) at=13.5u
 print error_mv offset_mv idd_ua
-print iddh_slot_ua iddh_receive_ua
+print idd_slot_ua idd_receive_ua iddh_slot_ua iddh_receive_ua
 print gn_end out_receive
 .endc
 

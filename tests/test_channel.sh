@@ -161,8 +161,9 @@ let cap_cip = @c.xdut.xcapacitors.xcip.c1[capacitance]\
 let cap_cfp = @c.xdut.xcapacitors.xcfp.c1[capacitance]\
 let cap_cin = @c.xdut.xcapacitors.xcin.c1[capacitance]\
 let cap_cfn = @c.xdut.xcapacitors.xcfn.c1[capacitance]\
+let cap_coupling = @c.xdut.xautozero.xcfc.c1[capacitance]\
 let step_mv = (out_after - out_before)*1e3\
-print cap_cip cap_cfp cap_cin cap_cfn step_mv' "$from" > "$folder/deck.sp"
+print cap_cip cap_cfp cap_cin cap_cfn cap_coupling step_mv' "$from" > "$folder/deck.sp"
     echo "    $name: step deck from $from"
     (cd "$folder" && timeout 300 ngspice -b deck.sp > run.log 2>&1) || { echo "    ngspice failed, see $folder/run.log"; return 1; }
     if grep -E -i -q '^(error[^_]|.*simulation\(s\) aborted)' "$folder/run.log"; then
@@ -183,7 +184,7 @@ elif ! simulate no_dummy az "$core" "$capacitors" "$work/no_dummy/cells/lna_auto
 else
     log=$work/no_dummy_step/run.log
     missing=0
-    for key in step_mv gn_before vddh_level vth_connect gm_m1 gm_m4 cgg_m1 cgg_m4 cap_cip cap_cfp cap_cin cap_cfn; do
+    for key in step_mv gn_before vddh_level vth_connect gm_m1 gm_m4 cgg_m1 cgg_m4 cap_cip cap_cfp cap_cin cap_cfn cap_coupling; do
         value=$(figure "$log" $key) || { missing=1; continue; }
         printf -v "$key" '%s' "$value"
     done
@@ -194,13 +195,13 @@ else
 
         # Hand figure from the kit's gate oxide and overlap, and the op's gate capacitance and gm
         python3 - "$models" "$gn_before" "$vddh_level" "$vth_connect" "$gm_m1" "$gm_m4" "$cgg_m1" "$cgg_m4" \
-            "$cap_cip" "$cap_cfp" "$cap_cin" "$cap_cfn" > "$work/hand_step.txt" 2>&1 <<'EOF'
+            "$cap_cip" "$cap_cfp" "$cap_cin" "$cap_cfn" "$cap_coupling" > "$work/hand_step.txt" 2>&1 <<'EOF'
 import re
 import sys
 from pathlib import Path
 
 models = Path(sys.argv[1])
-gn, vddh, vth, gm1, gm4, cgg1, cgg4, cip, cfp, cin, cfn = map(float, sys.argv[2:])
+gn, vddh, vth, gm1, gm4, cgg1, cgg4, cip, cfp, cin, cfn, coupling = map(float, sys.argv[2:])
 width, length, count = 0.42e-6, 0.35e-6, 2
 
 # Find the nfet_01v8_lvt bin of a 0.42 x 0.35 um switch in the kit's continuous/models_fet.spice
@@ -224,16 +225,19 @@ overlap = float(re.search(r"[-+0-9.Ee]+", fields["cgso"]).group())
 cox = 3.9 * 8.854e-12 / tox
 print(f"{name} in {models}: toxe {tox * 1e9:.3f} nm, Cox {cox * 1e3:.3f} fF/um2, cgso {overlap * 1e9:.4f} fF/um")
 
-# Half the channel charge of both connect switches and their GN-side overlap reach GN as electrons
+# The gate falls in 2 ns, slowly against the switch's own time constant, so the channel charge of both connect
+# switches divides as the capacitance on their two sides: GN, and FEEDBACK with the fine path's coupling unit.
+# Their GN-side overlap reaches GN whole.
+total_n = cin + cfn + cgg4
+share = total_n / (total_n + coupling)
 channel = count * width * length * cox * (vddh - gn - vth)
 edge = count * overlap * width * vddh
-charge = -(channel / 2 + edge)
-print(f"VGS {vddh - gn:.3f} V, VT {vth:.3f} V from the op, channel {channel * 1e15:.3f} fC, "
-      f"overlap {edge * 1e15:.3f} fC, {charge * 1e15:.3f} fC onto GN")
+charge = -(channel * share + edge)
+print(f"VGS {vddh - gn:.3f} V, VT {vth:.3f} V from the op, channel {channel * 1e15:.3f} fC, {share:.3f} of it "
+      f"to GN against {coupling * 1e15:.1f} fF on FEEDBACK, overlap {edge * 1e15:.3f} fC, {charge * 1e15:.3f} fC onto GN")
 
 # CF_eff weighs the GP half by its share of the OTA's input, gm1 CFP/CtotP against gm4 CFN/CtotN
 total_p = cip + cfp + cgg1
-total_n = cin + cfn + cgg4
 feedback = cfn + cfp * (gm1 / gm4) * (total_n / total_p)
 print(f"CF_eff {feedback * 1e15:.1f} fF from the op (CF_n x 1.5 is {cfn * 1.5e15:.1f} fF)")
 print(f"hand_step_mv = {-charge / feedback * 1e3:.6g}")
@@ -284,11 +288,13 @@ for phase in slot receive; do
         fail "$name" "no idd_${phase}_ua or branches_${phase}_ua in $branches_log"
     fi
 done
+# The az bench's slot current carries the filter clock's switching, which the static branches bench has not,
+# so the two benches are compared in the receive, where the clock is stopped.
 name="branches bench supply current agrees with the az bench"
-if idd=$(figure "$branches_log" idd_ua) && az_idd=$(figure "$original_log" idd_ua); then
+if idd=$(figure "$branches_log" idd_receive_ua) && az_idd=$(figure "$original_log" idd_receive_ua); then
     compare "$name" "$idd" "$az_idd" 0.01 uA
 else
-    fail "$name" "no idd_ua in $branches_log or $original_log"
+    fail "$name" "no idd_receive_ua in $branches_log or $original_log"
 fi
 rejects "branch comparison refuses a doubled sum" "$(scaled "$branch_sum" 2)" "${slot_idd:-}" 0.01
 rejects "branch comparison refuses a sum of the other sign" "$(scaled "$branch_sum" -1)" "${slot_idd:-}" 0.01
