@@ -61,6 +61,7 @@ print idd_slot_ua branches_slot_ua
 alter vazh dc = 0
 alter vhold dc = $&high_side
 alter vazn dc = $&low_side
+alter vcoarse dc = 0
 alter eservo gain = 1e6
 op
 let idd_receive_ua = -(i(vdd) + i(vddh))*1e6
