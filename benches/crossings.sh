@@ -58,6 +58,7 @@ for crossing in $crossings; do
     } > "$folder/deck.sp"
 
     # Run one thread and keep the figures
+    cp benches/spiceinit "$folder/.spiceinit"
     if ! (cd "$folder" && OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1); then
         echo "$name: ngspice failed, see $folder/run.log"
         status=1

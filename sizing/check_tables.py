@@ -188,6 +188,7 @@ def simulate(process, temperature, folder):
     deck = folder / f"op_{process}_{temperature:g}.sp"
     deck.write_text(operating_point_deck(process, temperature))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    shutil.copy(Path(__file__).resolve().parent.parent / "benches" / "spiceinit", folder / ".spiceinit")
     try:
         run = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment,
                              capture_output=True, text=True, timeout=SIMULATION_TIMEOUT)

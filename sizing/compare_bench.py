@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -86,6 +87,7 @@ def run_bench(netlist, design):
             deck.write_text(f"* {name} at tt\n"
                             ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
                             f".temp 27\n.param {parameters}\n.include \"{Path(netlist).resolve()}\"\n{body}")
+            shutil.copy(ROOT / "benches" / "spiceinit", Path(folder) / ".spiceinit")
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600,
                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
         if done.returncode != 0 or re.search(r"(?mi)^error", done.stdout + done.stderr):

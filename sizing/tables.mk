@@ -24,6 +24,7 @@ $(TABLE_SETS:%=table-%): table-%:
 	@mkdir -p $(TABLE_RUNS)/$* sizing/tables
 	@printf '.lib "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" %s\n.temp %s\n.param width = %s\n' \
 		$(table_process) $(table_temperature) $(table_width) > $(TABLE_RUNS)/$*/corner.spice
+	@cp benches/spiceinit $(TABLE_RUNS)/$*/.spiceinit
 	@echo "sweep $* at w $(table_width)"
 	@cd $(TABLE_RUNS)/$* && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/sizing/gmid_sweep.sp > sweep.log 2>&1 \
 		|| { echo "ngspice failed for $*, see $(TABLE_RUNS)/$*/sweep.log"; exit 1; }

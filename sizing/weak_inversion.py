@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -56,6 +57,7 @@ def simulate(schematics):
                         ".temp 27\n"
                         + "".join(f".include \"{Path(schematic).resolve()}\"\n" for schematic in schematics)
                         + body)
+        shutil.copy(ROOT / "benches" / "spiceinit", Path(folder) / ".spiceinit")
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300,
                               env={**os.environ, "OMP_NUM_THREADS": "1"})
     if done.returncode != 0 or re.search(r"(?mi)^error", done.stdout + done.stderr):

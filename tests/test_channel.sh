@@ -165,6 +165,7 @@ let cap_coupling = @c.xdut.xautozero.xcfc.c1[capacitance]\
 let step_mv = (out_after - out_before)*1e3\
 print cap_cip cap_cfp cap_cin cap_cfn cap_coupling step_mv' "$from" > "$folder/deck.sp"
     echo "    $name: step deck from $from"
+    cp benches/spiceinit "$folder/.spiceinit"
     (cd "$folder" && timeout 300 ngspice -b deck.sp > run.log 2>&1) || { echo "    ngspice failed, see $folder/run.log"; return 1; }
     if grep -E -i -q '^(error[^_]|.*simulation\(s\) aborted)' "$folder/run.log"; then
         grep -E -i -m 3 '^(error[^_]|.*simulation\(s\) aborted)' "$folder/run.log" | sed 's/^/    /'
