@@ -151,7 +151,7 @@ Devices of the two-path loop:
    * - coarse degeneration
      - XMCD1, XMCD2
      - PMOS 0.42/15 um in series between the tails, gates on VSS
-     - coarse loop near 1 MHz (0.75 MHz to 2.0 MHz), so it holds at most about 70 mV of the 160 mV ringing at OUT when it opens
+     - coarse loop near 1 MHz (0.81 MHz to 2.19 MHz in the Loop figures), so it holds at most about 70 mV of the 160 mV ringing at OUT when it opens
    * - coarse load
      - XMAL1, 2 and XMAO1, 2
      - NMOS 1/10 um, two a side
@@ -498,11 +498,229 @@ The servo's output level is trimmed to an operating point taken at a servo gain 
 Results
 -------
 
-The table gives runs of ``benches/crossings.sh`` with the crossing list of ``make crossings`` on the schematic of this revision, with the schematic core, in ``build/results``. They were not made through the make target itself. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
+The table gives runs of ``benches/crossings.sh`` with the crossing list and benches of ``make crossings`` on the schematic of commit 844ec26, with the schematic core, the 4.7 um capacitor units and the two-path auto-zero loop. They were not made through the make target itself. The last two columns are the capacitor corners against the other transistor corner, ss at 85 C with low capacitors and ff at -40 C with high capacitors.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
 
-The supply current row counts both rails, as ``az.idd_ua`` does. The gate rail carries the filter clock and its logic, the gate drivers and the second-pole resistor bias. The start-up row at ff 85 C is the hardest, because the first slot begins while the core's bias still settles after the supply ramp (``doc/attempts/ring_8.rst``). V(GP) - V(VREFP) is taken at the end of the first slot, 5 us after the GP short opened, so at ff 85 C it shows VREFP rising by 22 mV after GP was left behind. GP then follows VREFP through the pseudo-resistor in the receive.
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss -40 C
+     - ff 85 C
+     - sf
+     - fs
+     - fs -40 C
+     - ss, low C
+     - ff, high C
+     - limit
+   * - gain (dB)
+     - 23.82
+     - 23.84
+     - 23.68
+     - 23.83
+     - 23.58
+     - 23.67
+     - 23.68
+     - 23.81
+     - 23.57
+     - 23.84
+     - 23 to 25
+   * - ripple, 2 to 8 MHz (dB)
+     - 0.03
+     - 0.29
+     - 0.16
+     - 0.10
+     - 0.11
+     - 0.05
+     - 0.09
+     - 0.11
+     - 0.12
+     - 0.06
+     - at most 3
+   * - peaking, 1 to 40 MHz (dB)
+     - 0.03
+     - 0.38
+     - 0.08
+     - 0.14
+     - 0.04
+     - 0.03
+     - 0.10
+     - 0.15
+     - 0.05
+     - 0.07
+     - at most 1.0
+   * - input impedance (kOhm)
+     - 13.56
+     - 11.78
+     - 15.88
+     - 13.54
+     - 13.74
+     - 13.65
+     - 13.66
+     - 13.55
+     - 16.05
+     - 11.68
+     - at least 10
+   * - noise (nV/rtHz)
+     - 5.16
+     - 5.88
+     - 4.34
+     - 4.22
+     - 6.02
+     - 5.14
+     - 5.23
+     - 4.23
+     - 6.39
+     - 4.00
+     - at most 8
+   * - supply current, VDD and VDDH (uA)
+     - 53.49
+     - 53.35
+     - 50.72
+     - 49.32
+     - 56.95
+     - 52.48
+     - 53.04
+     - 49.86
+     - 53.54
+     - 50.52
+     - at most 60
+   * - auto-zero error (mV)
+     - 0.28
+     - 1.37
+     - 0.04
+     - 1.74
+     - 1.30
+     - 0.08
+     - 1.36
+     - 0.67
+     - 0.67
+     - 0.69
+     - at most 10
+   * - start-up error (mV)
+     - 0.23
+     - 0.63
+     - 0.05
+     - 0.76
+     - 2.86
+     - 0.04
+     - 2.08
+     - 0.30
+     - 0.40
+     - 0.14
+     - at most 10
+   * - V(GP) - V(VREFP) after start-up (mV)
+     - 0.85
+     - 0.76
+     - 0.45
+     - 1.59
+     - -19.69
+     - 0.09
+     - -3.39
+     - 0.71
+     - 0.76
+     - 0.41
+     - 
+   * - ring error (mV)
+     - 1.90
+     - 2.51
+     - 2.71
+     - 0.95
+     - 2.66
+     - 1.13
+     - 4.15
+     - 3.72
+     - 1.78
+     - 2.17
+     - at most 10
+   * - settled flag
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - held-bias drift, 200 us (mV)
+     - 8.4
+     - 2.7
+     - 7.4
+     - 4.5
+     - 9.0
+     - 7.4
+     - 4.1
+     - 4.6
+     - 4.4
+     - 4.9
+     - at most 10, stretch
+   * - amplifier input margin (mV)
+     - 213
+     - 132
+     - 126
+     - 28
+     - 48
+     - 96
+     - 80
+     - 129
+     - 132
+     - 126
+     - at least 0
+   * - VSD of M2 with OUT at VREF (V)
+     - 0.431
+     - 0.342
+     - 0.378
+     - 0.445
+     - 0.297
+     - 0.445
+     - 0.269
+     - 0.313
+     - 0.342
+     - 0.378
+     - at least 0.15
+   * - least stack device voltage (V)
+     - 0.247
+     - 0.197
+     - 0.195
+     - 0.189
+     - 0.245
+     - 0.179
+     - 0.246
+     - 0.215
+     - 0.197
+     - 0.195
+     - at least 0.15
+   * - burst against ac gain (dB)
+     - 0.007
+     - 0.020
+     - 0.005
+     - 0.004
+     - 0.022
+     - 0.002
+     - 0.005
+     - 0.005
+     - 0.023
+     - 0.005
+     - at most 0.05
+   * - step overshoot (%)
+     - -0.2
+     - 0.0
+     - 0.8
+     - -0.2
+     - -0.1
+     - -0.3
+     - -0.0
+     - -0.2
+     - -0.1
+     - -0.2
+     - 
+
+The supply current row counts both rails, as ``az.idd_ua`` does. The gate rail carries the filter clock and its logic, the gate drivers and the second-pole resistor bias. The start-up row at ff 85 C is the hardest, 2.86 mV, because the first slot begins while the core's bias still settles after the supply ramp (``doc/attempts/ring_8.rst``). V(GP) - V(VREFP) is taken at the end of the first slot, 5 us after the GP short opened, so at ff 85 C it shows VREFP rising by about 20 mV after GP was left behind. GP then follows VREFP through the pseudo-resistor in the receive. The held-bias drift stays under its 10 mV stretch row at every corner and crossing, 8.99 mV at most at ff 85 C, where the single amplifier gave 18.3 mV. Commit 4181911 kept the fine path still while the connect switch opens and enlarged the GN dummy, and the ``drift`` runs at ff 85 C before and after it gave 14.3 mV and 8.4 mV.
 
 The servo gain of 3 gave the same 4 MHz gain as 10 within 0.0003 dB at every corner.
 
@@ -513,11 +731,11 @@ Auto-zero loop
 
 The loop has a coarse path for the first 5 us of the slot and a fine path for the last 5 us, so that it can slew a discharged GN and still be slow against transducer ringing when the slot ends (review S1, L1 to L3).
 
-The coarse amplifier is the earlier PMOS pair on an NMOS mirror. Its tail is split into two halves of 0.28 uA, one on each input, with 0.42/30 um of PMOS between them. A large error steers the whole tail into GN, and a small one sees about a fifth of the pair's transconductance, so the coarse loop runs at 0.75 MHz to 2.0 MHz and holds less of the ringing when it opens. When COARSE falls, the coarse switch opens and the coarse output rests on its own mirror, because left free it would swing with the error and pull VREF through the pair's overlap capacitance.
+The coarse amplifier is the earlier PMOS pair on an NMOS mirror. Its tail is split into two halves of 0.28 uA, one on each input, with 0.42/30 um of PMOS between them. A large error steers the whole tail into GN, and a small one sees about a fifth of the pair's transconductance, so the coarse loop runs at 0.81 MHz to 2.19 MHz and holds less of the ringing when it opens. When COARSE falls, the coarse switch opens and the coarse output rests on its own mirror, because left free it would swing with the error and pull VREF through the pair's overlap capacitance.
 
 The fine path starts at SENSE with a two-stage switched-capacitor low-pass. In phase A the first sampling capacitor (3 units) takes SENSE while the storage capacitor (5 units) shares with the second sampling capacitor (1 unit). In phase B the first sampling capacitor shares with the storage capacitor, and the second with the output capacitor (1 unit, and the fine pair's gates add about 3 units). Charge sharing is linear in the signal, so no element ahead of the pair has a conductance that follows the ringing. An identical filter on the same phases feeds the pair's other input from VREF, so that the switches' charge reaches both inputs. In the coarse phase that reference filter takes the SENSE filter's output instead of VREF. It then holds the same state when the fine path takes over, and it never draws its charge from VREF after power-up. The clock phases are non-overlapping, held low while HOLD is high, and every filter node carries a half-size dummy on the inverse phase.
 
-The fine amplifier's output charges an integrating capacitor of 8 units, and a coupling capacitor of 1 unit joins it to FEEDBACK, so a ninth of its current reaches GN. It can therefore run at 70 nA, which puts its mirror pole near 0.65 MHz, while the fine loop runs at 0.11 MHz to 0.20 MHz. A weak-inversion pair at a few nA would have its mirror pole below the loop's unity-gain frequency (attempt 6). A capacitor of 1 unit switched at 20 MHz between the fine output and the integrating capacitor acts as 0.96 MOhm in series with it and gives the loop a zero near 0.4 MHz, so the loop settles from the hand-over without ringing. Capacitors carry no offset, so the fine pair and its mirror set the loop's offset as in a plain amplifier, unlike the mirror-scaled pair of review L3. The fine output rests at its mirror's level in the coarse phase, and HOLD turns the fine tail off in the receive. The loop's DC gain is the fine amplifier's gain of about 35 times the coupling ratio of 52 fF to CF_eff, about 20.
+The fine amplifier's output charges an integrating capacitor of 8 units, and a coupling capacitor of 1 unit joins it to FEEDBACK, so a ninth of its current reaches GN. It can therefore run at 70 nA, which puts its mirror pole near 0.65 MHz, while the fine loop runs at 0.12 MHz to 0.21 MHz. A weak-inversion pair at a few nA would have its mirror pole below the loop's unity-gain frequency (attempt 6). A capacitor of 1 unit switched at 20 MHz between the fine output and the integrating capacitor acts as 0.96 MOhm in series with it and gives the loop a zero near 0.4 MHz, so the loop settles from the hand-over without ringing. Capacitors carry no offset, so the fine pair and its mirror set the loop's offset as in a plain amplifier, unlike the mirror-scaled pair of review L3. The fine output rests at its mirror's level in the coarse phase, and HOLD turns the fine tail off in the receive. The loop's DC gain is the fine amplifier's gain of about 35 times the coupling ratio of 52 fF to CF_eff, about 20.
 
 AZN rises with COARSE, so the GP short opens while the fine loop still runs and the fine loop removes whatever it leaves. Releasing the GP short at the end of the slot with ringing on IN turned 2.7 mV of the ringing into held error at tt (attempt 7). XMSH2, in series with the short and gated by COARSE_B at the 1.8 V rail, keeps GP from following VREFP in the fine phase, because XMSH with AZN at VDD is only 50 mV from conducting at ff 85 C.
 
@@ -565,14 +783,82 @@ So the ring error of this design is set by the hand-over over the fine loop's DC
 Loop figures
 ~~~~~~~~~~~~
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
 
-The table gives runs of ``benches/crossings.sh`` on the schematic of commit COMMIT_ID in ``build/az/final``, with ``az_loop`` and ``fine_loop`` on the copies that the Makefile's sed lines write. The coarse loop's phase margin is 75 to 87 degrees, against 47 to 52 degrees for the single amplifier at 2 MHz to 3 MHz. ``az_step`` now steps IN in the fine phase.
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss -40 C
+     - ff 85 C
+     - sf
+     - fs
+     - fs -40 C
+     - ss, low C
+     - ff, high C
+   * - coarse loop unity gain (MHz)
+     - 1.45
+     - 0.81
+     - 2.19
+     - 1.63
+     - 1.09
+     - 1.11
+     - 1.34
+     - 1.82
+     - 1.17
+     - 1.52
+   * - coarse loop phase margin (degrees)
+     - 82
+     - 85
+     - 73
+     - 75
+     - 87
+     - 84
+     - 84
+     - 78
+     - 86
+     - 79
+   * - fine loop unity gain (MHz)
+     - 0.176
+     - 0.120
+     - 0.215
+     - 0.147
+     - 0.173
+     - 0.144
+     - 0.186
+     - 0.190
+     - 0.161
+     - 0.164
+   * - fine loop phase margin (degrees)
+     - 73
+     - 79
+     - 66
+     - 74
+     - 75
+     - 75
+     - 73
+     - 72
+     - 70
+     - 76
+   * - fine loop DC gain
+     - 23.6
+     - 21.2
+     - 22.6
+     - 24.6
+     - 17.8
+     - 23.8
+     - 18.6
+     - 20.9
+     - 22.0
+     - 21.8
+
+The table gives the same runs, with ``az_loop`` and ``fine_loop`` on the copies that the Makefile's sed lines write. The coarse loop's phase margin is 73 to 87 degrees, against 47 to 52 degrees for the single amplifier at 2 MHz to 3 MHz, and the fine loop's is 66 to 79 degrees at 0.12 MHz to 0.21 MHz. ``az_step`` steps IN in the fine phase and overshoots by under 1%.
 
 Ringing
 -------
 
-The ``ring`` bench rings 10 mV of 4 MHz on IN from 1 us before the coarse switch opens to 1 us after the slot ends, at eight phases, and prints the largest change of the held output against a run without ringing (review L2). The row now holds at every corner and crossing, with 0.60 mV to 4.40 mV against 10 mV, where the single amplifier held 54.8 mV to 89.2 mV. The hand figure of the table above is within 40% at tt, ff_cold and ss_hot, but it misses by up to a factor of 4 at ss -40 C and by up to 1.7 at fs and ff 85 C, so the tracked ringing and the GP half's share of it, which the hand figure leaves out, are of the same size there. Attempts 6 to 8 are recorded in ``doc/attempts/ring_6.rst`` to ``ring_8.rst``, and the earlier five in ``ring_1.rst`` to ``ring_5.rst``.
+The ``ring`` bench rings 10 mV of 4 MHz on IN from 1 us before the coarse switch opens to 1 us after the slot ends, at eight phases, and prints the largest change of the held output against a run without ringing (review L2). The row holds at every corner and crossing of the runs above, with 0.95 mV (ss -40 C) to 4.15 mV (fs) against 10 mV, where the single amplifier held 54.8 mV to 89.2 mV. ``tests/test_channel.sh`` gave 1.903 mV at tt against 2.217 mV from the hand figure of the table above, with the coarse loop at 1.45 MHz and a fine-loop DC gain of 23.6 (commit 844ec26). The hand figure leaves out the ringing that the fine loop tracks and the GP half's share of it, which are of the same size as the hand-over at the fs crossings. Attempts 6 to 8 are recorded in ``doc/attempts/ring_6.rst`` to ``ring_8.rst``, and the earlier five in ``ring_1.rst`` to ``ring_5.rst``.
 
 Settled flag
 ------------

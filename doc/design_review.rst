@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows E1 to E5 came up while the channel schematic was simulated, and row L4 comes from a review of the second-pole change. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics in its own decks. Those decks are not part of the repository, so each C row names the project's bench that covers it.
+Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows E1 to E5 came up while the channel schematic was simulated, and rows L1 to L5 come from a review of the second-pole, two-path auto-zero and channel-cell changes. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics in its own decks. Those decks are not part of the repository, so each C row names the project's bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ Each row below gives a failing case found in the channel plan before or during d
    * - S1
      - The auto-zero loop tracks transducer ringing at 4 MHz and can hold up to 126 mV of it at OUT.
      - costs output range
-     - Not fixed yet. In ``signoff run`` on commit 2aaeef2 the ``ring`` bench gives 81.3 mV at tt, 54.8 mV at ss_hot and 89.2 mV at ff_cold with the loop at 2.0 MHz to 3.0 MHz. The first four attempts (``doc/attempts/ring_1.rst`` to ``ring_4.rst``) lowered the loop to about 0.2 MHz with a timed coarse amplifier for the slew. That met the auto-zero row but left 36 mV to 55 mV, because the weak-inversion pair is driven past its linear range by the ringing and its mirror rectifies it. A low-pass filter ahead of the fine pair brought the error to 17.6 mV to 21.0 mV, but the fine loop is then unstable at ff 85 C. The fifth (``ring_5.rst``), a filtered 9 nA fine pair with a degenerated slew boost, gave 6.6 mV to 12.8 mV but 140 mV of auto-zero error at tt from a discharged GN.
-     - ``ring_error`` row at the three corners, listed in ``signoff/pending``, and ``tests/test_channel.sh``, which holds the ring error within 40% of 16 x 10 mV x f_u / 4 MHz at tt (82.2 mV against 108 mV)
+     - Fixed by a two-path loop (``doc/channel.rst``, Auto-zero loop). The coarse amplifier, degenerated to 0.81 MHz to 2.19 MHz, closes the loop for the first 5 us and is then switched off. A fine amplifier behind two switched-capacitor low-pass stages, with an identical filter on its VREF input, carries the last 5 us at 0.12 MHz to 0.21 MHz. Five attempts on a single amplifier (``doc/attempts/ring_1.rst`` to ``ring_5.rst``) and three on the two-path loop (``ring_6.rst`` to ``ring_8.rst``) are recorded.
+     - ``ring_error`` row in CI at the three corners and the ``ring`` bench at the five crossings: 0.95 mV at ss -40 C to 4.15 mV at fs, and at most 2.71 mV at the three corners, against 10 mV (runs of ``benches/crossings.sh`` on commit 844ec26, ``doc/channel.rst``). ``tests/test_channel.sh`` holds the ring error at tt within 40% of the coarse loop's held ringing over one plus the fine loop's DC gain (1.903 mV against 2.217 mV on commit 844ec26).
    * - S2
      - The settled flag has no circuit, port, budget or bench, so the shifter benches pass with it stuck.
      - breaks an acceptance item
@@ -110,13 +110,13 @@ Each row below gives a failing case found in the channel plan before or during d
    * - C1
      - Adding 0.2 pF at OUT and 1.5 pF at the M1 drain to the schematic takes the gain at 4 MHz at ss_hot from 23.17 dB to 22.95 dB.
      - blocks the gain row at ss_hot
-     - As D2, fixed by the second pole. With the extracted core the gain at ss_hot is 23.92 dB. The capacitor array's own wiring is not extracted yet.
+     - As D2, fixed by the second pole. With the extracted core and the extracted capacitor cell the gain at ss_hot is 23.86 dB and the least gain 23.49 dB at ff 85 C (``doc/channel.rst``, Capacitor cell).
      - as D2, and the channel rows on the extracted channel once it is laid out
    * - C2
      - The plan's auto-zero amplifier, a degenerated pair with a gm of 0.06 uS and a 0.25 uA tail, gives at most 36 nA for an input error of 0.6 V, because the pair only steers its whole tail at 4.2 V. Moving GN by 0.5 V on about 1 pF then takes 14 us or more, against the 10 us slot.
      - blocks the auto-zero row
-     - Not needed yet. The present amplifier has 2 uS of gm at a 0.19 uA tail and settles a discharged GN within 5 us. A slew path is needed once S1 lowers the loop to about 0.1 MHz.
-     - ``az`` row in CI (1.36 mV at most), listed in ``signoff/pending`` with S1
+     - Fixed by the coarse path. Its twelve tail fingers give 0.56 uA, which it steers whole into GN for a large error, so it slews a discharged GN within the 5 us coarse phase. The fine path never has to slew.
+     - ``az`` and ``startup`` rows in CI from a discharged GN, and both benches at the five crossings: auto-zero error 0.05 mV to 1.74 mV, start-up error 0.04 mV to 2.86 mV (runs of ``benches/crossings.sh`` on commit 844ec26, ``doc/channel.rst``)
    * - C3
      - At ff 85 C only MPD (37 nA) pulls VREFP up. When the GP short closes while VCASN is still low, GP's charge pulls VREFP down, the core draws up to 226 uA and settles only after the slot ends, leaving OUT 518 mV from VREF with a fast auto-zero model.
      - blocks the start-up row at a crossing
@@ -142,11 +142,31 @@ Each row below gives a failing case found in the channel plan before or during d
      - note
      - Partly fixed. The replica stack of R8 puts VCASP at 0.11 V at ss -40 C and 0.13 V at sf, where MS still works near the edge of saturation.
      - ``make crossings`` (``vcasp_v``)
+   * - L1
+     - A switched-capacitor filter ahead of the fine pair settles at SENSE plus its switches' charge over the capacitor, about 22 mV at OUT for one unit.
+     - blocks the auto-zero row
+     - An identical filter on the same phases feeds the fine pair's VREF input, both with half-size dummies on every node. In the coarse phase the reference filter takes the SENSE filter's output, so it starts the fine phase in the same state and never draws its charge from VREF after power-up.
+     - ``az`` at every corner and crossing (0.05 mV to 1.74 mV), and ``make mc``, whose auto-zero error sigma is MC_SIGMA
+   * - L2
+     - The coarse path holds 55 mV to 89 mV of the ringing when it is switched off, and a single filter stage caps the fine loop's decay. A ring bench that starts its ringing late cannot see this.
+     - blocks the ring row
+     - The coarse loop is degenerated so that it holds 16 x 10 mV x f_c / sqrt(f_c^2 + (4 MHz)^2), 29 mV to 71 mV by hand, and two filter stages pass 0.059 of the ringing to the fine pair. The ``ring`` bench rings from 1 us before the coarse switch opens to the end of the slot.
+     - ``ring`` bench at the three corners in CI and at the five crossings (0.95 mV at ss -40 C to 4.15 mV at fs against 10 mV, on commit 844ec26)
+   * - L3
+     - A wide-range fine pair whose output is scaled down by mirrors refers each mirror's mismatch to the input several times over, about 6.7 mV of offset sigma.
+     - blocks the Monte Carlo yield
+     - Not used. The fine pair is a plain 18-finger PMOS pair on an NMOS mirror, and the capacitive divider at its output carries no offset, so its offset sigma is 2.37 mV by hand.
+     - ``mc`` row at 40 samples in CI and ``make mc`` at 500 (MC_FIGURES)
    * - L4
      - The plan's closed-loop formula left out the resistor's zero. At a Q of 1 the gain at 4 MHz reaches 25.2 dB to 26.0 dB with a 3.3 dB peak, a plain NMOS resistor spreads 2:1 over the corners, and both resistors add about 2.2 nV/rtHz at 27 C.
      - blocks the gain row if Q reaches 1
      - The sizing code keeps the zero, 16 (1 + s/w2) / (1 + s/w_u + s^2/(w_u w2)) with the finite loop gain, and sizes the resistor for a hand Q of 0.71 at ss_hot. The resistor gate rides on OUT through a diode fed from IBIAS, so R follows the loop over process and temperature. Q lies between 0.6 and 0.73 on the extracted core except at ff_cold (0.593), where the low MIM corner sets it (three attempts in ``doc/attempts/second_pole_1.rst`` to ``second_pole_3.rst``). Both resistors add 1.88 nV/rtHz at tt and 2.20 nV/rtHz at ss_hot.
      - ``peaking_db`` row in CI (at most 1.0 dB), ``make extracted-core`` (Q, gain and peaking at twelve points), ``tests/test_sizing.py`` (Q bounds just inside and past, the hand gain at 4 MHz against the ``ac`` bench at tt within 0.12 dB, refusing R doubled and halved), and the Q miss of the sized design listed in ``signoff/pending``
+   * - L5
+     - The area expectation used the first core's 5,122 um2. The present core is 9,737 um2, so the core and the array alone are over the 12,000 um2 stretch row, and the array primitive had no separate bottom nets for the two CF groups.
+     - misses a stretch row
+     - The ``mim_array`` primitive takes its sides, exits and bottom nets per group, so each CF group has its own bottom plate behind its second-pole resistor. The area is measured once the channel is assembled: the three cells alone take 9,737 um2, 5,952 um2 and 23,267 um2.
+     - ``signoff run`` drc, lvs and pex of ``lna_capacitors`` and ``lna_autozero``, and the area row on the channel layout, not yet drawn
    * - E1
      - The ac bench's servo, an ideal gain of 10 referred to ground, holds OUT at VREF plus a tenth of V(GN), about 50 mV high, and at a gain of 3 about 170 mV high. The 4 MHz gain then moved by up to 1 dB between the two servo gains at ss_hot.
      - breaks the R3 comparison
@@ -165,10 +185,10 @@ Each row below gives a failing case found in the channel plan before or during d
    * - E4
      - The auto-zero loop has a phase margin of 47 to 52 degrees with SENSE driven from the bench, and with the sense switch and the window comparator's inputs on SENSE a step overshoots by 33% to 52%, so the true margin is lower. The amplifier's mirror pole and the channel's bandwidth sit near the loop's 2 MHz to 3 MHz unity-gain frequency.
      - costs margin
-     - None yet. Lowering the loop towards 0.1 MHz for S1 also moves it clear of both poles.
-     - ``az_loop`` and ``az_step`` in ``make crossings`` (``doc/channel.rst``)
+     - Fixed by the two-path loop. The degenerated coarse loop runs at 0.81 MHz to 2.19 MHz, clear of the mirror pole, and the fine loop's switched-capacitor zero gives it its margin.
+     - ``az_loop``, ``fine_loop`` and ``az_step`` in ``make crossings``: coarse loop 0.81 MHz to 2.19 MHz with 73 to 87 degrees, fine loop 0.12 MHz to 0.21 MHz with 66 to 79 degrees and a DC gain of 17.8 to 24.6, step overshoot under 1% (runs of ``benches/crossings.sh`` on commit 844ec26, ``doc/channel.rst``)
    * - E5
      - The held-bias drift over 200 us reaches 18.3 mV at ff 85 C and 10.7 mV at sf against the 10 mV stretch row, mostly the switch step of 3 mV to 9 mV and leakage on GN.
      - misses a stretch row at two crossings
-     - None yet. The stretch row gates nothing, and the three CI corners give 8.3 mV at most.
+     - Fixed in passing by the two-path loop. Commit 4181911 kept the fine path still while the connect switch opens and enlarged the GN dummy, and the drift is 2.7 mV to 9.0 mV at every corner and crossing (runs of ``benches/crossings.sh`` on commit 844ec26).
      - ``drift`` bench, stretch row ``held_bias_drift``

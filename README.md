@@ -2,11 +2,11 @@
 
 The kit builds one receive channel of a 2D PZT catheter probe in SKY130, drawn from matched layout primitives written as Magic Tcl procedures. The channel is a capacitive-feedback voltage LNA on a cascoded-inverter OTA, after section III of the paper "LNA array for piezoelectric ultrasound transducers", moved to a 1.2 V domain with LVT devices. Level shifters to the 1.8 V control and a Verilog auto-zero sequencer complete it.
 
-This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign-off, the whole channel `lna_channel` as a schematic with every bench of the specification, and the primitive library at three sizes with its layout check. The channel layout and the shifters are listed in `signoff/pending` until they are built.
+This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign-off, the whole channel `lna_channel` as a schematic with every bench of the specification, its capacitor cell `lna_capacitors` and auto-zero cell `lna_autozero` drawn and signed off in drc, lvs and pex, and the primitive library at three sizes with its layout check. The channel's top layout and the shifters are listed in `signoff/pending` until they are built.
 
 ## Receive channel
 
-`cells/lna_channel.spice` wraps the OTA core with the split MIM capacitors (CI/CF = 16 on each gate), a triode NMOS in series with each CF whose gate rides on OUT through a diode fed from IBIAS (the second pole of review D2), a PMOS pseudo-resistor from VREFP to GP with a PMOS short for the transmit slot, and the auto-zero loop that holds GN. During the slot a PMOS-pair amplifier compares OUT with VREF, which a long-channel inverter makes, and drives GN through an NMOS connect switch with its gate on the 1.8 V phase AZH. A half-size dummy driven in antiphase takes back most of the switch charge when the slot ends. `doc/channel.rst` gives the devices, the benches and the results at every corner and crossing.
+`cells/lna_channel.spice` joins three cells. `lna_ota` is the OTA core. `lna_capacitors` holds the split MIM capacitors (CI/CF = 16 on each gate) and a triode NMOS in series with each CF whose gate rides on OUT through a diode fed from IBIAS (the second pole of review D2). `lna_autozero` holds a PMOS pseudo-resistor from VREFP to GP with a PMOS short, and the two-path auto-zero loop that holds GN. For the first 5 us of the transmit slot a degenerated coarse amplifier compares OUT with VREF, which a long-channel inverter makes, and drives GN through an NMOS connect switch with its gate on the 1.8 V phase AZH. For the last 5 us a slow fine amplifier behind two switched-capacitor low-pass stages, clocked at 20 MHz, carries the loop, so that ringing of the transducer at the end of the slot is not held (review S1). A dummy driven in antiphase takes back most of the switch charge when the slot ends. `doc/channel.rst` gives the cells, devices, phases, benches and the results at every corner and crossing.
 
 | port | direction | use |
 |---|---|---|
@@ -14,10 +14,12 @@ This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign
 | OUT | output | to the next stage, 0.5 pF load |
 | IBIAS | input | 0.5 uA pushed in from the bias generator |
 | AZH | input | 1.8 V logic, high closes the connect and sense switches |
-| AZN | input | 1.2 V logic, low shorts the pseudo-resistor |
-| HOLD | input | 1.8 V logic, high ties the amplifier's input and output to VREF |
+| AZN | input | 1.2 V logic, low shorts the pseudo-resistor in the coarse phase |
+| HOLD | input | 1.8 V logic, high ties SENSE and the loop's output to VREF and stops the filter clock |
+| COARSE | input | 1.8 V logic, high closes the coarse path in the first 5 us of the slot |
+| CLOCK | input | 1.8 V logic, 20 MHz filter clock during the slot |
 | SETTLED | output | 1.2 V logic, high when OUT was within about 10 mV of VREF as AZH fell, held through the receive |
-| VDDH | supply | 1.8 V, 1.62 V at the extreme corners, switch gates and the second-pole bias |
+| VDDH | supply | 1.8 V, 1.62 V at the extreme corners, switch gates, the filter clock logic and the second-pole bias |
 | VDD | supply | 1.2 V, 1.08 V at the extreme corners |
 | VSS | supply | 0 V |
 
@@ -98,5 +100,6 @@ The sizing holds these limits, and its tests fail when a sized design misses one
 | input impedance of CI at 4 MHz at least 10 kOhm | every corner, the high capacitor corner at ss_hot |
 | loop gain at 4 MHz at least 3.3 | ss_hot, listed as missed |
 | Q of the second pole between 0.6 and 0.8 | every corner, listed as missed at ff_cold |
+| auto-zero amplifier current at most 0.5 uA | tt, listed as missed (0.82 uA with the coarse and fine tails) |
 
 `sizing/weak_inversion.py` runs the channel schematic at tt in the receive phase and fails when M1 or M4 has gm/ID under 20. Its run on this revision gives 20.19 for M1 and 21.82 for M4. `sizing/compare_bench.py` runs the `ota` and `loop_gain` benches at tt on the extracted layout and holds the OTA current, transconductance, output capacitance, headroom and loop gain of the sizing model to them.
