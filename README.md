@@ -23,7 +23,7 @@ This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign
 | VDD | supply | 1.2 V, 1.08 V at the extreme corners |
 | VSS | supply | 0 V |
 
-The channel has no layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C. On the schematic every binding row is met at all eight: the gain is 23.58 dB to 23.84 dB with at most 0.38 dB of peaking and the noise at most 6.02 nV/rtHz with the 4.7 um capacitor units of commit daea702, the supply current at most 55.0 uA with VDDH counted and the auto-zero error at most 1.37 mV. The SETTLED flag reads settled for 7 mV of output error and not for 13 mV at every corner and crossing, and its comparator's threshold sigma is 1.31 mV and 1.32 mV over 40 samples. `make mc` gave 500 of 500 passing samples with an auto-zero error sigma of 1.80 mV at commit 2bdcc11, before the second pole and the larger comparator, and was not run again on this revision. Each row stays in `signoff/pending` until the layout is drawn. With the extracted core in place of its schematic, `make extracted-core` gave 23.57 dB to 23.92 dB at twelve corners and crossings on commit 59b42ac, with the earlier 4.9 um units, at most 0.48 dB of peaking and a Q of 0.593 to 0.729 (0.593 at ff_cold, under the 0.6 that review L4 asks, see `doc/attempts/second_pole_1.rst` to `second_pole_3.rst`). With both the core and the capacitor cell extracted, the channel gives 23.49 dB to 23.86 dB, at least 10.64 kOhm, at most 6.63 nV/rtHz, at most 0.32 dB of peaking and a Q of 0.615 to 0.746 at the same twelve points on commit 0cca342 (`doc/channel.rst`, Capacitor cell). The `ring` bench shows that the auto-zero loop, at 2 MHz to 3 MHz, still holds 56 mV to 89 mV of transducer ringing against 10 mV (design review S1), which is listed there too.
+The channel has no top layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C, and signs off drc, lvs and pex of its three cells. On the schematic every binding row is met at all eight (runs of `benches/crossings.sh` on commit 844ec26, `doc/channel.rst`): the gain is 23.58 dB to 23.84 dB with at most 0.38 dB of peaking, the noise at most 6.02 nV/rtHz, the supply current at most 56.95 uA with VDDH counted, the auto-zero error at most 1.74 mV and the start-up error at most 2.86 mV. With 10 mV of 4 MHz ringing on IN through the end of the slot, the two-path auto-zero loop holds 0.95 mV to 4.15 mV, where the single amplifier held 55 mV to 89 mV (design review S1). The SETTLED flag reads settled for 7 mV of output error and not for 13 mV at every corner and crossing, and its comparator's threshold sigma is 1.07 mV and 1.19 mV over the 40 samples of the CI run on commit d47be46. MC_README Each row stays in `signoff/pending` until the top layout is drawn. With both the core and the capacitor cell extracted, the channel gives 23.49 dB to 23.86 dB, at least 10.64 kOhm, at most 6.63 nV/rtHz, at most 0.32 dB of peaking and a Q of 0.615 to 0.746 at twelve corners and crossings on commit 0cca342 (`doc/channel.rst`, Capacitor cell). The three cells take 9,737 um2, 5,952 um2 and 23,267 um2, so the channel will miss its 12,000 um2 stretch row (review L5).
 
 ## OTA core
 
