@@ -888,7 +888,9 @@ Over the 40 mismatch samples of ``signoff sim signoff/lna.toml mc --schematic --
 Monte Carlo
 -----------
 
-``make mc`` runs the ``mc`` bench on 500 mismatch samples at tt, 1.08 V and a 1.62 V gate rail, and ``checks/yield.py`` prints the yield with its 95% Wilson interval and the spread of the auto-zero error. ``signoff sim`` prints the sigma of the window thresholds. Its run on this revision gave the following.
+``make mc`` runs the ``mc`` bench on 500 mismatch samples at tt, 1.08 V and a 1.62 V gate rail, and ``checks/yield.py`` prints the yield with its 95% Wilson interval and the spread of the auto-zero error. ``signoff sim`` prints the sigma of the window thresholds. Its full run on commit 2bdcc11, with the single auto-zero amplifier, gave the table below.
+
+On the two-path loop of commit d47be46 the run was stopped after 149 samples, because at about 45 s a sample it could not end within the working session beside the CI runs. Of those, 143 had written every figure when it was stopped, and their logs give the figures below, read from the run folders rather than by ``checks/yield.py``. All 143 pass. The auto-zero error has a mean of -0.56 mV and a sigma of 2.64 mV, against 2.37 mV by hand from the fine pair and its mirror and the 3.5 mV of review R10, and its largest magnitude is 6.37 mV. The least gain is 23.54 dB, and the window thresholds have sigmas of 1.14 mV and 1.20 mV. The 500-sample run on this loop is still to be made.
 
 .. list-table::
    :header-rows: 1

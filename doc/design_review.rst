@@ -146,7 +146,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - A switched-capacitor filter ahead of the fine pair settles at SENSE plus its switches' charge over the capacitor, about 22 mV at OUT for one unit.
      - blocks the auto-zero row
      - An identical filter on the same phases feeds the fine pair's VREF input, both with half-size dummies on every node. In the coarse phase the reference filter takes the SENSE filter's output, so it starts the fine phase in the same state and never draws its charge from VREF after power-up.
-     - ``az`` at every corner and crossing (0.05 mV to 1.74 mV), and ``make mc``, whose auto-zero error sigma is MC_SIGMA
+     - ``az`` at every corner and crossing (0.05 mV to 1.74 mV), and ``make mc``, whose run on commit d47be46 was stopped after 149 samples: the 143 complete ones give an auto-zero error sigma of 2.64 mV (``doc/channel.rst``, Monte Carlo), and the 500-sample run is still to be made
    * - L2
      - The coarse path holds 55 mV to 89 mV of the ringing when it is switched off, and a single filter stage caps the fine loop's decay. A ring bench that starts its ringing late cannot see this.
      - blocks the ring row
@@ -156,7 +156,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - A wide-range fine pair whose output is scaled down by mirrors refers each mirror's mismatch to the input several times over, about 6.7 mV of offset sigma.
      - blocks the Monte Carlo yield
      - Not used. The fine pair is a plain 18-finger PMOS pair on an NMOS mirror, and the capacitive divider at its output carries no offset, so its offset sigma is 2.37 mV by hand.
-     - ``mc`` row at 40 samples in CI and ``make mc`` at 500 (MC_FIGURES)
+     - ``mc_yield`` row at 40 samples in CI (40 of 40 on commit d47be46), and ``make mc``, stopped after 149 samples, whose 143 complete ones all pass with an auto-zero error sigma of 2.64 mV
    * - L4
      - The plan's closed-loop formula left out the resistor's zero. At a Q of 1 the gain at 4 MHz reaches 25.2 dB to 26.0 dB with a 3.3 dB peak, a plain NMOS resistor spreads 2:1 over the corners, and both resistors add about 2.2 nV/rtHz at 27 C.
      - blocks the gain row if Q reaches 1
