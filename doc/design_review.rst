@@ -70,7 +70,7 @@ Each row below gives a failing case found in the channel plan before or during d
    * - R12
      - The three sign-off runs share the cores, so CI on two cores takes four times as long.
      - breaks CI on a two-core machine
-     - ``.ci/run`` is timed under ``taskset -c 0,1`` for each change and held under 50 minutes.
+     - ``.ci/run`` is timed under ``taskset -c 0,1`` for each change and held under 50 minutes. Not held since the two-path auto-zero loop: its 20 MHz filter clock lengthens every slot transient, and on a clean clone of commit d47be46 under ``taskset -c 0,1`` the own tests alone took 29 minutes, 21 of them in ``tests/test_channel.sh``, whose ring, fine-loop and auto-zero runs go one after another on one of the two cores, before the sign-off runs began. Every ngspice run now uses one thread (``benches/spiceinit`` and ``[spice] init``), which the kit build did not before. Running the test's simulations in two lanes and a longer time step in the slot benches are the next steps.
      - the timed run in the closing note of each change
    * - R13
      - VCASP noise reaches OUT through the 10 kOhm output resistance of M1 and adds 2.8 nV/rtHz.
