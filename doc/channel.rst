@@ -883,7 +883,7 @@ The ``settled`` bench holds OUT at VREF plus an error from the bench, so it test
      - -11.31
      - -8.66
 
-Over the 40 mismatch samples of ``signoff sim signoff/lna.toml mc --schematic --samples 40`` on commit e2a6f47, before the two-path loop, the upper threshold had a sigma of 1.31 mV and the lower one 1.32 mV, and over the 40 samples of the CI run on commit d47be46 1.07 mV and 1.19 mV, against the budget's 1.5 mV. The input pairs alone give 1.00 mV by the formula of ``sizing/lna_sizing.py`` (10.89 mV um over the root of each side's area), and the NMOS mirror (5.46 mV um over the root of 120 um2, about 0.7 mV) and the gain stage add the rest. The first comparator, with pairs of 27 and 21 fingers and two-finger loads, gave 1.56 mV and 1.74 mV over 40 samples. Pairs of 36 and 28 fingers with four-finger loads gave 1.33 mV and 1.42 mV over the 500 samples of ``make mc`` at commit 2bdcc11, and 1.52 mV on the upper threshold over 40 samples once the second-pole devices changed the order of the kit's mismatch draws. The pairs and loads were therefore grown by half, and the thresholds of commit e2a6f47 ranged from 7.3 mV to 13.4 mV and from -12.1 mV to -7.1 mV over the 40 samples.
+Over the 40 mismatch samples of ``signoff sim signoff/lna.toml mc --schematic --samples 40`` on commit e2a6f47, before the two-path loop, the upper threshold had a sigma of 1.31 mV and the lower one 1.32 mV, and over the 40 samples of the CI run on commit eb7a4d5 1.07 mV and 1.19 mV, against the budget's 1.5 mV. The input pairs alone give 1.00 mV by the formula of ``sizing/lna_sizing.py`` (10.89 mV um over the root of each side's area), and the NMOS mirror (5.46 mV um over the root of 120 um2, about 0.7 mV) and the gain stage add the rest. The first comparator, with pairs of 27 and 21 fingers and two-finger loads, gave 1.56 mV and 1.74 mV over 40 samples. Pairs of 36 and 28 fingers with four-finger loads gave 1.33 mV and 1.42 mV over the 500 samples of ``make mc`` at commit 2bdcc11, and 1.52 mV on the upper threshold over 40 samples once the second-pole devices changed the order of the kit's mismatch draws. The pairs and loads were therefore grown by half, and the thresholds of commit e2a6f47 ranged from 7.3 mV to 13.4 mV and from -12.1 mV to -7.1 mV over the 40 samples.
 
 Monte Carlo
 -----------

@@ -156,7 +156,7 @@ Each row below gives a failing case found in the channel plan before or during d
      - A wide-range fine pair whose output is scaled down by mirrors refers each mirror's mismatch to the input several times over, about 6.7 mV of offset sigma.
      - blocks the Monte Carlo yield
      - Not used. The fine pair is a plain 18-finger PMOS pair on an NMOS mirror, and the capacitive divider at its output carries no offset, so its offset sigma is 2.37 mV by hand.
-     - ``mc_yield`` row at 40 samples in CI (40 of 40 on commit d47be46), and ``make mc``, stopped after 149 samples, whose 143 complete ones all pass with an auto-zero error sigma of 2.64 mV
+     - ``mc_yield`` row at 40 samples in CI (40 of 40 on commit eb7a4d5), and ``make mc``, stopped after 149 samples, whose 143 complete ones all pass with an auto-zero error sigma of 2.64 mV
    * - L4
      - The plan's closed-loop formula left out the resistor's zero. At a Q of 1 the gain at 4 MHz reaches 25.2 dB to 26.0 dB with a 3.3 dB peak, a plain NMOS resistor spreads 2:1 over the corners, and both resistors add about 2.2 nV/rtHz at 27 C.
      - blocks the gain row if Q reaches 1
