@@ -26,7 +26,7 @@ Ports
    * - IBIAS
      - input
      - current
-     - 0.5 uA pushed in from the bias generator
+     - 0.5 uA pushed in from the bias generator, flowing from the start of the supply ramp
    * - AZH
      - input
      - 1.8 V logic
@@ -50,7 +50,7 @@ Ports
    * - SETTLED
      - output
      - 1.2 V logic
-     - high when OUT was within the window of VREF as AZH fell, held through the receive
+     - high when OUT was within the window of VREF as AZH fell on the schematic cells, held through the receive
    * - VDDH
      - supply
      - 1.8 V
@@ -434,6 +434,8 @@ Phases
 
 COARSE rises with AZH and falls 100 cycles of the sequencer's 20 MHz clock later, so it opens 5 us before AZH falls. It must fall at least 4 us before AZH falls, and it is never high outside the slot. AZN rises with the fall of COARSE. CLOCK may run all the time, because the channel holds both phases low while HOLD is high, but the sequencer should stop it outside the slot to keep the receive quiet. The benches drive a 20 MHz CLOCK with 1 ns edges, in phase with the slot edges, and stop it low after the slot as the sequencer does. The ``drift`` bench at tt gave 7.698 mV with the clock running through the receive and 7.697 mV with it stopped, and ran in a quarter of the time, in two runs of ``benches/crossings.sh`` at tt on the schematic of commit 31ba697.
 
+On the schematic cells the start-up row holds only when IBIAS flows from the start of the supply ramp, as the ``startup`` bench drives it. With a bias current that rises with VDD, a first slot at 9 us of the 10 us ramp fails at tt and at ff 85 C, because VCASN charges its 1 pF for several microseconds, and the next slot recovers.
+
 Benches
 -------
 
@@ -455,7 +457,7 @@ Each bench is a plain ngspice deck under ``benches/`` that prints ``name = value
      - slot from GN at 0 V, OUT minus VREF 10 us after AZH rises, then the receive
      - ``error_mv``, ``idd_ua`` (both rails), ``iddh_slot_ua`` (gate rail)
    * - ``startup``
-     - supplies ramp over 10 us, first slot at 90% of the supply
+     - supplies ramp over 10 us with IBIAS flowing from the start, first slot at 90% of the supply
      - ``error_mv``, ``gp_mv``
    * - ``drift``
      - one slot, then 200 us of receive with no input
@@ -1484,6 +1486,8 @@ Results
 ~~~~~~~
 
 ``signoff run signoff/lna.toml --only drc,lvs,pex`` on commit 86bc16c found the cell clean in Magic's full rules and in the kit's KLayout deck, matched 143 merged devices, 66 nets and the 16 ports in LVS, and extracted 7,270.1 fF of wiring. The cell is 136.54 um by 169.84 um as Magic writes it, and 23,267 um2 by the sign-off outline, against 62,577 um2 for the single column with its west trunk channel on commit feafad8. The core, the capacitor cell and this cell together take 39,300 um2, still more than three times the 12,000 um2 stretch row. Most of the area is the 44 NMOS fingers of 20 um length in the window loads, gain stages and reference rows, which set the 122 um width of the shelves, and the 30 MIM units.
+
+With the drawn auto-zero cell extracted, the channel fails the supply current, auto-zero, start-up, Monte Carlo and gain rows, because the cell's filter-clock wiring loads VDDH and its AZH_B and HOLD wiring steps GN when the slot ends. With this cell, SETTLED reads settled at ss -40 C although the slot ends outside the window.
 
 The layout check holds the cell to its declarations in ``checks/structures.tcl``, and ``make layout-check`` passed on commit 86bc16c. It finds the outer p-tap ring on VSS around every device, the deep n-well's n-tap ring on VDD and the p-tap rings inside it around every NMOS row, the n-tap rings on VDD, VDDH and VREFP and the pseudo-resistor's own ring with the n-well under their devices, and dummies at both ends of all 95 islands. It also finds the four pairs and four mirrors below, each on its labelled internal nets with its declared finger counts and an offset of 0.0 nm between the two centroids.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows E1 to E5 came up while the channel schematic was simulated, and rows L1 to L5 come from a review of the second-pole, two-path auto-zero and channel-cell changes. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics in its own decks. Those decks are not part of the repository, so each C row names the project's bench that covers it.
+Each row below gives a failing case found in the channel plan before or during design, its severity, the fix taken and the test or run that covers it. A row that says "not yet run" names the step it waits for. Rows R1 to R13 come from the first design review, rows S1 to S4 from a second reading of the plan in which nothing was simulated, and rows D1 and D2 came up while the OTA core was sized and simulated. Rows E1 to E5 came up while the channel schematic was simulated, and rows L1 to L6 come from a review of the second-pole, two-path auto-zero and channel-cell changes. Rows C1 to C7 come from a review of the redesigned OTA core (new reference leg, M1 at L = 0.5 um, unequal capacitor halves), made with only the requirements, the plan and the core's files, which worked each case in ngspice with lumped parasitics in its own decks. Those decks are not part of the repository, so each C row names the project's bench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,11 @@ Each row below gives a failing case found in the channel plan before or during d
      - misses a stretch row
      - The ``mim_array`` primitive takes its sides, exits and bottom nets per group, so each CF group has its own bottom plate behind its second-pole resistor. The area is measured once the channel is assembled: the three cells alone take 9,737 um2, 5,952 um2 and 23,267 um2.
      - ``signoff run`` drc, lvs and pex of ``lna_capacitors`` and ``lna_autozero``, and the area row on the channel layout, not yet drawn
+   * - L6
+     - With the drawn auto-zero cell extracted, its filter-clock wiring loads VDDH and its AZH_B and HOLD wiring steps GN as the slot ends.
+     - blocks supply, auto-zero, start-up, yield and gain
+     - None yet.
+     - channel rows on extraction, not yet run
    * - E1
      - The ac bench's servo, an ideal gain of 10 referred to ground, holds OUT at VREF plus a tenth of V(GN), about 50 mV high, and at a gain of 3 about 170 mV high. The 4 MHz gain then moved by up to 1 dB between the two servo gains at ss_hot.
      - breaks the R3 comparison

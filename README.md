@@ -12,18 +12,18 @@ This revision holds the OTA core `lna_ota` with its hand sizing, layout and sign
 |---|---|---|
 | IN | input | transducer element |
 | OUT | output | to the next stage, 0.5 pF load |
-| IBIAS | input | 0.5 uA pushed in from the bias generator |
+| IBIAS | input | 0.5 uA pushed in from the bias generator, flowing from the start of the supply ramp |
 | AZH | input | 1.8 V logic, high closes the connect and sense switches |
 | AZN | input | 1.2 V logic, low shorts the pseudo-resistor in the coarse phase |
 | HOLD | input | 1.8 V logic, high ties SENSE and the loop's output to VREF and stops the filter clock |
 | COARSE | input | 1.8 V logic, high closes the coarse path in the first 5 us of the slot |
 | CLOCK | input | 1.8 V logic, 20 MHz filter clock during the slot |
-| SETTLED | output | 1.2 V logic, high when OUT was within about 10 mV of VREF as AZH fell, held through the receive |
+| SETTLED | output | 1.2 V logic, high when OUT was within about 10 mV of VREF as AZH fell on the schematic cells, held through the receive |
 | VDDH | supply | 1.8 V, 1.62 V at the extreme corners, switch gates, the filter clock logic and the second-pole bias |
 | VDD | supply | 1.2 V, 1.08 V at the extreme corners |
 | VSS | supply | 0 V |
 
-The channel has no top layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C, and signs off drc, lvs and pex of its three cells. On the schematic every binding row is met at all eight (runs of `benches/crossings.sh` on commit 844ec26, `doc/channel.rst`): the gain is 23.58 dB to 23.84 dB with at most 0.38 dB of peaking, the noise at most 6.02 nV/rtHz, the supply current at most 56.95 uA with VDDH counted, the auto-zero error at most 1.74 mV and the start-up error at most 2.86 mV. With 10 mV of 4 MHz ringing on IN through the end of the slot, the two-path auto-zero loop holds 0.95 mV to 4.15 mV, where the single amplifier held 55 mV to 89 mV (design review S1). The SETTLED flag reads settled for 7 mV of output error and not for 13 mV at every corner and crossing, and its comparator's threshold sigma is 1.07 mV and 1.19 mV over the 40 samples of the CI run on commit eb7a4d5. `make mc` on commit d47be46, whose schematic is the same, was stopped after 149 of its 500 samples for time, and the 143 complete ones all pass with an auto-zero error sigma of 2.64 mV (`doc/channel.rst`, Monte Carlo). Each row stays in `signoff/pending` until the top layout is drawn. With both the core and the capacitor cell extracted, the channel gives 23.49 dB to 23.86 dB, at least 10.64 kOhm, at most 6.63 nV/rtHz, at most 0.32 dB of peaking and a Q of 0.615 to 0.746 at twelve corners and crossings on commit 0cca342 (`doc/channel.rst`, Capacitor cell). The three cells take 9,737 um2, 5,952 um2 and 23,267 um2, so the channel will miss its 12,000 um2 stretch row (review L5).
+The channel has no top layout yet, so `signoff run signoff/lna.toml` holds the schematic to every row of the channel at tt, ss_hot, ff_cold and the crossings ss -40 C, ff 85 C, sf, fs and fs -40 C, and signs off drc, lvs and pex of its three cells. On the schematic every binding row is met at all eight (runs of `benches/crossings.sh` on commit 844ec26, `doc/channel.rst`): the gain is 23.58 dB to 23.84 dB with at most 0.38 dB of peaking, the noise at most 6.02 nV/rtHz, the supply current at most 56.95 uA with VDDH counted, the auto-zero error at most 1.74 mV and the start-up error at most 2.86 mV with IBIAS flowing from the start of the supply ramp. With 10 mV of 4 MHz ringing on IN through the end of the slot, the two-path auto-zero loop holds 0.95 mV to 4.15 mV, where the single amplifier held 55 mV to 89 mV (design review S1). The SETTLED flag reads settled for 7 mV of output error and not for 13 mV at every corner and crossing, and its comparator's threshold sigma is 1.07 mV and 1.19 mV over the 40 samples of the CI run on commit eb7a4d5. `make mc` on commit d47be46, whose schematic is the same, was stopped after 149 of its 500 samples for time, and the 143 complete ones all pass with an auto-zero error sigma of 2.64 mV (`doc/channel.rst`, Monte Carlo). Each row stays in `signoff/pending` until the top layout is drawn. With the drawn auto-zero cell extracted, the channel fails the supply current, auto-zero, start-up, Monte Carlo and gain rows, because the cell's filter-clock wiring loads VDDH and its AZH_B and HOLD wiring steps GN when the slot ends. With both the core and the capacitor cell extracted, the channel gives 23.49 dB to 23.86 dB, at least 10.64 kOhm, at most 6.63 nV/rtHz, at most 0.32 dB of peaking and a Q of 0.615 to 0.746 at twelve corners and crossings on commit 0cca342 (`doc/channel.rst`, Capacitor cell). The three cells take 9,737 um2, 5,952 um2 and 23,267 um2, so the channel will miss its 12,000 um2 stretch row (review L5).
 
 ## OTA core
 
